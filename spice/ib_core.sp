@@ -1,0 +1,63 @@
+* ---------------------------------------------------------------------------
+* ib_core.sp   Constant-gm beta-multiplier core, K = 4
+* ---------------------------------------------------------------------------
+* Branch currents are 0.5 uA each at tt_27. MN1 and MN2 sit at gm/ID near
+* 17, MP1 to MP3 near 13. Each device's W L keeps its single-trap step under
+* 0.005 % at ss_m20 (shift 10.4 uV/um2 NMOS, 9.1 uV/um2 PMOS).
+
+.subckt ib_core vdd vss pg na nb iref
+
+* ---------------------------------------------------------------------------
+* NMOS pair, 1 : 4
+* ---------------------------------------------------------------------------
+* unit W/L 0.25 at 0.5 uA, 16 um2, 0.65 uV trap shift
+XMN1   na  na  vss vss  sg13_lv_nmos w=2u l=8u ng=1
+XMN2a  nb  na  nr  vss  sg13_lv_nmos w=2u l=8u ng=1
+XMN2b  nb  na  nr  vss  sg13_lv_nmos w=2u l=8u ng=1
+XMN2c  nb  na  nr  vss  sg13_lv_nmos w=2u l=8u ng=1
+XMN2d  nb  na  nr  vss  sg13_lv_nmos w=2u l=8u ng=1
+
+* ---------------------------------------------------------------------------
+* PMOS branch sources and output copy
+* ---------------------------------------------------------------------------
+* W/L 0.5 at 0.5 uA, 18 um2 keeps MP2's step (2.5 gm/ID) near 0.003 %
+XMP1   na  pg  vdd vdd  sg13_lv_pmos w=3u l=6u ng=1
+XMP2   nb  pg  vdd vdd  sg13_lv_pmos w=3u l=6u ng=1
+* two units, 1 uA into the sink reference diode
+XMP3a  iref pg vdd vdd  sg13_lv_pmos w=3u l=6u ng=1
+XMP3b  iref pg vdd vdd  sg13_lv_pmos w=3u l=6u ng=1
+
+* ---------------------------------------------------------------------------
+* Degeneration resistor
+* ---------------------------------------------------------------------------
+* 524 squares, about 136 kohm, I R near 70 mV at tt_27
+XR1    nr  r1  vss  rppd w=0.5u l=65.5u b=0
+XR2    r1  r2  vss  rppd w=0.5u l=65.5u b=0
+XR3    r2  r3  vss  rppd w=0.5u l=65.5u b=0
+XR4    r3  vss vss  rppd w=0.5u l=65.5u b=0
+
+* ---------------------------------------------------------------------------
+* Miller compensation, pg to nb
+* ---------------------------------------------------------------------------
+* Cc splits the poles of pg and nb. Rz near 1.2 Mohm, about eight times
+* 1/gm of MP2, puts the left-half-plane zero onto the second pole.
+* 0.73 pF keeps Rz Cc near 0.9 us, which bounds the wake settling.
+
+XCC    pg  nc       cap_cmim w=22u l=22u
+XRZ1   nc  z1  vss  rppd w=0.5u l=300u b=0
+XRZ2   z1  z2  vss  rppd w=0.5u l=300u b=0
+XRZ3   z2  z3  vss  rppd w=0.5u l=300u b=0
+XRZ4   z3  z4  vss  rppd w=0.5u l=300u b=0
+XRZ5   z4  z5  vss  rppd w=0.5u l=300u b=0
+XRZ6   z5  z6  vss  rppd w=0.5u l=300u b=0
+XRZ7   z6  z7  vss  rppd w=0.5u l=300u b=0
+XRZ8   z7  nb  vss  rppd w=0.5u l=300u b=0
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+XWPG   pg  vss  cparasitic c=10f
+XWNA   na  vss  cparasitic c=5f
+XWNB   nb  vss  cparasitic c=5f
+
+.ends ib_core

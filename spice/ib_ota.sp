@@ -1,0 +1,32 @@
+* ---------------------------------------------------------------------------
+* ib_ota.sp   Five-transistor OTA holding nb equal to na
+* ---------------------------------------------------------------------------
+* inp sits on the mirror's diode side, so a rise of inp raises out.
+
+.subckt ib_ota vdd vss inp inn out nbias
+
+* ---------------------------------------------------------------------------
+* Input pair
+* ---------------------------------------------------------------------------
+* weak inversion, gm/ID above 24 at 0.25 uA; 60 um2 each keeps the offset
+* and its trap shift below MN2's
+XMA    da   inp  tail vss  sg13_lv_nmos w=12u l=5u ng=1
+XMB    out  inn  tail vss  sg13_lv_nmos w=12u l=5u ng=1
+
+* ---------------------------------------------------------------------------
+* Mirror load
+* ---------------------------------------------------------------------------
+XML1   da   da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
+XML2   out  da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
+
+* ---------------------------------------------------------------------------
+* Tail
+* ---------------------------------------------------------------------------
+* two units of the nbias diode, 0.5 uA
+XMT1   tail nbias vss vss  sg13_lv_nmos w=4u l=2u ng=1
+XMT2   tail nbias vss vss  sg13_lv_nmos w=4u l=2u ng=1
+
+XWTL   tail vss  cparasitic c=3f
+XWDA   da   vss  cparasitic c=3f
+
+.ends ib_ota

@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* ingotbias.sp   Top level of the 1 uA bias generator
+* ---------------------------------------------------------------------------
+
+.subckt ingotbias vdd vss pd fc isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
+
+* ---------------------------------------------------------------------------
+* Core and loop
+* ---------------------------------------------------------------------------
+Xcore   vdd vss pg na nb ngate                         ib_core
+Xota    vdd vss nb na pg nbias                         ib_ota
+
+* ---------------------------------------------------------------------------
+* Start-up and power-down
+* ---------------------------------------------------------------------------
+Xstart  vdd vss pd fc pg na nb ngate ncas nbias psrc pcas ib_start
+
+* ---------------------------------------------------------------------------
+* Mirror banks
+* ---------------------------------------------------------------------------
+* Each diode's feed joins its line: iref is ngate, isref is psrc, ipcas is
+* pcas, incas is ncas and intail is nbias.
+Xsink   vdd vss ngate psrc pcas ncas nbias ngate ncas nbias
++       isnk0 isnk1 isnk2 isnk3                        ib_sink
+Xsource vdd vss psrc pcas psrc pcas
++       isrc0 isrc1 isrc2 isrc3                        ib_source
+
+.ends ingotbias
