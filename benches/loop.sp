@@ -1,3 +1,4 @@
+ingotbias loop gain
 * ---------------------------------------------------------------------------
 * loop.sp   OTA loop gain at pg by Tian's method
 * ---------------------------------------------------------------------------
@@ -54,7 +55,7 @@ set vdd_value = "$&vdd_now"
 * named in order, ac1 and ac2 normal, ac3 and ac4 fast charge.
 op
 let i_normal = @n.xsink.xmo0b.nsg13_lv_nmos[ids]
-if i_normal < 0.525e-6 | i_normal > 1.9e-6
+if i_normal lt 0.525e-6 or i_normal gt 1.9e-6
   echo "loop: output not in band, $&i_normal A"
   quit 1
 end
@@ -94,7 +95,7 @@ op
   set ugf_fc = "$&ugf_now"
 
 let pm_worst = $pm_normal
-if $pm_fc < $pm_normal
+if $pm_fc lt $pm_normal
   let pm_worst = $pm_fc
 end
 echo "pm_normal_deg = $pm_normal"

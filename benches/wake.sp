@@ -1,0 +1,85 @@
+ingotbias wake
+* ---------------------------------------------------------------------------
+* wake.sp   Whole circuit over three wake cycles
+* ---------------------------------------------------------------------------
+* ib_seq runs in Icarus through d_cosim. The third wake is preceded by a
+* wake that falls during fc and a 250 ns sleep, the shortest sleep case.
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+Vdd    vdd   0     {vdd}
+Vdvdd  dvdd  0     {dvdd}
+Vld    vld   0     {vdd}
+
+* ---------------------------------------------------------------------------
+* Pin drivers, 2 ns edges through 1 kohm
+* ---------------------------------------------------------------------------
+Vclk   clks  0     pulse(0 {dvdd} 0 2n 2n 123n 250n)
+Vrst   rsts  0     pwl(0 0 1u 0 1.002u {dvdd})
+Vwake  wakes 0     pwl(0 0  2u 0  2.002u {dvdd}  16u {dvdd}  16.002u 0
++                  22u 0  22.002u {dvdd}  36u {dvdd}  36.002u 0
++                  42u 0  42.002u {dvdd}  43u {dvdd}  43.002u 0
++                  43.25u 0  43.252u {dvdd}  57.25u {dvdd}  57.252u 0)
+Rclk   clks  clkr  1k
+Rrst   rsts  rstr  1k
+Rwake  wakes waker 1k
+XBclk  clkp  clkr  dvdd 0  sg13g2_buf_1
+XBrst  rstp  rstr  dvdd 0  sg13g2_buf_1
+XBwake wakep waker dvdd 0  sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* Sequencer in d_cosim
+* ---------------------------------------------------------------------------
+.model tobits   adc_bridge in_low={0.35*dvdd} in_high={0.65*dvdd} rise_delay=1n fall_delay=1n
+.model tovolts  dac_bridge out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=1n t_fall=1n
+.model seqmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ib_seq.vvp"]
+Abits  [clkp rstp wakep] [dclk drst dwake] tobits
+Aseq   [dclk drst dwake] [dpd dfc dready] seqmodel
+Avolts [dpd dfc dready] [pdv fcv readyv] tovolts
+XBpd   pd    pdv    dvdd 0  sg13g2_buf_1
+XBfc   fc    fcv    dvdd 0  sg13g2_buf_1
+XBrdy  ready readyv dvdd 0  sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* Circuit
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/ingotbias.sp
+Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+
+* ---------------------------------------------------------------------------
+* Next stages, a diode and 0.2 pF of wire each
+* ---------------------------------------------------------------------------
+Vs0    s0    m0    0
+Vs1    s1    m1    0
+Vs2    s2    m2    0
+Vs3    s3    m3    0
+XL0    m0    m0    vld   vld  sg13_lv_pmos w=2u l=2u
+XL1    m1    m1    vld   vld  sg13_lv_pmos w=2u l=2u
+XL2    m2    m2    vld   vld  sg13_lv_pmos w=2u l=2u
+XL3    m3    m3    vld   vld  sg13_lv_pmos w=2u l=2u
+Vo0    p0    o0    0
+Vo1    p1    o1    0
+Vo2    p2    o2    0
+Vo3    p3    o3    0
+XN0    p0    p0    0     0    sg13_lv_nmos w=2u l=2u
+XN1    p1    p1    0     0    sg13_lv_nmos w=2u l=2u
+XN2    p2    p2    0     0    sg13_lv_nmos w=2u l=2u
+XN3    p3    p3    0     0    sg13_lv_nmos w=2u l=2u
+XW0    s0    0     cparasitic c=200f
+XW1    s1    0     cparasitic c=200f
+XW2    s2    0     cparasitic c=200f
+XW3    s3    0     cparasitic c=200f
+XW4    o0    0     cparasitic c=200f
+XW5    o1    0     cparasitic c=200f
+XW6    o2    0     cparasitic c=200f
+XW7    o3    0     cparasitic c=200f
+
+.control
+set num_threads=1
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
++ v(wakep) v(fc) v(ready) v(xdut.pg) v(xdut.ngate) v(xdut.psrc)
+tran 5n 63.25u
+write wake.raw
+.endc
+.end

@@ -1,0 +1,5 @@
+# ---------------------------------------------------------------------------
+# __init__.py   Measurement package for the ingotbias benches
+# ---------------------------------------------------------------------------
+
+"""Measurements on ngspice results for the ingotbias bias generator."""

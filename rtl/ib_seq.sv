@@ -1,0 +1,105 @@
+// ---------------------------------------------------------------------------
+// ib_seq.sv   Wake sequencer of the bias generator
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module ib_seq #(
+    parameter int FC_CYCLES    = 4,
+    parameter int READY_CYCLES = 9
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake,
+    output logic pd,
+    output logic fc,
+    output logic ready
+);
+
+    // -----------------------------------------------------------------------
+    // Counter sizing
+    // -----------------------------------------------------------------------
+
+    localparam int LONGEST     = (FC_CYCLES > READY_CYCLES) ? FC_CYCLES : READY_CYCLES;
+    localparam int COUNT_WIDTH = (LONGEST > 1) ? $clog2(LONGEST) : 1;
+
+    localparam logic [COUNT_WIDTH-1:0] FC_LOAD    = COUNT_WIDTH'(FC_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] READY_LOAD = COUNT_WIDTH'(READY_CYCLES - 1);
+
+    if (FC_CYCLES < 1 || READY_CYCLES < 1) begin : bad_cycles
+        $error("ib_seq: FC_CYCLES and READY_CYCLES must be at least 1");
+    end
+
+    // -----------------------------------------------------------------------
+    // Power-down and clock gate
+    // -----------------------------------------------------------------------
+
+    logic awake;
+    logic enable;
+    logic gclk;
+
+    assign awake  = wake & rst_n;
+    assign pd     = ~awake;
+    assign enable = awake & ~ready;
+
+    // The latch-based kit cell holds GCLK low in sleep, so no flop toggles
+    // while clk keeps running. Synthesis must keep it as this instance.
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gclk),
+        .CLK  (clk),
+        .GATE (enable)
+    );
+
+    // -----------------------------------------------------------------------
+    // Reset synchroniser
+    // -----------------------------------------------------------------------
+
+    logic [1:0] sync;
+    logic       run;
+
+    always_ff @(posedge gclk or negedge awake) begin
+        if (!awake) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+    end
+
+    assign run = sync[1];
+
+    // -----------------------------------------------------------------------
+    // Fast charge and ready
+    // -----------------------------------------------------------------------
+
+    // Phases are separate flops so that fc and ready come straight from a
+    // flop output and never glitch.
+    logic                   settle;
+    logic [COUNT_WIDTH-1:0] count;
+
+    always_ff @(posedge gclk or negedge awake) begin
+        if (!awake) begin
+            fc     <= 1'b0;
+            settle <= 1'b0;
+            ready  <= 1'b0;
+            count  <= '0;
+        end else if (run && !ready) begin
+            if (!fc && !settle) begin
+                fc    <= 1'b1;
+                count <= FC_LOAD;
+            end else if (fc) begin
+                if (count == '0) begin
+                    fc     <= 1'b0;
+                    settle <= 1'b1;
+                    count  <= READY_LOAD;
+                end else begin
+                    count <= count - 1'b1;
+                end
+            end else begin
+                if (count == '0) begin
+                    settle <= 1'b0;
+                    ready  <= 1'b1;
+                end else begin
+                    count <= count - 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule
