@@ -47,33 +47,7 @@ XBrdy  ready readyv dvdd 0  sg13g2_buf_1
 .include $ROOT/spice/ingotbias.sp
 Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
-* ---------------------------------------------------------------------------
-* Next stages, a diode and 0.2 pF of wire each
-* ---------------------------------------------------------------------------
-Vs0    s0    m0    0
-Vs1    s1    m1    0
-Vs2    s2    m2    0
-Vs3    s3    m3    0
-XL0    m0    m0    vld   vld  sg13_lv_pmos w=2u l=2u
-XL1    m1    m1    vld   vld  sg13_lv_pmos w=2u l=2u
-XL2    m2    m2    vld   vld  sg13_lv_pmos w=2u l=2u
-XL3    m3    m3    vld   vld  sg13_lv_pmos w=2u l=2u
-Vo0    p0    o0    0
-Vo1    p1    o1    0
-Vo2    p2    o2    0
-Vo3    p3    o3    0
-XN0    p0    p0    0     0    sg13_lv_nmos w=2u l=2u
-XN1    p1    p1    0     0    sg13_lv_nmos w=2u l=2u
-XN2    p2    p2    0     0    sg13_lv_nmos w=2u l=2u
-XN3    p3    p3    0     0    sg13_lv_nmos w=2u l=2u
-XW0    s0    0     cparasitic c=200f
-XW1    s1    0     cparasitic c=200f
-XW2    s2    0     cparasitic c=200f
-XW3    s3    0     cparasitic c=200f
-XW4    o0    0     cparasitic c=200f
-XW5    o1    0     cparasitic c=200f
-XW6    o2    0     cparasitic c=200f
-XW7    o3    0     cparasitic c=200f
+.include $ROOT/benches/loads.sp
 
 .control
 set num_threads=1

@@ -52,8 +52,8 @@ XMPb   sp    ngate vss  vss  sg13_lv_nmos w=1.875u l=10u ng=1
 * Bias diodes
 * ---------------------------------------------------------------------------
 * incas and ncas, intail and nbias are joined by the top subcircuit
-* ncas diode at 0.25 uA, W/L 0.05, sits about 0.2 V above the cascodes' Vgs
-XMNC   incas ncas  vss  vss  sg13_lv_nmos w=0.5u l=10u ng=1
+* ncas diode at 0.25 uA, W/L 0.02, sits about 0.3 V above the cascodes' Vgs
+XMNC   incas ncas  vss  vss  sg13_lv_nmos w=0.2u l=10u ng=1
 * OTA tail diode at 0.25 uA, half of the tail
 XMNB   intail nbias vss  vss  sg13_lv_nmos w=4u l=2u ng=1
 

@@ -35,7 +35,8 @@ XMO3   k3    psrc  vdd  vdd  sg13_lv_pmos w=10u l=6u ng=1
 * Cascode bias diode, fed by ipcas
 * ---------------------------------------------------------------------------
 * ipcas and pcas are joined by the top subcircuit
-XMPC   ipcas pcas  vdd  vdd  sg13_lv_pmos w=1u l=10u ng=1
+* W/L 0.05, about 0.25 V beyond the cascodes' Vsg
+XMPC   ipcas pcas  vdd  vdd  sg13_lv_pmos w=0.5u l=10u ng=1
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
