@@ -13,14 +13,14 @@ Vdvdd  dvdd  0     {dvdd}
 Vld    vld   0     {vdd}
 
 * ---------------------------------------------------------------------------
-* Pin drivers, 2 ns edges through 1 kohm
+* Pin drivers, 2 ns edges through 1 kohm, wake 60 ns off the clock edges
 * ---------------------------------------------------------------------------
 Vclk   clks  0     pulse(0 {dvdd} 0 2n 2n 123n 250n)
 Vrst   rsts  0     pwl(0 0 1u 0 1.002u {dvdd})
-Vwake  wakes 0     pwl(0 0  2u 0  2.002u {dvdd}  16u {dvdd}  16.002u 0
-+                  22u 0  22.002u {dvdd}  36u {dvdd}  36.002u 0
-+                  42u 0  42.002u {dvdd}  43u {dvdd}  43.002u 0
-+                  43.25u 0  43.252u {dvdd}  57.25u {dvdd}  57.252u 0)
+Vwake  wakes 0     pwl(0 0  2.06u 0  2.062u {dvdd}  16.06u {dvdd}  16.062u 0
++                  22.06u 0  22.062u {dvdd}  36.06u {dvdd}  36.062u 0
++                  42.06u 0  42.062u {dvdd}  43.06u {dvdd}  43.062u 0
++                  43.31u 0  43.312u {dvdd}  57.31u {dvdd}  57.312u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -31,7 +31,8 @@ XBwake wakep waker dvdd 0  sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * Sequencer in d_cosim
 * ---------------------------------------------------------------------------
-.model tobits   adc_bridge in_low={0.35*dvdd} in_high={0.65*dvdd} rise_delay=1n fall_delay=1n
+* One threshold, so that an edge never hands the flops an unknown level
+.model tobits   adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
 .model tovolts  dac_bridge out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=1n t_fall=1n
 .model seqmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ib_seq.vvp"]
 Abits  [clkp rstp wakep] [dclk drst dwake] tobits
@@ -53,7 +54,7 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
 + v(wakep) v(fc) v(ready) v(xdut.pg) v(xdut.ngate) v(xdut.psrc)
-tran 5n 63.25u
+tran 5n 63.31u
 write wake.raw
 .endc
 .end

@@ -22,7 +22,7 @@ SEQ_SPICE := $(SEQ_BUILD)/ib_seq.spice
 SEQ_TB    := tests/seq/ib_seq_tb.sv
 SEQ_TBVVP := $(SEQ_BUILD)/ib_seq_tb.vvp
 
-.PHONY: seq-cosim seq-netlist seq-bench
+.PHONY: seq-cosim seq-netlist seq-bench seq-bench-build
 
 seq-cosim:   $(SEQ_VVP)
 seq-netlist: $(SEQ_SPICE)
@@ -80,6 +80,8 @@ $(SEQ_SPICE): $(SEQ_JSON) scripts/netlist_seq.py $(SEQ_CELLS)
 $(SEQ_TBVVP): $(SEQ_TB) $(SEQ_RTL) $(SEQ_GATE) $(SEQ_UDP)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s ib_seq_tb -o $@ $(SEQ_TB) $(SEQ_RTL) $(SEQ_GATE) -l $(SEQ_UDP)
+
+seq-bench-build: $(SEQ_TBVVP)
 
 seq-bench: $(SEQ_TBVVP)
 	$(VVP) -n $(SEQ_TBVVP) > $(SEQ_BUILD)/ib_seq_tb.log || { cat $(SEQ_BUILD)/ib_seq_tb.log; exit 1; }

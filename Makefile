@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# Makefile   Build, benches and tests of ingotbias
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/ingotbias.toml
+CORNER  ?= ss_m20
+CORNERS := tt_27 ss_m20 ff_85 ff_m20 ss_85
+
+# The kit's ngspice start-up file picks its models by PDK.
+export PDK := ihp-sg13g2
+
+.PHONY: all setup build typ corners rtn baseline test ci layout model
+
+all: build
+
+include mk/seq.mk
+
+# ---------------------------------------------------------------------------
+# Set-up and build
+# ---------------------------------------------------------------------------
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+build: seq-cosim seq-netlist
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+typ: setup build
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt_27
+
+corners: setup build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner || exit 1; done
+
+rtn: setup
+	$(SIGNOFF) sim $(CONFIG) rtn --corner $(CORNER)
+
+baseline: setup
+	$(SIGNOFF) sim $(CONFIG) baseline --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole; an open item does not stop the run.
+ci: test build
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Parts not built yet
+# ---------------------------------------------------------------------------
+
+layout model:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1

@@ -1,0 +1,52 @@
+ingotbias idle
+* ---------------------------------------------------------------------------
+* idle.sp   Supply current awake and in power-down
+* ---------------------------------------------------------------------------
+* ib_seq is its synthesised netlist of kit cells here, so its dvdd current
+* is real, and clk keeps running through the sleep. The pin drivers sit on
+* their own supply dvddin and are not counted.
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+Vdd    vdd    0     {vdd}
+Vdvdd  dvdd   0     {dvdd}
+Vdin   dvddin 0     {dvdd}
+Vld    vld    0     {vdd}
+
+* ---------------------------------------------------------------------------
+* Pin drivers
+* ---------------------------------------------------------------------------
+Vclk   clks  0     pulse(0 {dvdd} 0 2n 2n 123n 250n)
+Vrst   rsts  0     pwl(0 0 1u 0 1.002u {dvdd})
+Vwake  wakes 0     pwl(0 0 2.06u 0 2.062u {dvdd} 20.06u {dvdd} 20.062u 0)
+Rclk   clks  clkr  1k
+Rrst   rsts  rstr  1k
+Rwake  wakes waker 1k
+XBclk  clkp  clkr  dvddin 0  sg13g2_buf_1
+XBrst  rstp  rstr  dvddin 0  sg13g2_buf_1
+XBwake wakep waker dvddin 0  sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* Sequencer in kit cells, its output buffers and the circuit
+* ---------------------------------------------------------------------------
+.include $ROOT/build/seq/ib_seq.spice
+Xseq   dvdd 0 clkp rstp wakep pdv fcv readyv  ib_seq
+XBpd   pd    pdv    dvdd 0  sg13g2_buf_1
+XBfc   fc    fcv    dvdd 0  sg13g2_buf_1
+XBrdy  ready readyv dvdd 0  sg13g2_buf_1
+
+.include $ROOT/spice/ingotbias.sp
+.include $ROOT/benches/loads.sp
+Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+
+* The transistor flops stall the step control at reltol 1e-4 at ff_85.
+.options reltol=1e-3
+
+.control
+set num_threads=1
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd)
+tran 5n 40u
+write idle.raw
+.endc
+.end

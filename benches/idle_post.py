@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# idle_post.py   Quiescent and power-down current from the idle bench
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from ibmeasure.bench import check_band, load_outputs, window_mean
+from ibmeasure.rawfile import read_raw
+
+# awake after ready, and late in the sleep
+AWAKE  = (15e-6, 19.5e-6)
+ASLEEP = (32e-6, 40e-6)
+SOURCES = ["vo0", "vo1", "vo2", "vo3"]
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "idle.raw")
+    t, currents = load_outputs(path)
+    plot = read_raw(path)
+    awake = {name: window_mean(t, y, *AWAKE) for name, y in currents.items()}
+    check_band(awake, "idle")
+
+    ready = plot.data("v(ready)")
+    if np.interp(AWAKE[0], t, ready) < 0.5 * np.max(ready):
+        raise SystemExit("idle: ready has not risen before the quiescent window")
+
+    # supplies deliver current out of their positive node
+    supply = -(plot.data("i(vdd)") + plot.data("i(vdvdd)"))
+    delivered = sum(awake[name] for name in SOURCES)
+    quiescent = window_mean(t, supply, *AWAKE) - delivered
+    power_down = window_mean(t, supply, *ASLEEP)
+    dvdd_down = window_mean(t, -plot.data("i(vdvdd)"), *ASLEEP)
+
+    print(f"iq_ua = {1e6 * quiescent:.5f}")
+    print(f"ipd_na = {1e9 * power_down:.4f}")
+    print(f"ipd_dvdd_na = {1e9 * dvdd_down:.4f}")
+
+
+if __name__ == "__main__":
+    main()
