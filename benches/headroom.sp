@@ -2,8 +2,10 @@ ingotbias headroom
 * ---------------------------------------------------------------------------
 * headroom.sp   Vds minus Vdsat of every output and bias device
 * ---------------------------------------------------------------------------
-* The figures have no rows. The slow corners at 1.08 V are the ones that
-* matter. A stacked unit is judged by its upper device, which saturates.
+* Only the smallest margin of the outputs and the OTA tail has a row. The
+* slow corners at 1.08 V are the ones that matter. A stacked unit is judged
+* by its upper device, which saturates. The references' cascodes sit in
+* triode by design, since their drains are the diode lines.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
@@ -26,38 +28,87 @@ if i_low lt 0.525e-6 or i_low gt 1.9e-6
   echo "headroom: output not in band, $&i_low A"
   quit 1
 end
+let output_margin = 1e6
 let margin = 1e3*(abs(@n.xdut.xsink.xmc0.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc0.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_cascode0_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmo0a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo0a.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_unit0_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc1.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_cascode1_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmo1a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo1a.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_unit1_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc2.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_cascode2_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmo2a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo2a.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_unit2_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmc3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc3.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_cascode3_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmo3a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo3a.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_unit3_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmc0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc0.nsg13_lv_pmos[vdss]))
 echo "headroom_source_cascode0_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmo0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo0.nsg13_lv_pmos[vdss]))
 echo "headroom_source_unit0_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc1.nsg13_lv_pmos[vdss]))
 echo "headroom_source_cascode1_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmo1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo1.nsg13_lv_pmos[vdss]))
 echo "headroom_source_unit1_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc2.nsg13_lv_pmos[vdss]))
 echo "headroom_source_cascode2_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmo2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo2.nsg13_lv_pmos[vdss]))
 echo "headroom_source_unit2_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmc3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc3.nsg13_lv_pmos[vdss]))
 echo "headroom_source_cascode3_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsource.xmo3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo3.nsg13_lv_pmos[vdss]))
 echo "headroom_source_unit3_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xsink.xmrc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmrc.nsg13_lv_nmos[vdss]))
 echo "headroom_sink_reference_cascode_mv = $&margin"
 let margin = 1e3*(abs(@n.xdut.xsink.xmra.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmra.nsg13_lv_nmos[vdss]))
@@ -78,6 +129,9 @@ let margin = 1e3*(abs(@n.xdut.xstart.xbnt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsta
 echo "headroom_nbias_feed_mv = $&margin"
 let margin = 1e3*(abs(@n.xdut.xota.xmt1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmt1.nsg13_lv_nmos[vdss]))
 echo "headroom_ota_tail_mv = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
 let margin = 1e3*(abs(@n.xdut.xota.xma.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xma.nsg13_lv_nmos[vdss]))
 echo "headroom_ota_input_mv = $&margin"
 let margin = 1e3*(abs(@n.xdut.xcore.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp1.nsg13_lv_pmos[vdss]))
@@ -86,5 +140,6 @@ let margin = 1e3*(abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore
 echo "headroom_core_mp2_mv = $&margin"
 let margin = 1e3*(abs(@n.xdut.xcore.xmp3a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp3a.nsg13_lv_pmos[vdss]))
 echo "headroom_core_mp3_mv = $&margin"
+echo "output_margin_mv = $&output_margin"
 .endc
 .end

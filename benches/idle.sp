@@ -40,8 +40,10 @@ XBrdy  ready readyv dvdd 0  sg13g2_buf_1
 .include $ROOT/benches/loads.sp
 Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
-* The transistor flops stall the step control at reltol 1e-4 at ff_85.
-.options reltol=1e-3
+* The transistor flops stall the step control at a clock edge. reltol 1e-3
+* with a 1 Tohm shunt on every node lets the run through. The shunts and
+* gmin add well under 1 nA to the supply figures.
+.options reltol=1e-3 rshunt=1e12 gmin=1e-12
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------------------
 * Local inverters on vdd
 * ---------------------------------------------------------------------------
-XIPP   pdb   pd    vdd  vdd  sg13_lv_pmos w=0.3u l=4u ng=1
+XIPP   pdb   pd    vdd  vdd  sg13_lv_pmos w=0.15u l=8u ng=1
 XIPN   pdb   pd    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1
 XIFP   fcb   fc    vdd  vdd  sg13_lv_pmos w=0.3u l=4u ng=1
 XIFN   fcb   fc    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1

@@ -1,0 +1,95 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst   Design failures met while building, with their fixes
+.. ---------------------------------------------------------------------------
+
+======================
+ingotbias design notes
+======================
+
+1. Circuit
+==========
+
+Each failure below was seen in a simulation of the first-cut circuit at the
+corner named, with its cause and the fix now in the netlists.
+
+1.1 Unfed bias diodes
+   The first top level passed iref, isref, ipcas, incas and intail as nets
+   of their own, so each diode's drain sat on a net that nothing fed. The
+   feeds and their lines are now joined in the top subcircuit (iref is
+   ngate, isref is psrc, ipcas is pcas, incas is ncas, intail is nbias).
+
+1.2 Collapse after a one-shot kick (tt_27)
+   A kick that sensed ngate overshot the core to 3 uA, because ngate lags
+   by 9 pF. The OTA then drove pg to vdd, Cc held nb above na, and the
+   whole chain, the OTA's own tail included, settled at zero current. The
+   kick now senses na, is armed by every sleep, and is re-armed by a weak
+   pull-up whenever the core's current falls away.
+
+1.3 Kick that never released (tt_27)
+   A single 0.15 um by 10 um pull-up on the kick's arm node carried about
+   0.3 uA, so the kick stayed partly on near 2 uA and the loop relaxed
+   between the kick and the OTA. A stack of six such devices and a sense
+   device at MN1's density fixed it.
+
+1.4 Loop without margin (tt_27)
+   With Cc of 0.1 pF and Rz of 10 kohm the phase margin was minus 80
+   degrees. A larger Cc made it worse, because Cc feeds pg forward into
+   the OTA's non-inverting input. Rz near 1.2 Mohm, about eight times 1/gm
+   of MP2, with Cc of 0.73 pF gave 56 to 65 degrees at the five corners in
+   both modes (loop bench, signoff sim at each corner).
+
+1.5 Bank offset of 7 % (tt_27)
+   The uncascoded copy into psrc saw 0.75 V of drain voltage against the
+   reference's 0.29 V, and the source bank ran 7 % above the sink bank.
+   The reference, that copy and the source diode now carry the outputs'
+   cascode. ncas and nbias are fed straight from pg, so that the cascoded
+   references cannot hold each other off at start-up.
+
+1.6 Fast-charge legs off density (tt_27)
+   The short leg diodes carried 30 % less current than the long reference
+   unit at the same gate voltage, and ngate stood 27 mV high at fc release.
+   The leg diodes and the psrc legs' NMOS copies are 1.46 times wider than
+   the unit's W/L.
+
+1.7 Sink units in triode (ss_m20)
+   With the ncas diode at W/L 0.1 the upper device of each sink stack sat
+   12 mV inside triode. The diode is now W/L 0.02.
+
+1.8 Leakage with a low dvdd (ff_85)
+   With dvdd at 1.08 V and vdd at 1.32 V the pd inverter's PMOS leaked
+   9 nA, which took the analog sleep current to 101.4 nA. Its PMOS is now
+   0.15 um by 8 um, which gave 95.0 nA.
+
+2. Open failures
+================
+
+2.1 Wake settling above 5 us (tt_27)
+   Cc holds about vdd in sleep (pg at vdd, nb at vss) and 0.43 V awake. Its
+   charge returns through Rz with a time constant near 0.9 us, which holds
+   pg about 30 mV low after fc and gives a settling time of 5.1 to 5.2 us.
+   Two attempts failed. Sleeping nb one threshold below vdd left nb above
+   na after the wake, and the kick and the OTA then fought for several
+   microseconds. Shorting Rz while the kick was armed did the same. A
+   precharge of Cc to its awake voltage, or a compensation whose network
+   does not change its charge between sleep and wake, is the next attempt.
+
+2.2 Idle bench stops (tt_27, ff_85)
+   The transient with ib_seq in kit cells stops with "timestep too small"
+   at a clock edge, at the node between the clock source's 1 kohm and its
+   buffer. Gear and trapezoidal integration, reltol 1e-3, maxord 2, gmin,
+   input capacitance and a driver without its resistor all stopped within
+   the first 6 us.
+
+2.3 Sequencer current in sleep (ff_85)
+   One completed idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk
+   running, about 50 nA of it from the clock gate's own clock input and
+   the rest leakage of the synthesised cells. The power-down limit of
+   100 nA cannot be met while the sequencer's cells see a running clock
+   and full dvdd in sleep.
+
+3. Tools
+========
+
+3.1 Comparisons in ngspice's control language
+   A ``<`` or ``>`` in an ``if`` of a .control block is taken as a
+   redirection and writes a file. The benches use ``lt`` and ``gt``.
