@@ -6,6 +6,7 @@
 
 import math
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -45,6 +46,16 @@ TROUBLE   = re.compile(
 
 # The product's band, from the specification's iout_low and iout_high rows
 DESIGN_BAND = (0.525e-6, 1.9e-6)
+
+# Null states all solve the untrapped circuit, each from its own start: the
+# started point with every free node moved by one of these offsets, drawn
+# from a seeded generator. Null state 0 starts where the trap states start.
+START_SEED    = 1
+START_OFFSETS = (-2e-3, -1.5e-3, -1e-3, -0.5e-3, 0.5e-3, 1e-3, 1.5e-3, 2e-3)
+START_PARAM   = "ibstart"
+
+# Null floor limit, percent
+FLOOR_LIMIT = 1e-3
 
 SINKS   = [f"isnk{n}" for n in range(4)]
 SOURCES = [f"isrc{n}" for n in range(4)]
@@ -187,7 +198,7 @@ def run_ngspice(deck, work):
 
 
 def write_deck(path, corner, netlist, fixture, lines, nodeset, control,
-               precise=True):
+               precision=PRECISION):
     body = [f"* {fixture.name} trap states, corner {corner.name}",
             f".include {corner.header}",
             f".include {netlist}"]
@@ -196,8 +207,8 @@ def write_deck(path, corner, netlist, fixture, lines, nodeset, control,
     if nodeset:
         body += [f".nodeset v({node})={trap.format_number(value)}"
                  for node, value in sorted(nodeset.items())]
-    if precise:
-        body.append(f".options {PRECISION}")
+    if precision:
+        body.append(f".options {precision}")
     body += [".control", "set num_threads=1"]
     body += control
     body += [".endc", ".end"]
@@ -233,7 +244,7 @@ def started_point(corner, netlist, fixture):
     """
     deck = write_deck(corner.work / f"{fixture.name}_start_op.sp", corner, netlist,
                       fixture, fixture.lines, fixture.nodeset,
-                      ["op", f"write {fixture.name}_start_op.raw"], precise=False)
+                      ["op", f"write {fixture.name}_start_op.raw"], precision=None)
     try:
         run_ngspice(deck, corner.work)
     except BenchError as error:
@@ -251,7 +262,7 @@ def started_point(corner, netlist, fixture):
                        fixture, lines, fixture.nodeset,
                        [f"tran {WAKE_STEP:g} {WAKE_TIME:g} {WAKE_TIME - 1e-6:g} "
                         f"{WAKE_STEP:g}",
-                        f"write {fixture.name}_start_wake.raw"], precise=False)
+                        f"write {fixture.name}_start_wake.raw"], precision=None)
     run_ngspice(deck, corner.work)
     voltages, _ = _point(corner.work / f"{fixture.name}_start_wake.raw", fixture)
     return voltages
@@ -282,16 +293,64 @@ def _labels(groups):
     return [g.instances[0].lower().lstrip("x") for g in groups]
 
 
-def _control(sources, shifts, states, outputs):
+def _printout(block, index, outputs):
     vectors = " ".join(f"i({ammeter})" for ammeter in outputs.values())
+    return ["op", f"echo {MARK} {block} {index}", f"print {vectors}", "destroy all"]
+
+
+def _trap_control(sources, shifts, states, outputs):
     control = ["set numdgt=15"]
-    for block, scale in (("trap", 1.0), ("null", 0.0)):
-        for index, state in enumerate(states):
-            for source, shift, bit in zip(sources, shifts, state):
-                control.append(f"alter {source} dc = {shift * bit * scale:.9e}")
-            control += ["op", f"echo {MARK} {block} {index}",
-                        f"print {vectors}", "destroy all"]
+    for index, state in enumerate(states):
+        for source, shift, bit in zip(sources, shifts, state):
+            control.append(f"alter {source} dc = {shift * bit:.9e}")
+        control += _printout("trap", index, outputs)
     return control
+
+
+def held_nodes(fixture):
+    """Nodes that a fixture voltage source holds against ground."""
+    held = set()
+    for line in fixture.lines:
+        tokens = line.split()
+        if len(tokens) > 2 and tokens[0][0] in "vV" and tokens[2] == "0":
+            held.add(tokens[1].lower())
+    return held
+
+
+def null_starts(nodeset, fixture, count):
+    """Starting node voltages of each null state, the first the nodeset."""
+    generator = random.Random(START_SEED)
+    held      = held_nodes(fixture)
+    starts    = [dict(nodeset)]
+    for _ in range(1, count):
+        starts.append({node: value if node.lower() in held
+                       else value + generator.choice(START_OFFSETS)
+                       for node, value in sorted(nodeset.items())})
+    return starts
+
+
+def write_null_deck(path, corner, netlist, fixture, starts, precision=PRECISION):
+    """Untrapped circuit once per start; nodesets follow parameters.
+
+    A nodeset cannot be altered, but reset rebuilds the circuit from the
+    loaded deck with the parameters that alterparam changed, without
+    reading the model files again.
+    """
+    nodes  = sorted(starts[0])
+    params = {node: f"{START_PARAM}{n}" for n, node in enumerate(nodes)}
+    lines  = list(fixture.lines)
+    lines += [f".param {params[node]}={trap.format_number(starts[0][node])}"
+              for node in nodes]
+    lines += [f".nodeset v({node})={{{params[node]}}}" for node in nodes]
+
+    control = ["set numdgt=15"]
+    for index, start in enumerate(starts):
+        if index:
+            control += [f"alterparam {params[node]}={trap.format_number(start[node])}"
+                        for node in nodes if start[node] != starts[0][node]]
+            control.append("reset")
+        control += _printout("null", index, fixture.outputs)
+    return write_deck(path, corner, netlist, fixture, lines, None, control, precision)
 
 
 def parse_states(stdout, states, outputs):
@@ -331,8 +390,8 @@ def parse_states(stdout, states, outputs):
             [blocks["null"][i] for i in range(len(states))])
 
 
-def enumerate_traps(corner, fixture, netlist_text=None):
-    """Every trap state and its null twin as operating points."""
+def enumerate_traps(corner, fixture, netlist_text=None, precision=PRECISION):
+    """Every trap state, and as many null states, as operating points."""
     if netlist_text is None:
         netlist_text = corner.netlist.read_text()
     groups  = trap.find_devices(netlist_text, fixture.subckt)
@@ -358,8 +417,14 @@ def enumerate_traps(corner, fixture, netlist_text=None):
     states  = trap.states(len(groups))
     deck = write_deck(corner.work / f"{fixture.name}_states.sp", corner, netlist,
                       fixture, fixture.lines, nodeset,
-                      _control(sources, shifts, states, fixture.outputs))
+                      _trap_control(sources, shifts, states, fixture.outputs),
+                      precision)
     stdout = run_ngspice(deck, corner.work)
+
+    starts = null_starts(nodeset, fixture, len(states))
+    deck   = write_null_deck(corner.work / f"{fixture.name}_null.sp", corner, netlist,
+                             fixture, starts, precision)
+    stdout += "\n" + run_ngspice(deck, corner.work)
     currents, null = parse_states(stdout, states, fixture.outputs)
     return Enumeration(fixture, corner, groups, labels, shifts, states,
                        currents, null)
@@ -385,6 +450,17 @@ def _step(currents, reference):
                for pin in reference)
 
 
+def null_floor(enumeration):
+    """Widest spread of the null states about the first, in percent."""
+    floor = max(_step(c, enumeration.null[0]) for c in enumeration.null)
+
+    # Solutions equal to the last bit mean the starts never reached the solver
+    if floor == 0:
+        raise BenchError(f"{enumeration.fixture.name}: all {len(enumeration.null)} "
+                         f"null states identical, no floor measured")
+    return floor
+
+
 def figures(enumeration):
     """Worst step, null floor and single-trap steps, in percent."""
     check_band(enumeration)
@@ -396,7 +472,7 @@ def figures(enumeration):
         "step_pct":          max(_step(c, reference) for c in enumeration.currents),
         f"step_{first}_pct": max(abs(c[first] - reference[first]) / reference[first]
                                  for c in enumeration.currents) * 100,
-        "floor_pct":         max(_step(c, reference) for c in enumeration.null),
+        "floor_pct":         null_floor(enumeration),
     }
     for k, label in enumerate(enumeration.labels):
         single = tuple(int(i == k) for i in range(len(enumeration.groups)))
@@ -406,6 +482,9 @@ def figures(enumeration):
     for name, value in result.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
+    if result["floor_pct"] >= FLOOR_LIMIT:
+        raise BenchError(f"{enumeration.fixture.name}: null floor "
+                         f"{result['floor_pct']:.3g} %, not below {FLOOR_LIMIT:g} %")
     return result
 
 

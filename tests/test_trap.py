@@ -2,6 +2,7 @@
 # test_trap.py   Trap source insertion and the trap-state benches
 # ---------------------------------------------------------------------------
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -25,6 +26,9 @@ HEADER = """\
 """
 
 PROBE = re.compile(r"^probe (\d+)$")
+
+# The bench tolerances with reltol 1e5 times looser
+LOOSE = "reltol=1e-2 abstol=1e-15 vntol=1e-9"
 
 
 def case(name):
@@ -304,16 +308,20 @@ def one_millivolt(corner, text, fixture, nodeset, output):
     return measured, expected
 
 
-def test_one_millivolt_small(tmp_path):
-    text    = case("core_small.sp")
-    corner  = make_corner(tmp_path, CASES / "core_small.sp")
-    fixture = trapstates.Fixture(
+def small_fixture():
+    return trapstates.Fixture(
         "small", "ib_core", [],
         ["Vvdd vdd 0 dc 1.2", "Xtop vdd 0 iref beta_small",
          "Vout iref nload dc 0", "XL nload nload 0 0 sg13_lv_nmos w=2u l=2u ng=1"],
-        {"iref": "vout"}, (0.5e-6, 4e-6))
-    nodeset = {"xtop.na": 0.35, "xtop.nb": 0.6, "xtop.xcore.nr": 0.09}
-    measured, expected = one_millivolt(corner, text, fixture, nodeset, "iref")
+        {"iref": "vout"}, (0.5e-6, 4e-6),
+        nodeset={"xtop.na": 0.35, "xtop.nb": 0.6, "xtop.xcore.nr": 0.09})
+
+
+def test_one_millivolt_small(tmp_path):
+    text    = case("core_small.sp")
+    corner  = make_corner(tmp_path, CASES / "core_small.sp")
+    fixture = small_fixture()
+    measured, expected = one_millivolt(corner, text, fixture, fixture.nodeset, "iref")
     assert measured == pytest.approx(expected, rel=0.10)
 
 
@@ -363,6 +371,58 @@ def test_ngspice_error_refused(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Null floor
+# ---------------------------------------------------------------------------
+
+def test_null_starts():
+    fixture = small_fixture()
+    nodeset = {"vdd": 1.2, "iref": 0.55, "nload": 0.55, "xtop.na": 0.35,
+               "xtop.nb": 0.6, "xtop.xcore.nr": 0.09}
+    starts  = trapstates.null_starts(nodeset, fixture, 32)
+
+    assert trapstates.held_nodes(fixture) == {"vdd"}
+    assert starts == trapstates.null_starts(nodeset, fixture, 32)
+    assert starts[0] == nodeset
+    assert len({tuple(sorted(s.items())) for s in starts}) == 32
+    for start in starts[1:]:
+        assert start["vdd"] == 1.2
+        for node in set(nodeset) - {"vdd"}:
+            offset = start[node] - nodeset[node]
+            assert min(abs(offset - o) for o in trapstates.START_OFFSETS) < 1e-12
+
+
+def small_enumeration(work, precision):
+    work.mkdir()
+    corner = make_corner(work, CASES / "core_small.sp")
+    return trapstates.enumerate_traps(corner, small_fixture(), precision=precision)
+
+
+def test_null_floor_small(tmp_path):
+    tight = small_enumeration(tmp_path / "tight", trapstates.PRECISION)
+    loose = small_enumeration(tmp_path / "loose", LOOSE)
+    assert len(tight.null) == 32
+
+    values = trapstates.figures(tight)
+    floor  = values["floor_pct"]
+    assert floor == trapstates.null_floor(tight)
+    assert math.isfinite(floor) and 0 < floor < trapstates.FLOOR_LIMIT
+    assert floor < values["step_pct"] * 1e-2
+
+    # The floor follows the solver's tolerance, so it measures solver error
+    assert trapstates.null_floor(loose) > 100 * floor
+    with pytest.raises(trapstates.BenchError, match="not below 0.001 %"):
+        trapstates.figures(loose)
+
+
+def test_identical_null_states_refused():
+    state = {"iref": 1e-6}
+    enumeration = trapstates.Enumeration(small_fixture(), None, [], [], [], [],
+                                         [state], [dict(state) for _ in range(32)])
+    with pytest.raises(trapstates.BenchError, match="identical"):
+        trapstates.null_floor(enumeration)
+
+
+# ---------------------------------------------------------------------------
 # Baseline enumeration
 # ---------------------------------------------------------------------------
 
@@ -378,7 +438,7 @@ def test_baseline_enumeration(tmp_path):
     assert enumeration.labels == ["mn1", "mn2", "mp1", "mp2", "mp3"]
     assert len(enumeration.currents) == 32 and len(enumeration.null) == 32
     assert 0.1 < values["step_pct"] < 20
-    assert values["floor_pct"] < values["step_pct"] * 1e-3
+    assert 0 < values["floor_pct"] < values["step_pct"] * 1e-3
     singles = [values[f"step_{label}_pct"] for label in enumeration.labels]
     assert max(singles) <= values["step_pct"]
     assert min(singles) > 0
