@@ -18,8 +18,8 @@ Vld    vld    0     {vdd}
 * Pin drivers
 * ---------------------------------------------------------------------------
 Vclk   clks  0     pulse(0 {dvdd} 0 2n 2n 123n 250n)
-Vrst   rsts  0     pwl(0 0 1u 0 1.002u {dvdd})
-Vwake  wakes 0     pwl(0 0 2.06u 0 2.062u {dvdd} 20.06u {dvdd} 20.062u 0)
+Vrst   rsts  0     pwl(0 0 0.5u 0 0.502u {dvdd})
+Vwake  wakes 0     pwl(0 0 1.06u 0 1.062u {dvdd} 8.06u {dvdd} 8.062u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -40,15 +40,15 @@ XBrdy  ready readyv dvdd 0  sg13g2_buf_1
 .include $ROOT/benches/loads.sp
 Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
-* The transistor flops stall the step control at a clock edge. reltol 1e-3
-* with a 1 Tohm shunt on every node lets the run through. The shunts and
-* gmin add well under 1 nA to the supply figures.
+* The transistor flops stall the step control at clock edges unless the
+* step stays at 0.2 ns or less. reltol 1e-3 and a 1 Tohm shunt on every
+* node help as well, and the shunts and gmin add well under 1 nA.
 .options reltol=1e-3 rshunt=1e12 gmin=1e-12
 
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd)
-tran 5n 40u
+tran 0.2n 14u
 write idle.raw
 .endc
 .end

@@ -63,15 +63,31 @@ corner named, with its cause and the fix now in the netlists.
 2. Open failures
 ================
 
-2.1 Wake settling above 5 us (tt_27)
-   Cc holds about vdd in sleep (pg at vdd, nb at vss) and 0.43 V awake. Its
-   charge returns through Rz with a time constant near 0.9 us, which holds
-   pg about 30 mV low after fc and gives a settling time of 5.1 to 5.2 us.
-   Two attempts failed. Sleeping nb one threshold below vdd left nb above
-   na after the wake, and the kick and the OTA then fought for several
-   microseconds. Shorting Rz while the kick was armed did the same. A
-   precharge of Cc to its awake voltage, or a compensation whose network
-   does not change its charge between sleep and wake, is the next attempt.
+2.1 Wake settling above 5 us (every corner but ff_85)
+   Cc holds about vdd in sleep (pg at vdd, nb at vss) and 0.24 to 0.43 V
+   awake. Its charge returns through Rz with a time constant near 0.9 us
+   and pulls nb down by more than the branch current, so the OTA drives pg
+   low and the core overshoots to 3 to 4 times its current during fc. The
+   outputs then settle in 4.5 to 7.0 us. Four attempts were simulated on
+   the wake bench at tt_27, and at ss_m20 where named, and none is in the
+   netlists.
+
+   a. nb sleeping one PMOS threshold below vdd. nb stayed above na after
+      the wake, and the kick and the OTA fought for several microseconds.
+   b. Rz shorted while the kick is armed. The same fight followed.
+   c. Cc parted from Rz in sleep and its plate held two PMOS thresholds
+      below vdd, with nb pulled low while the kick is armed. The start
+      relaxed between the kick and the OTA for about 4 us at ss_m20, and
+      settling took 7.0 us.
+   d. pg joined to nb while fc is high, so that the core runs as a plain
+      self-biased beta-multiplier during fast charge. Settling took 8.8 us
+      at tt_27.
+
+   The start itself relaxes between the kick and the OTA, because a kick
+   strong enough to start the core within 0.2 us overshoots it, and the
+   overshoot lifts nb far above na. The next attempt is a kick bounded to
+   about the branch current together with a Cc precharge that leaves nb
+   below na at the wake.
 
 2.2 Idle bench stops (tt_27, ff_85)
    The transient with ib_seq in kit cells stops with "timestep too small"

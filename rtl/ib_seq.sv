@@ -6,7 +6,7 @@
 
 module ib_seq #(
     parameter int FC_CYCLES    = 4,
-    parameter int READY_CYCLES = 9
+    parameter int READY_CYCLES = 12
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -41,9 +41,10 @@ XR4    r3  vss vss  rppd w=0.5u l=65.5u b=0
 * ---------------------------------------------------------------------------
 * Cc splits the poles of pg and nb. Rz near 1.2 Mohm, about eight times
 * 1/gm of MP2, puts the left-half-plane zero onto the second pole.
-* 0.73 pF keeps Rz Cc near 0.9 us, which bounds the wake settling.
+* 0.49 pF keeps Rz Cc near 0.6 us, which bounds the wake settling, at
+* about 48 degrees at the worst corner.
 
-XCC    pg  nc       cap_cmim w=22u l=22u
+XCC    pg  nc       cap_cmim w=18u l=18u
 XRZ1   nc  z1  vss  rppd w=0.5u l=300u b=0
 XRZ2   z1  z2  vss  rppd w=0.5u l=300u b=0
 XRZ3   z2  z3  vss  rppd w=0.5u l=300u b=0

@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# model.mk   Build and bench of the Verilog-A model
+# ---------------------------------------------------------------------------
+
+OPENVAF ?= openvaf
+SIGNOFF ?= signoff
+CONFIG  ?= signoff/ingotbias.toml
+CORNER  ?= ss_m20
+
+MODEL_BUILD := build/model
+MODEL_VA    := model/ib_model.va
+MODEL_OSDI  := $(MODEL_BUILD)/ib_model.osdi
+
+.PHONY: model-osdi model
+
+model-osdi: $(MODEL_OSDI)
+
+# ---------------------------------------------------------------------------
+# OpenVAF build
+# ---------------------------------------------------------------------------
+
+# The bench loads this file by its path and refuses one older than the source.
+$(MODEL_OSDI): $(MODEL_VA)
+	@mkdir -p $(@D)
+	$(OPENVAF) $(MODEL_VA) -o $@
+
+# ---------------------------------------------------------------------------
+# Model bench at one corner
+# ---------------------------------------------------------------------------
+
+model: $(MODEL_OSDI)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)

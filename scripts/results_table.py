@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# results_table.py   Results table of a sign-off report, as Markdown
+# ---------------------------------------------------------------------------
+
+import json
+import re
+import sys
+
+REPORT = "build/signoff/ingotbias/report.json"
+
+# row, what it bounds, limit as the specification gives it
+ROWS = [
+    ("main_typical",        "mean output current, tt_27",               "0.95 to 1.05 uA"),
+    ("main_corners",        "wake cycles that pass, of 3",              "at least 3"),
+    ("iout_low",            "lowest output current",                    "at least 0.525 uA"),
+    ("iout_high",           "highest output current",                   "at most 1.9 uA"),
+    ("supply_change",       "output change over 1.08 to 1.32 V",        "at most 2 %"),
+    ("wake_time",           "wake to within 1 %",                       "at most 5 us"),
+    ("wake_time_stretch",   "wake to within 1 %, stretch",              "at most 2 us"),
+    ("trap_step",           "worst step over 32 trap states",           "at most 0.05 %"),
+    ("baseline_ratio",      "baseline step over this design's, stretch", "at least 5"),
+    ("mismatch",            "output pair sigma, mean of 30 samples",    "at most 1 %"),
+    ("quiescent",           "quiescent current, tt_27",                 "at most 6 uA"),
+    ("power_down",          "power-down current, ff_85",                "at most 100 nA"),
+    ("loop_phase_margin",   "OTA loop phase margin",                    "at least 45 deg"),
+    ("startup",             "lowest output after a supply ramp",        "at least 0.525 uA"),
+    ("model_agreement",     "Verilog-A model against transistors",      "at most 2 %"),
+    ("sequencer_bench",     "sequencer bench failures",                 "0"),
+    ("flow_violations",     "sequencer layout violations",              "0"),
+    ("flow_setup_slack",    "sequencer setup slack",                    "at least 0 ns"),
+    ("flow_hold_slack",     "sequencer hold slack",                     "at least 0 ns"),
+    ("sleep_analog",        "analog vdd current in power-down",         "at most 100 nA"),
+    ("sleep_split_supply",  "the same, dvdd 1.08 V, vdd 1.32 V, ff_85", "at most 100 nA"),
+    ("output_headroom",     "least Vds minus Vdsat of the outputs",     "at least 0 mV"),
+]
+
+
+def main():
+    report = json.load(open(sys.argv[1] if len(sys.argv) > 1 else REPORT))
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    print("| Row | Figure | Limit | Result | Status |")
+    print("|---|---|---|---|---|")
+    for name, about, limit in ROWS:
+        item = items.get(name)
+        if item is None:
+            # stretch rows gate nothing and appear among the figures only
+            value = report["figures"].get(f"spec.{name}")
+            result = "not run" if value is None else f"{value:g}"
+            print(f"| {name} | {about} | {limit} | {result} | stretch, printed only |")
+            continue
+        text = item["text"]
+        match = re.match(r"([-0-9.e]+ ?[a-zA-Z%]*) \(.*?\) at ([a-z0-9_]+(?: dvdd=[0-9.]+)?)", text)
+        if match:
+            result = f"{match.group(1)} at {match.group(2)}"
+        elif item["status"] == "error":
+            result = "none, the bench stopped"
+        else:
+            result = "none, " + text.split(";")[0]
+        status = {"pass": "met", "fail": "unmet", "error": "no figure"}.get(item["status"], item["status"])
+        print(f"| {name} | {about} | {limit} | {result} | {status} |")
+
+
+if __name__ == "__main__":
+    main()
