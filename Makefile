@@ -16,6 +16,7 @@ export PDK := ihp-sg13g2
 all: build
 
 include mk/seq.mk
+include mk/flow.mk
 
 # ---------------------------------------------------------------------------
 # Set-up and build

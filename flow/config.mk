@@ -13,7 +13,7 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = rtl/ib_seq.sv
 export SDC_FILE      = flow/ib_seq.sdc
 
-# Every stage runs from the project root, so all outputs stay in build/flow.
+# Paths count from the project root, where every stage of the flow runs.
 export WORK_HOME = build/flow
 export NUM_CORES = 2
 

@@ -95,6 +95,7 @@ if {![string is integer -strict $antenna_count]} {
 # leave its slack out of the worst figures instead of failing them. pd is
 # the one exception: a gate of the asynchronous inputs alone, so no clock
 # reaches it.
+# multiple clocks, no clock, unconstrained endpoints, loops, generated clocks
 set timing_errors [sta::check_timing_cmd 0 0 1 1 1 1 1]
 foreach timing_error $timing_errors {
     set message [lindex $timing_error 0]
