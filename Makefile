@@ -11,12 +11,13 @@ CORNERS := tt_27 ss_m20 ff_85 ff_m20 ss_85
 # The kit's ngspice start-up file picks its models by PDK.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build typ corners rtn baseline test ci layout model
+.PHONY: all setup build typ corners rtn baseline test ci layout
 
 all: build
 
 include mk/seq.mk
 include mk/flow.mk
+include mk/model.mk
 
 # ---------------------------------------------------------------------------
 # Set-up and build
@@ -29,7 +30,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build: seq-cosim seq-netlist
+build: seq-cosim seq-netlist model-osdi
 
 # ---------------------------------------------------------------------------
 # Benches
@@ -66,6 +67,6 @@ ci: test build
 # Parts not built yet
 # ---------------------------------------------------------------------------
 
-layout model:
+layout:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

@@ -63,7 +63,9 @@ pass yet is named as such, and its row stands in signoff/pending.
      - A trap step of 0.005 % is below ngspice's default tolerance.
      - serious
      - Each of the 32 states is an operating point at reltol 1e-7 from the
-       started core. floor_pct comes from a null enumeration.
+       started core. floor_pct comes from a null enumeration whose states
+       each start from a different offset of the started solution, and the
+       bench fails if the floor reaches 0.001 %.
      - rtn bench (step_pct, floor_pct), tests/test_trap.py with the 1 mV
        test on MP3
    * - 6
@@ -96,7 +98,8 @@ pass yet is named as such, and its row stands in signoff/pending.
    * - 10
      - NMOS outputs near 40 um2 at gm/ID 8 need L of 15 to 25 um.
      - minor
-     - Every L is at most 10 um. Longer devices are series stacks.
+     - Every MOS device has L of at most 10 um. Longer devices are series
+       stacks.
      - tests/test_netlist_rules.py reads every committed netlist
    * - 11
      - ready could rise before the last output settles or after 5 us. A
@@ -105,7 +108,8 @@ pass yet is named as such, and its row stands in signoff/pending.
      - A falling wake clears fc and ready and raises pd asynchronously.
        cycles_ok requires ready after the worst settle and before 5 us.
      - wake bench (cycles_ok), seq bench with wake edges swept across a
-       clock period, row sequencer_bench; cycles_ok is pending
+       clock period, row sequencer_bench, planted fault
+       tests/faults/ready_not_cleared.patch; cycles_ok is pending
 
 2. Second review of the plan
 ============================
@@ -141,8 +145,9 @@ shortest bench that shows it, and each that held is kept below.
      - dvdd at 1.08 V with vdd at 1.32 V leaves the local inverter's PMOS
        partly on in sleep at ff_85.
      - serious
-     - Held at 101.4 nA on vdd alone. The inverter's PMOS is now 0.15 um by
-       8 um, which gave 95.0 nA.
+     - Held at 101.4 nA on vdd alone (sleep bench, ff_85, dvdd 1.08 V). The
+       inverter's PMOS is now 0.15 um by 8 um, which gave 95.0 nA on the
+       same bench.
      - sleep bench, row sleep_split_supply at ff_85 with dvdd 1.08 V
    * - S4
      - Mismatch in the short fast-charge legs sets the line level at fc

@@ -13,11 +13,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import trapstates                                        # noqa: E402
-from ibmeasure.bench import PROBES, check_band           # noqa: E402
-from ibmeasure.bench import load_outputs, window_mean    # noqa: E402
-from ibmeasure.rawfile import read_raw                   # noqa: E402
-from ibmeasure.settling import SettlingError, settle_time  # noqa: E402
+import trapstates                                       # noqa: E402
+from ibmeasure.bench import PROBES, check_band          # noqa: E402
+from ibmeasure.bench import load_outputs, window_mean   # noqa: E402
+from ibmeasure.rawfile import read_raw                  # noqa: E402
+from ibmeasure.settling import SettlingError            # noqa: E402
+from ibmeasure.settling import settle_time              # noqa: E402
 
 
 # ---------------------------------------------------------------------------
@@ -72,13 +73,16 @@ def supply_wave():
     return "pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")"
 
 
-def stimulus_lines():
+def wake_wave():
+    return f"pwl(0 {{dvdd}} {PD_FALL:g} {{dvdd}} {PD_FALL + PD_EDGE:g} 0)"
+
+
+def stimulus_lines(pd_wave=None):
     wave = supply_wave()
     return [
         f"Vdd    vdd   0     {wave}",
         f"Vld    vld   0     {wave}",
-        f"Vpdin  pds   0     pwl(0 {{dvdd}} {PD_FALL:g} {{dvdd}} "
-        f"{PD_FALL + PD_EDGE:g} 0)",
+        f"Vpdin  pds   0     {pd_wave or wake_wave()}",
         f"Rpdin  pds   pd    {PD_DRIVE}",
     ]
 
@@ -91,14 +95,13 @@ def transistor_lines(top_file=trapstates.TOP_FILE):
     ]
 
 
-def model_card(params, trapped=False):
+def model_card(params):
     return (f".model ibmodel {MODEL_NAME} i0={params.i0:.9e} s={params.s:.9e} "
-            f"vnom={VNOM:g} tau={params.tau:.9e} trap={int(trapped)} "
-            f"step={params.step:.9e}")
+            f"vnom={VNOM:g} tau={params.tau:.9e} trap=0 step={params.step:.9e}")
 
 
-def model_lines(params):
-    return stimulus_lines() + [
+def model_lines(params, pd_wave=None):
+    return stimulus_lines(pd_wave) + [
         "Ndut   vdd 0 pd s0 s1 s2 s3 o0 o1 o2 o3  ibmodel",
         model_card(params),
     ]
@@ -267,13 +270,12 @@ def run_model(corner, params, osdi):
 
 def model_trap_ratio(corner, params, osdi):
     """Output current ratio of the model's trapped and empty states, awake."""
-    lines = [line for line in model_lines(params) if not line.startswith("Vpdin")]
-    lines.append("Vpdin  pds   0     0")
     control = ["op", "write model_empty.raw",
-               f"altermod ibmodel trap=1 step={params.step:.9e}",
+               "altermod ibmodel trap=1",
                "op", "write model_trapped.raw"]
     deck = write_deck(corner.work / "model_trap.sp", "ib_model trap states",
-                      corner, [LOADS_FILE], lines, control, osdi)
+                      corner, [LOADS_FILE], model_lines(params, pd_wave="0"),
+                      control, osdi)
     trapstates.run_ngspice(deck, corner.work)
 
     empty   = read_raw(corner.work / "model_empty.raw")
@@ -308,6 +310,7 @@ def bench():
     settle, slowest = worst_settle(transistors)
     tau = tau_from_settle(settle)
 
+    # Trap step, with the rtn bench's band and null floor checks
     enumeration = trapstates.enumerate_traps(corner, trapstates.design_fixture(corner))
     trapstates.figures(enumeration)
     params = Parameters(i0, s, tau, signed_step(enumeration))
@@ -324,7 +327,7 @@ def bench():
                              f"fitted step {params.step:.6g}")
 
     # err_pct compares each output's mean current over the last 1 us of each
-    # 1.08 V to 1.32 V plateau, model against transistors
+    # 1.08 V to 1.32 V plateau, as |model - transistors| / transistors
     error, name, index = worst_error(model_levels, levels)
     print(f"worst {NAMES[name]} at {volts[index]:.3g} V, slowest wake "
           f"{NAMES[slowest]} {settle * 1e6:.4g} us, model {model_settle * 1e6:.4g} us",

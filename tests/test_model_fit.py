@@ -208,12 +208,12 @@ def test_supply_wave_plateaus():
 
 def test_truncated_raw_refused():
     with pytest.raises(RawFileError):
-        model_bench.read_sweep(CASES / "truncated.raw")
+        model_bench.read_sweep(CASES / "truncated_raw.txt")
 
 
 def test_raw_without_supply_refused():
     with pytest.raises(RawFileError):
-        model_bench.read_sweep(CASES / "no_supply.raw")
+        model_bench.read_sweep(CASES / "no_supply_raw.txt")
 
 
 def test_missing_raw_refused(tmp_path):

@@ -61,7 +61,8 @@ The targets are listed below.
 | `make baseline CORNER=ss_m20` | same enumeration on a minimum-size subthreshold beta-multiplier |
 | `make test` | Python tests of the measurement package and the netlists |
 | `make ci` | the test command: `make test`, `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make layout`, `make model` | not built yet, listed in signoff/pending |
+| `make model CORNER=ss_m20` | fit the Verilog-A model from transistor runs and compare it |
+| `make layout` | not built yet, listed in signoff/pending |
 
 ## 4. Tools
 
@@ -74,6 +75,8 @@ that `.ci/run` uses.
 | ngspice 45 with the IHP SG13G2 kit | every bench, d_cosim with Icarus in the wake bench |
 | Icarus Verilog | ib_seq for d_cosim and its self-checking bench |
 | Yosys | synthesis of ib_seq to kit cells for the idle bench |
+| OpenROAD-flow-scripts ($FLOW_HOME) | place and route of ib_seq with the kit's stock flow |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 with numpy and pytest | measurement package and tests |
 | matplotlib | datasheet plots only (`python3 scripts/plot_datasheet.py`) |
 
