@@ -83,11 +83,27 @@ corner named, with its cause and the fix now in the netlists.
       self-biased beta-multiplier during fast charge. Settling took 8.8 us
       at tt_27.
 
+   e. The kick pulling pg onto a replica diode of two MP units fed by a
+      long NMOS, with the precharge of attempt c and a weaker sense device.
+      This was the best start: 4.6 to 5.4 us over the five corners, all
+      three cycles passing at tt_27 and ss_85. It was not kept, because the
+      replica node floats once the kick ends, which lifted the rtn bench's
+      null floor to 0.009 %, and the wake and loop benches' operating
+      points then converged only through ngspice's transient fallback.
+
+   Two changes that did help are in the netlists. Cc went from 0.73 pF to
+   0.49 pF, which shortened Rz Cc to 0.6 us at a cost of about 8 degrees of
+   phase margin, and the fast-charge switches went to minimum length, so
+   that they inject less charge into ngate and psrc at fc release. Together
+   they took the worst settling from 7.0 us to 6.1 us. READY_CYCLES went
+   from 9 to 12, so that ready follows the settling where the settling
+   is under 4.7 us.
+
    The start itself relaxes between the kick and the OTA, because a kick
    strong enough to start the core within 0.2 us overshoots it, and the
-   overshoot lifts nb far above na. The next attempt is a kick bounded to
-   about the branch current together with a Cc precharge that leaves nb
-   below na at the wake.
+   overshoot lifts nb far above na. Attempt e shows the direction: a
+   bounded kick, a Cc precharge that leaves nb below na at the wake, and a
+   replica node that is held rather than left floating.
 
 2.2 Idle bench stops (tt_27, ff_85)
    The transient with ib_seq in kit cells stops with "timestep too small"
@@ -96,12 +112,15 @@ corner named, with its cause and the fix now in the netlists.
    input capacitance and a driver without its resistor all stopped within
    the first 6 us.
 
-2.3 Sequencer current in sleep (ff_85)
-   One completed idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk
-   running, about 50 nA of it from the clock gate's own clock input and
-   the rest leakage of the synthesised cells. The power-down limit of
-   100 nA cannot be met while the sequencer's cells see a running clock
-   and full dvdd in sleep.
+2.3 Power-down current at the fast corner (ff_85)
+   One idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk running,
+   about 50 nA of it from the clock gate's own clock input and the rest
+   leakage of the synthesised cells, against 72 nA on vdd from the analog
+   blocks (sleep bench). The 100 nA limit cannot be met while the
+   sequencer's cells see full dvdd in sleep. Switching the sequencer's
+   supply off in sleep, with pd and the isolation of fc and ready in a few
+   cells that stay powered, would leave those cells and the analog
+   leakage, which still come to more than 100 nA at ff_85.
 
 3. Tools
 ========
