@@ -17,7 +17,9 @@ Vld    vld    0     {vdd}
 * ---------------------------------------------------------------------------
 * Pin drivers
 * ---------------------------------------------------------------------------
-Vclk   clks  0     pulse(0 {dvdd} 0 2n 2n 123n 250n)
+* A sine clock, squared by its buffer. Square edges from an ideal pulse
+* source stopped the transient at the buffer's input at every corner.
+Vclk   clks  0     sin({0.5*dvdd} {0.5*dvdd} 4meg)
 Vrst   rsts  0     pwl(0 0 0.5u 0 0.502u {dvdd})
 Vwake  wakes 0     pwl(0 0 1.06u 0 1.062u {dvdd} 8.06u {dvdd} 8.062u 0)
 Rclk   clks  clkr  1k

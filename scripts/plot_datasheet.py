@@ -14,10 +14,19 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from ibmeasure.bench import PROBES, load_outputs
-from ibmeasure.rawfile import read_raw
+from ibmeasure.bench import load_outputs
 
 SPEC = "build/signoff/ingotbias/spec"
+
+
+def finish(figure, axes, xlabel, title, output):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("output current (uA)")
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
 
 
 def wake_plot(corners, output):
@@ -29,13 +38,7 @@ def wake_plot(corners, output):
             bank = "sink" if name.startswith("vs") else "source"
             axes.plot(1e6 * (t[window] - 2.06e-6), 1e6 * currents[name][window], label=f"{corner} {bank} 0")
     axes.axvline(5.0, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("time after wake (us)")
-    axes.set_ylabel("output current (uA)")
-    axes.set_title("First wake cycle")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, "time after wake (us)", "First wake cycle", output)
 
 
 def supply_plot(corners, output):
@@ -48,13 +51,7 @@ def supply_plot(corners, output):
             levels = [np.mean(currents[name][(t > end - 1e-6) & (t <= end)]) for end in ends]
             bank = "sink" if name.startswith("vs") else "source"
             axes.plot(supplies, 1e6 * np.array(levels), marker="o", label=f"{corner} {bank} 0")
-    axes.set_xlabel("vdd (V)")
-    axes.set_ylabel("output current (uA)")
-    axes.set_title("Output current against supply")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, "vdd (V)", "Output current against supply", output)
 
 
 def main():
