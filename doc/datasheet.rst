@@ -71,12 +71,134 @@ rst_n clears fc and ready and raises pd without waiting for a clock edge.
 4. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run of section 6 on the schematic
-with estimated wire loads. Every output is loaded by a diode of its next
+The figures below come from the sign-off run of section 6, on the
+schematic with estimated wire loads. Every output is loaded by a diode of its next
 stage and 0.2 pF of wire. Each figure is the worst over the corners that
 its row names.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+     - Status
+   * - main_typical
+     - mean output current, tt_27
+     - 0.95 to 1.05 uA
+     - 0.98768 uA at tt_27
+     - met
+   * - main_corners
+     - wake cycles that pass, of 3
+     - at least 3
+     - 1 at ss_m20
+     - unmet
+   * - iout_low
+     - lowest output current
+     - at least 0.525 uA
+     - 0.70256 uA at ff_m20
+     - met
+   * - iout_high
+     - highest output current
+     - at most 1.9 uA
+     - 1.46664 uA at ss_85
+     - met
+   * - supply_change
+     - output change over 1.08 to 1.32 V
+     - at most 2 %
+     - 0.2147 % at ss_85
+     - met
+   * - wake_time
+     - wake to within 1 %
+     - at most 5 us
+     - 6.1103 us at ff_m20
+     - unmet
+   * - wake_time_stretch
+     - wake to within 1 %, stretch
+     - at most 2 us
+     - 6.1103
+     - stretch, printed only
+   * - trap_step
+     - worst step over 32 trap states
+     - at most 0.05 %
+     - 0.00324799 % at ss_m20
+     - met
+   * - baseline_ratio
+     - baseline step over this design's, stretch
+     - at least 5
+     - 555.882
+     - stretch, printed only
+   * - mismatch
+     - output pair sigma, mean of 30 samples
+     - at most 1 %
+     - 0.7039283 % at tt_27
+     - met
+   * - quiescent
+     - quiescent current, tt_27
+     - at most 6 uA
+     - 4.33917 uA at tt_27
+     - met
+   * - quiescent_corners
+     - quiescent current, every corner
+     - at most 6 uA
+     - none, the bench stopped at ff_m20
+     - no figure
+   * - power_down
+     - power-down current, ff_85
+     - at most 100 nA
+     - 537.8703 nA at ff_85
+     - unmet
+   * - loop_phase_margin
+     - OTA loop phase margin
+     - at least 45 deg
+     - 47.9281 deg at ff_m20
+     - met
+   * - startup
+     - lowest output after a supply ramp
+     - at least 0.525 uA
+     - 0.70256 uA at ff_m20
+     - met
+   * - model_agreement
+     - Verilog-A model against transistors
+     - at most 2 %
+     - 0.0964627 % at ff_85
+     - met
+   * - sequencer_bench
+     - sequencer bench failures
+     - 0
+     - 0 at tt_27
+     - met
+   * - flow_violations
+     - sequencer layout violations
+     - 0
+     - 0 at tt_27
+     - met
+   * - flow_setup_slack
+     - sequencer setup slack
+     - at least 0 ns
+     - 198.982 ns at tt_27
+     - met
+   * - flow_hold_slack
+     - sequencer hold slack
+     - at least 0 ns
+     - 0.117 ns at tt_27
+     - met
+   * - sleep_analog
+     - analog vdd current in power-down
+     - at most 100 nA
+     - 72.5466 nA at ff_85
+     - met
+   * - sleep_split_supply
+     - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
+     - at most 100 nA
+     - 75.4735 nA at ff_85 dvdd=1.08
+     - met
+   * - output_headroom
+     - least Vds minus Vdsat of the outputs
+     - at least 0 mV
+     - 7.37618 mV at ff_m20
+     - met
 
 The wake transient of the first cycle is shown below for three corners
 (wake bench, same run). The dashed line marks the 5 us limit.
@@ -103,6 +225,8 @@ beta-multiplier, enumerated the same way.
 
 The figures of section 4 were made by ``signoff run signoff/ingotbias.toml``
 in ``.ci/run``, at the five corners tt_27, ss_m20, ff_85, ff_m20 and ss_85,
-with 30 fixed-seed mismatch samples at tt_27. The layout, the Verilog-A
-model and the sequencer's place and route are not built yet, so no figure
-comes from an extracted netlist or from the model.
+with 30 fixed-seed mismatch samples at tt_27. Every figure comes from the
+schematic, since no block is drawn yet, except model_agreement, which
+compares the Verilog-A model with the transistors at each corner, and the
+three flow rows, which come from the sequencer's routed layout. The
+sequencer's bench and reset test run in Icarus.

@@ -36,7 +36,9 @@ corner named, with its cause and the fix now in the netlists.
    degrees. A larger Cc made it worse, because Cc feeds pg forward into
    the OTA's non-inverting input. Rz near 1.2 Mohm, about eight times 1/gm
    of MP2, with Cc of 0.73 pF gave 56 to 65 degrees at the five corners in
-   both modes (loop bench, signoff sim at each corner).
+   both modes (loop bench, signoff sim at each corner). Cc is now 0.49 pF
+   for the wake, which leaves 47.9 to 51.1 degrees (sign-off run in
+   .ci/run).
 
 1.5 Bank offset of 7 % (tt_27)
    The uncascoded copy into psrc saw 0.75 V of drain voltage against the
@@ -105,12 +107,16 @@ corner named, with its cause and the fix now in the netlists.
    bounded kick, a Cc precharge that leaves nb below na at the wake, and a
    replica node that is held rather than left floating.
 
-2.2 Idle bench stops (tt_27, ff_85)
-   The transient with ib_seq in kit cells stops with "timestep too small"
-   at a clock edge, at the node between the clock source's 1 kohm and its
-   buffer. Gear and trapezoidal integration, reltol 1e-3, maxord 2, gmin,
-   input capacitance and a driver without its resistor all stopped within
-   the first 6 us.
+2.2 Idle transient stops at a clock edge (ff_m20)
+   With ib_seq in kit cells, the idle transient stopped with "timestep too
+   small" at a clock edge, at the node between the clock source's 1 kohm
+   and its buffer, at every corner. Gear and trapezoidal integration,
+   reltol 1e-3, maxord 2, gmin, 100 fF or 5 fF of input capacitance and a
+   driver without its resistor all stopped within the first 6 us. A step
+   bound of 0.2 ns, 1 Tohm shunts and a sine clock squared by its buffer
+   let the runs at tt_27, ss_m20, ff_85 and ss_85 through in 7 to 10
+   minutes each. The run at ff_m20 still stops at 4.9 us and gives no
+   figure. A bound of 0.1 ns did not finish within 10 minutes at ff_85.
 
 2.3 Power-down current at the fast corner (ff_85)
    One idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk running,

@@ -21,6 +21,7 @@ ROWS = [
     ("baseline_ratio",      "baseline step over this design's, stretch", "at least 5"),
     ("mismatch",            "output pair sigma, mean of 30 samples",    "at most 1 %"),
     ("quiescent",           "quiescent current, tt_27",                 "at most 6 uA"),
+    ("quiescent_corners",   "quiescent current, every corner",          "at most 6 uA"),
     ("power_down",          "power-down current, ff_85",                "at most 100 nA"),
     ("loop_phase_margin",   "OTA loop phase margin",                    "at least 45 deg"),
     ("startup",             "lowest output after a supply ramp",        "at least 0.525 uA"),
@@ -53,7 +54,8 @@ def main():
         if match:
             result = f"{match.group(1)} at {match.group(2)}"
         elif item["status"] == "error":
-            result = "none, the bench stopped"
+            corner = re.search(r"at ([a-z0-9_]+),", text)
+            result = "none, the bench stopped" + (f" at {corner.group(1)}" if corner else "")
         else:
             result = "none, " + text.split(";")[0]
         status = {"pass": "met", "fail": "unmet", "error": "no figure"}.get(item["status"], item["status"])
