@@ -3,7 +3,8 @@ ingotbias sleep
 * sleep.sp   Analog supply current and outputs in power-down
 * ---------------------------------------------------------------------------
 * pd comes from a buffer on dvdd, which may sit below vdd. Only vdd is
-* counted, so the figure holds the analog blocks alone.
+* counted, so the figure holds the analog blocks alone. The outputs must be
+* off here, so this bench has no band check.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}

@@ -16,6 +16,7 @@ XMB    out  inn  tail vss  sg13_lv_nmos w=12u l=5u ng=1
 * ---------------------------------------------------------------------------
 * Mirror load
 * ---------------------------------------------------------------------------
+* W/L 0.5 at 0.25 uA, out rests near pg's level
 XML1   da   da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
 XML2   out  da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
 

@@ -10,8 +10,11 @@
 * ---------------------------------------------------------------------------
 * Local inverters on vdd
 * ---------------------------------------------------------------------------
+* 0.15 um by 8 um, so a pd 0.24 V below vdd leaves it near off at ff_85,
+* at the price of about 70 ns on pdb's rise
 XIPP   pdb   pd    vdd  vdd  sg13_lv_pmos w=0.15u l=8u ng=1
 XIPN   pdb   pd    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1
+* fc is low in sleep, so this PMOS is fully on there and leaks nothing
 XIFP   fcb   fc    vdd  vdd  sg13_lv_pmos w=0.3u l=4u ng=1
 XIFN   fcb   fc    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1
 
@@ -42,12 +45,13 @@ XBNT   nbias pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 * Start-up kick
 * ---------------------------------------------------------------------------
 * The kick pulls pg down whenever arm is high and pd is low. A weak stack
-* pulls arm up, and a copy of MN1 at a MN1 at its density pulls it down
+* pulls arm up, and a copy of MN1 at its density pulls it down
 * once the core's current passes a few percent of its final value. na is
 * sensed because ngate lags the core by its 9 pF. Every sleep also
 * charges arm at once, so a short sleep cannot leave the kick disarmed.
+* charges arm within a few ns of pd rising
 XKAP   arm   pdb   vdd  vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1
-* pull-up stack, about 30 nA at tt_27, the start-up residual
+* pull-up stack, the start-up residual, 96 nA at tt_27 (operating point)
 XKU1   arm   vss   ku1  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XKU2   ku1   vss   ku2  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XKU3   ku2   vss   ku3  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
@@ -56,6 +60,7 @@ XKU5   ku4   vss   ku5  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XKU6   ku5   vss   vdd  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 * MN1's density, so it outweighs the pull-up once the core carries a few percent
 XKSN   arm   na    vss  vss  sg13_lv_nmos w=1u l=4u ng=1
+* a few uA on pg, enough to start the core within 0.2 us
 XKP1   pg    arm   kx   vss  sg13_lv_nmos w=0.3u l=2u ng=1
 XKP2   kx    pdb   vss  vss  sg13_lv_nmos w=0.5u l=1u ng=1
 
