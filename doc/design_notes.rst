@@ -128,9 +128,20 @@ corner named, with its cause and the fix now in the netlists.
    cells that stay powered, would leave those cells and the analog
    leakage, which still come to more than 100 nA at ff_85.
 
-3. Tools
+3. Crossing runs
+================
+
+The corners in CI hold slow and cold (ss_m20) and the passives against the
+transistors (ff_m20, ss_85). The remaining crossing, fast and hot at low
+supply, was run once outside CI with signoff sim at ff_85 and vdd 1.08 V.
+Every row that those benches hold was met there: loop phase margin 50.3
+degrees, start-up 1.41 uA, output headroom 44 mV, trap step 0.0020 %,
+analog sleep current 68 nA, and three of three wake cycles settling within
+3.88 us. main_typical does not apply at that corner.
+
+4. Tools
 ========
 
-3.1 Comparisons in ngspice's control language
+4.1 Comparisons in ngspice's control language
    A ``<`` or ``>`` in an ``if`` of a .control block is taken as a
    redirection and writes a file. The benches use ``lt`` and ``gt``.

@@ -153,6 +153,9 @@ shortest bench that shows it, and each that held is kept below.
      - Mismatch in the short fast-charge legs sets the line level at fc
        release and can delay settling past ready.
      - serious
-     - Open. The legs' diodes are 8.8 um2 each, and the wake bench has not
-       been run with mismatch yet.
+     - Open. Four fixed-seed samples of the wake bench at ss_m20 settled in
+       5.01 to 5.13 us against 5.08 us without mismatch, and the line
+       levels at fc release spread with a sigma near 20 mV (signoff sim
+       with four samples). The wake time misses at ss_m20 without mismatch
+       as well, so READY_CYCLES is not yet set from this run.
      - pending (wake bench with fixed-seed mismatch at ss_m20)
