@@ -27,7 +27,7 @@ pass yet is named as such, and its row stands in signoff/pending.
      - Two high-impedance nodes, pg and nb, in the OTA loop. A capacitor
        from pg to a rail gives 2 to 20 degrees at tt_27.
      - serious
-     - Miller capacitor Cc of 0.73 pF with Rz of 1.2 Mohm from pg to nb in
+     - Miller capacitor Cc of 0.49 pF with Rz of 1.2 Mohm from pg to nb in
        ib_core. The sourcing bank takes its own reference psrc, so pg
        carries the core's gates, the fast-charge copies and the two bias
        feeds only.
@@ -48,8 +48,9 @@ pass yet is named as such, and its row stands in signoff/pending.
      - ipd is vdd plus dvdd from the idle bench, with ib_seq as its
        synthesised netlist of kit cells and clk running. ib_seq gates its
        own clock with sg13g2_lgcp_1.
-     - idle bench, rows power_down (ff_85) and quiescent (tt_27), both
-       pending: the bench does not complete yet
+     - idle bench, rows quiescent (tt_27, met at 4.34 uA) and power_down
+       (ff_85, 538 nA, pending), and the project's row quiescent_corners,
+       which runs the bench at every corner (sign-off run in .ci/run)
    * - 4
      - A core that never starts passes relative figures.
      - serious

@@ -2,8 +2,9 @@
 * ib_core.sp   Constant-gm beta-multiplier core, K = 4
 * ---------------------------------------------------------------------------
 * Branch currents are 0.5 uA each at tt_27. MN1 and MN2 sit at gm/ID near
-* 17, MP1 to MP3 near 13. Each device's W L keeps its single-trap step under
-* 0.005 % at ss_m20 (shift 10.4 uV/um2 NMOS, 9.1 uV/um2 PMOS).
+* 15, MP1 to MP3 near 12 (operating point at tt_27). Each device's W L keeps
+* its single-trap step under 0.005 % at ss_m20 (shift 10.4 uV/um2 NMOS,
+* 9.1 uV/um2 PMOS), which the rtn bench confirms device by device.
 
 .subckt ib_core vdd vss pg na nb iref
 
@@ -20,7 +21,7 @@ XMN2d  nb  na  nr  vss  sg13_lv_nmos w=2u l=8u ng=1
 * ---------------------------------------------------------------------------
 * PMOS branch sources and output copy
 * ---------------------------------------------------------------------------
-* W/L 0.5 at 0.5 uA, 18 um2 keeps MP2's step (2.5 gm/ID) near 0.003 %
+* W/L 0.5 at 0.5 uA, 18 um2 keeps MP2's step (2.5 gm/ID) near 0.002 % at ss_m20
 XMP1   na  pg  vdd vdd  sg13_lv_pmos w=3u l=6u ng=1
 XMP2   nb  pg  vdd vdd  sg13_lv_pmos w=3u l=6u ng=1
 * two units, 1 uA into the sink reference diode
