@@ -133,7 +133,8 @@ shortest bench that shows it, and each that held is kept below.
      - serious
      - Every sleep charges the kick's arm node, the kick is cleared by the
        core's own current sensed at na, and a weak stack re-arms it. nb has
-       its own pull-down, and ngate's switch empties 9 pF in a short sleep.
+       its own pull-down, and ngate's switch takes its 9 pF to vss within
+       the 250 ns sleep (wake bench at tt_27, ss_m20 and ff_m20).
      - wake bench, third cycle after a wake that falls during fc and a
        250 ns sleep
    * - S2
