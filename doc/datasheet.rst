@@ -201,12 +201,13 @@ its row names.
      - met
 
 The wake transient of the first cycle is shown below for three corners
-(wake bench, same run). The dashed line marks the 5 us limit.
+(wake bench of a sign-off run of the same netlists in the work tree, whose
+figures equal those of the CI run). The dashed line marks the 5 us limit.
 
 .. image:: wake.png
 
-The output current over the supply range is shown below (supply bench,
-same run).
+The output current over the supply range is shown below (supply bench of
+the same run).
 
 .. image:: supply.png
 
