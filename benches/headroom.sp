@@ -1,11 +1,11 @@
 ingotbias headroom
 * ---------------------------------------------------------------------------
-* headroom.sp   Vds minus Vdsat of every output and bias device
+* headroom.sp   Vds minus Vdsat of every bank and bias device
 * ---------------------------------------------------------------------------
-* Only the smallest margin of the outputs and the OTA tail has a row. The
-* slow corners at 1.08 V are the ones that matter. A stacked unit is judged
-* by its upper device, which saturates. The references' cascodes sit in
-* triode by design, since their drains are the diode lines.
+* A stacked unit is judged by its upper device, which saturates first. The
+* bias diodes are printed only, since near threshold the model's Vdsat of a
+* diode can exceed its own Vgs. The reference diodes are judged, because
+* their drains set the lines that every unit copies.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
@@ -28,118 +28,42 @@ if i_low lt 0.525e-6 or i_low gt 1.9e-6
   echo "headroom: output not in band, $&i_low A"
   quit 1
 end
+
+* ---------------------------------------------------------------------------
+* Judged devices
+* ---------------------------------------------------------------------------
 let output_margin = 1e6
-let margin = 1e3*(abs(@n.xdut.xsink.xmc0.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc0.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_cascode0_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
+set judged_nmos = ( xsink.xmc0 xsink.xmc1 xsink.xmc2 xsink.xmc3 xsink.xmo0a xsink.xmo1a xsink.xmo2a xsink.xmo3a xsink.xmra xsink.xmcs xsink.xmsa xsink.xmpa xota.xmt1 xota.xmt2 )
+set judged_pmos = ( xsource.xmc0 xsource.xmc1 xsource.xmc2 xsource.xmc3 xsource.xmo0 xsource.xmo1 xsource.xmo2 xsource.xmo3 xsource.xmr xstart.xbnc xstart.xbnt )
+
+foreach device $judged_nmos
+  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
+  echo "headroom_$device = $&margin"
+  if margin lt output_margin
+    let output_margin = margin
+  end
 end
-let margin = 1e3*(abs(@n.xdut.xsink.xmo0a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo0a.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_unit0_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
+foreach device $judged_pmos
+  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
+  echo "headroom_$device = $&margin"
+  if margin lt output_margin
+    let output_margin = margin
+  end
 end
-let margin = 1e3*(abs(@n.xdut.xsink.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc1.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_cascode1_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
+
+* ---------------------------------------------------------------------------
+* Printed only
+* ---------------------------------------------------------------------------
+set printed_nmos = ( xsink.xmnc xsink.xmnb xota.xma xota.xmb )
+set printed_pmos = ( xsource.xmpu xsource.xmpc xcore.xmp1 xcore.xmp2 xcore.xmp3a xota.xml2 )
+foreach device $printed_nmos
+  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
+  echo "headroom_$device = $&margin"
 end
-let margin = 1e3*(abs(@n.xdut.xsink.xmo1a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo1a.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_unit1_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
+foreach device $printed_pmos
+  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
+  echo "headroom_$device = $&margin"
 end
-let margin = 1e3*(abs(@n.xdut.xsink.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc2.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_cascode2_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsink.xmo2a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo2a.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_unit2_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsink.xmc3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmc3.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_cascode3_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsink.xmo3a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmo3a.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_unit3_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmc0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc0.nsg13_lv_pmos[vdss]))
-echo "headroom_source_cascode0_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmo0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo0.nsg13_lv_pmos[vdss]))
-echo "headroom_source_unit0_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc1.nsg13_lv_pmos[vdss]))
-echo "headroom_source_cascode1_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmo1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo1.nsg13_lv_pmos[vdss]))
-echo "headroom_source_unit1_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc2.nsg13_lv_pmos[vdss]))
-echo "headroom_source_cascode2_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmo2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo2.nsg13_lv_pmos[vdss]))
-echo "headroom_source_unit2_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmc3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmc3.nsg13_lv_pmos[vdss]))
-echo "headroom_source_cascode3_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsource.xmo3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmo3.nsg13_lv_pmos[vdss]))
-echo "headroom_source_unit3_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xsink.xmrc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmrc.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_reference_cascode_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xsink.xmra.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmra.nsg13_lv_nmos[vdss]))
-echo "headroom_sink_reference_unit_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xsink.xmsc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmsc.nsg13_lv_nmos[vdss]))
-echo "headroom_isref_cascode_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xsink.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmsa.nsg13_lv_nmos[vdss]))
-echo "headroom_isref_unit_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xsink.xmpa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink.xmpa.nsg13_lv_nmos[vdss]))
-echo "headroom_ipcas_unit_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xsource.xmrc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmrc.nsg13_lv_pmos[vdss]))
-echo "headroom_source_reference_cascode_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xsource.xmr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.xmr.nsg13_lv_pmos[vdss]))
-echo "headroom_source_reference_unit_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xstart.xbnc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xstart.xbnc.nsg13_lv_pmos[vdss]))
-echo "headroom_ncas_feed_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xstart.xbnt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xstart.xbnt.nsg13_lv_pmos[vdss]))
-echo "headroom_nbias_feed_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xota.xmt1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmt1.nsg13_lv_nmos[vdss]))
-echo "headroom_ota_tail_mv = $&margin"
-if margin lt output_margin
-  let output_margin = margin
-end
-let margin = 1e3*(abs(@n.xdut.xota.xma.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xma.nsg13_lv_nmos[vdss]))
-echo "headroom_ota_input_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xcore.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp1.nsg13_lv_pmos[vdss]))
-echo "headroom_core_mp1_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[vdss]))
-echo "headroom_core_mp2_mv = $&margin"
-let margin = 1e3*(abs(@n.xdut.xcore.xmp3a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp3a.nsg13_lv_pmos[vdss]))
-echo "headroom_core_mp3_mv = $&margin"
 echo "output_margin_mv = $&output_margin"
 .endc
 .end

@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
-* ib_source.sp   Cascoded PMOS source bank and its bias diode
+* ib_source.sp   Cascoded PMOS source bank and its bias
 * ---------------------------------------------------------------------------
 * One mirror unit is W = 10 um, L = 6 um (60 um2, W/L 1.67), gm/ID near 14
 * at 1 uA and tt_27, 0.4 % sigma. The reference carries the outputs'
-* cascode.
+* cascode, so that the reference unit and the outputs see the same
+* source-drain voltage and the bank copies its input current exactly.
 
 .subckt ib_source vdd vss isref ipcas psrc pcas
 + isrc0 isrc1 isrc2 isrc3
@@ -11,7 +12,9 @@
 * ---------------------------------------------------------------------------
 * Reference diode, fed by isref
 * ---------------------------------------------------------------------------
-* isref and psrc are one net, joined by the top subcircuit
+* isref and psrc are one net, joined by the top subcircuit. The cascode
+* stays saturated, by 12 to 40 mV, because pcas sits 100 mV nearer vdd
+* than a true replica would put it.
 XMRC   isref pcas  kr   vdd  sg13_lv_pmos w=5u l=0.5u ng=1
 XMR    kr    psrc  vdd  vdd  sg13_lv_pmos w=10u l=6u ng=1
 
@@ -32,11 +35,15 @@ XMC3   isrc3 pcas  k3   vdd  sg13_lv_pmos w=5u l=0.5u ng=1
 XMO3   k3    psrc  vdd  vdd  sg13_lv_pmos w=10u l=6u ng=1
 
 * ---------------------------------------------------------------------------
-* Cascode bias diode, fed by ipcas
+* Cascode bias replica, fed by ipcas
 * ---------------------------------------------------------------------------
-* ipcas and pcas are joined by the top subcircuit
-* W/L 0.05, about 0.25 V beyond the cascodes' Vsg
-XMPC   ipcas pcas  vdd  vdd  sg13_lv_pmos w=0.5u l=10u ng=1
+* ipcas and pcas are joined by the top subcircuit. A unit and a cascode,
+* both diode connected, carry a quarter of the outputs' current. Their
+* quarter density puts pcas about 100 mV nearer vdd than a true replica
+* would, which keeps the NMOS copy below it saturated at ss_85 and still
+* leaves every output unit more than 50 mV out of saturation.
+XMPU   pu    pu    vdd  vdd  sg13_lv_pmos w=10u l=6u ng=1
+XMPC   ipcas pcas  pu   vdd  sg13_lv_pmos w=5u l=0.5u ng=1
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
