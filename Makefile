@@ -11,7 +11,7 @@ CORNERS := tt_27 ss_m20 ff_85 ff_m20 ss_85
 # The kit's ngspice start-up file picks its models by PDK.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build typ corners rtn baseline test ci layout
+.PHONY: all setup build typ corners crossings rtn baseline test ci layout
 
 all: build
 
@@ -41,6 +41,10 @@ typ: setup build
 
 corners: setup build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner || exit 1; done
+
+# Crossing corners outside sign-off; CI does not run this configuration.
+crossings: setup build
+	$(SIGNOFF) run crossings/ingotbias_crossings.toml
 
 rtn: setup
 	$(SIGNOFF) sim $(CONFIG) rtn --corner $(CORNER)
