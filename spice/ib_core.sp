@@ -60,6 +60,6 @@ XRZ8   z7  nb  vss  rppd w=0.5u l=300u b=0
 * ---------------------------------------------------------------------------
 XWPG   pg  vss  cparasitic c=10f
 XWNA   na  vss  cparasitic c=5f
-XWNB   nb  vss  cparasitic c=5f
+XWNB   nb  vss  cparasitic c=25f
 
 .ends ib_core
