@@ -17,9 +17,9 @@ Vfc    fc    0     0
 * Vbrk and Ibrk form the probe. Every load of pg, the core's gates, Cc and
 * the start-up block, sits on the far side, so both the nb and na paths
 * stay closed through it.
-Xcore   vdd 0 pg na nb ngate                             ib_core
-Xota    vdd 0 nb na pgo nbias                            ib_ota
-Xstart  vdd 0 pd fc pg na nb ngate ncas nbias psrc pcas  ib_start
+Xcore   vdd 0 pg na nb ngate nc nz                       ib_core
+Xota    vdd 0 nb na pgo nbias pdb                        ib_ota
+Xstart  vdd 0 pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb  ib_start
 Xsink   vdd 0 ngate psrc pcas ncas nbias ngate ncas nbias s0 s1 s2 s3  ib_sink
 Xsource vdd 0 psrc pcas psrc pcas o0 o1 o2 o3              ib_source
 Vbrk   pg    pgo   dc 0 ac 0

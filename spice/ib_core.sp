@@ -6,7 +6,7 @@
 * its single-trap step under 0.005 % at ss_m20 (shift 10.4 uV/um2 NMOS,
 * 9.1 uV/um2 PMOS), which the rtn bench confirms device by device.
 
-.subckt ib_core vdd vss pg na nb iref
+.subckt ib_core vdd vss pg na nb iref nc nz
 
 * ---------------------------------------------------------------------------
 * NMOS pair, 1 : 4
@@ -40,13 +40,13 @@ XR4    r3  vss vss  rppd w=0.5u l=65.5u b=0
 * ---------------------------------------------------------------------------
 * Miller compensation, pg to nb
 * ---------------------------------------------------------------------------
-* Cc splits the poles of pg and nb. Rz near 1.2 Mohm, about eight times
-* 1/gm of MP2, puts the left-half-plane zero onto the second pole.
-* 0.49 pF keeps Rz Cc near 0.6 us, which bounds the wake settling, at
-* about 48 degrees at the worst corner.
+* Cc splits the poles of pg and nb. Rz near 1.2 Mohm puts the left-half-
+* plane zero near the second pole. nc is a port, because ib_start holds
+* Cc's lower plate apart from Rz until the start-up latch clears.
 
-XCC    pg  nc       cap_cmim w=18u l=18u
-XRZ1   nc  z1  vss  rppd w=0.5u l=300u b=0
+* 0.38 pF, Rz Cc near 0.46 us
+XCC    pg  nc       cap_cmim w=16u l=16u
+XRZ1   nz  z1  vss  rppd w=0.5u l=300u b=0
 XRZ2   z1  z2  vss  rppd w=0.5u l=300u b=0
 XRZ3   z2  z3  vss  rppd w=0.5u l=300u b=0
 XRZ4   z3  z4  vss  rppd w=0.5u l=300u b=0
@@ -54,6 +54,16 @@ XRZ5   z4  z5  vss  rppd w=0.5u l=300u b=0
 XRZ6   z5  z6  vss  rppd w=0.5u l=300u b=0
 XRZ7   z6  z7  vss  rppd w=0.5u l=300u b=0
 XRZ8   z7  nb  vss  rppd w=0.5u l=300u b=0
+
+* ---------------------------------------------------------------------------
+* na load and pg damper
+* ---------------------------------------------------------------------------
+* 0.29 pF on na slows the core's positive path through MN2, which raised
+* the phase margin by about 8 degrees with a smaller Cc.
+XCNA   na  vss      cap_cmim w=14u l=14u
+* 0.36 Mohm and 0.38 pF damp pg near the unity-gain frequency
+XRD    pg  rd  vss  rppd w=0.5u l=700u b=0
+XCD    rd  vss      cap_cmim w=16u l=16u
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

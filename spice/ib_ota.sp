@@ -3,15 +3,15 @@
 * ---------------------------------------------------------------------------
 * inp sits on the mirror's diode side, so a rise of inp raises out.
 
-.subckt ib_ota vdd vss inp inn out nbias
+.subckt ib_ota vdd vss inp inn out nbias pdb
 
 * ---------------------------------------------------------------------------
 * Input pair
 * ---------------------------------------------------------------------------
-* weak inversion, gm/ID above 24 at 0.25 uA; 60 um2 each keeps the offset
-* and its trap shift below MN2's
-XMA    da   inp  tail vss  sg13_lv_nmos w=12u l=5u ng=1
-XMB    out  inn  tail vss  sg13_lv_nmos w=12u l=5u ng=1
+* weak inversion at 0.25 uA; 60 um2 each keeps the offset and its trap
+* shift below MN2's. W/L 9.6 lowers Vgs, so the tail keeps 50 mV of headroom.
+XMA    da   inp  tail vss  sg13_lv_nmos w=24u l=2.5u ng=1
+XMB    out  inn  tail vss  sg13_lv_nmos w=24u l=2.5u ng=1
 
 * ---------------------------------------------------------------------------
 * Mirror load
@@ -24,8 +24,10 @@ XML2   out  da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
 * Tail
 * ---------------------------------------------------------------------------
 * two units of the nbias diode, 0.5 uA
-XMT1   tail nbias vss vss  sg13_lv_nmos w=4u l=2u ng=1
-XMT2   tail nbias vss vss  sg13_lv_nmos w=4u l=2u ng=1
+XMT1   tail nbias ts  vss  sg13_lv_nmos w=4u l=2u ng=1
+XMT2   tail nbias ts  vss  sg13_lv_nmos w=4u l=2u ng=1
+* cut in sleep, where the tail path leaked 26 nA at ff_85
+XMTS   ts   pdb   vss vss  sg13_lv_nmos w=4u l=0.5u ng=1
 
 XWTL   tail vss  cparasitic c=3f
 XWDA   da   vss  cparasitic c=3f

@@ -5,7 +5,7 @@
 * local inverters use long, narrow PMOS devices that leak little when their
 * gate is a weak high.
 
-.subckt ib_start vdd vss pd fc pg na nb ngate ncas nbias psrc pcas
+.subckt ib_start vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb
 
 * ---------------------------------------------------------------------------
 * Local inverters on vdd
@@ -42,27 +42,85 @@ XBNC   ncas  pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 XBNT   nbias pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 
 * ---------------------------------------------------------------------------
+* Start-up latch
+* ---------------------------------------------------------------------------
+* arm is set by every sleep and cleared once per wake, so the kick cannot
+* fire again while awake, whatever the core does after it.
+
+* set in sleep
+XLS    arm   pdb   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+XLIP   armb  arm   vdd   vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1
+XLIN   armb  arm   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+* holds arm low once cleared; the pdb device stacks it off in sleep
+XLFN   arm   armb  lf    vss  sg13_lv_nmos w=0.15u l=1u ng=1
+XLFS   lf    pdb   vss   vss  sg13_lv_nmos w=0.15u l=1u ng=1
+
+* Keeper, 0.08 to 0.34 of the final branch current. Its long devices take
+* their gate from pd, so that they are off and free of gate current in sleep.
+XLK0   arm   armb  lk0   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XLK1   lk0   pd    lk1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XLK2   lk1   pd    lk2   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XLK3   lk2   pd    lk3   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XLK4   lk3   pd    lk4   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XLK5   lk4   pd    vdd   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+
+* clear, once the wake timer has run and na carries current
+XLRT   arm   tw    lr    vss  sg13_lv_nmos w=0.3u l=2u ng=1
+* W/L 2, several times MN1's, so the clear never waits on a slow corner
+XLRS   lr    na    vss   vss  sg13_lv_nmos w=2u l=1u ng=1
+
+* ---------------------------------------------------------------------------
+* Wake timer
+* ---------------------------------------------------------------------------
+* the clear comes 0.17 to 0.4 us after wake, once pg and na have pinned
+XWP1   tw    pd    wp1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XWP2   wp1   pd    wp2   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XWP3   wp2   pd    vdd   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+XWN    tw    pd    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XCW    tw    vss   cap_cmim w=8u l=8u
+
+* ---------------------------------------------------------------------------
 * Start-up kick
 * ---------------------------------------------------------------------------
-* The kick pulls pg down whenever arm is high and pd is low. A weak stack
-* pulls arm up, and a copy of MN1 at its density pulls it down
-* once the core's current passes a few percent of its final value. na is
-* sensed because ngate lags the core by its 9 pF. Every sleep also
-* charges arm at once, so a short sleep cannot leave the kick disarmed.
-* charges arm within a few ns of pd rising
-XKAP   arm   pdb   vdd  vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1
-* pull-up stack, the start-up residual, 96 nA at tt_27 (operating point)
-XKU1   arm   vss   ku1  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
-XKU2   ku1   vss   ku2  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
-XKU3   ku2   vss   ku3  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
-XKU4   ku3   vss   ku4  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
-XKU5   ku4   vss   ku5  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
-XKU6   ku5   vss   vdd  vdd  sg13_lv_pmos w=0.15u l=10u ng=1
-* MN1's density, so it outweighs the pull-up once the core carries a few percent
-XKSN   arm   na    vss  vss  sg13_lv_nmos w=1u l=4u ng=1
-* a few uA on pg, enough to start the core within 0.2 us
-XKP1   pg    arm   kx   vss  sg13_lv_nmos w=0.3u l=2u ng=1
-XKP2   kx    pdb   vss  vss  sg13_lv_nmos w=0.5u l=1u ng=1
+* While armed, a resistor draws a bounded current from pg into na, a PMOS
+* diode holds pg near its final level, and nb is tied to na. The core then
+* sits close to its final state with the loop open, so that Cc, whose lower
+* plate follows na meanwhile, takes its awake charge before the loop closes.
+
+* 450 um of rppd, so the kick tracks the core's I R
+XKR1   pg    kr1   vss   rppd w=0.5u l=130u b=0
+XKR2   kr1   kr2   vss   rppd w=0.5u l=130u b=0
+XKR3   kr2   kx    vss   rppd w=0.5u l=130u b=0
+XKP1   kx    arm   ky    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1
+* stacked and long, to leak little in sleep at ff_85
+XKP2   ky    pdb   kz    vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XKP3   kz    pdb   na    vss  sg13_lv_nmos w=0.5u l=1u ng=1
+
+* pg diode, twice MP1's W/L
+XPD    pg    pg    pds   vdd  sg13_lv_pmos w=3u l=3u ng=1
+XPDS   pds   armb  vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+
+* nb tied to na
+XNS    nb    arm   na    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---------------------------------------------------------------------------
+* Compensation capacitor switches
+* ---------------------------------------------------------------------------
+* Cc is shorted in sleep, follows na while armed and joins Rz once the
+* latch clears. The off switches between vdd and vss levels in sleep are
+* stacked 1 um devices, because a single 0.5 um one leaked 12 nA at ff_85.
+
+* Cc shorted in sleep
+XCS    nc    pdb   pg    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* lower plate on na while armed
+XCA    nc    arm   ca    vss  sg13_lv_nmos w=1u l=0.13u ng=1
+XCB    ca    pdb   cb    vss  sg13_lv_nmos w=1u l=1u ng=1
+XCE    cb    pdb   na    vss  sg13_lv_nmos w=1u l=1u ng=1
+
+* lower plate on Rz once cleared
+XCZ    nc    armb  cz    vss  sg13_lv_nmos w=1u l=1u ng=1
+XCY    cz    armb  nz    vss  sg13_lv_nmos w=1u l=1u ng=1
 
 * ---------------------------------------------------------------------------
 * Fast-charge legs on ngate
@@ -128,6 +186,7 @@ XFS3s  psrc  fcb   sd3   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 * ---------------------------------------------------------------------------
 XWPB   pdb   vss  cparasitic c=5f
 XWFB   fcb   vss  cparasitic c=5f
-XWAR   arm   vss  cparasitic c=2f
+XWAR   arm   vss  cparasitic c=10f
+XWAB   armb  vss  cparasitic c=10f
 
 .ends ib_start

@@ -7,13 +7,14 @@
 * ---------------------------------------------------------------------------
 * Core and loop
 * ---------------------------------------------------------------------------
-Xcore   vdd vss pg na nb ngate                         ib_core
-Xota    vdd vss nb na pg nbias                         ib_ota
+Xcore   vdd vss pg na nb ngate nc nz                   ib_core
+Xota    vdd vss nb na pg nbias pdb                     ib_ota
 
 * ---------------------------------------------------------------------------
 * Start-up and power-down
 * ---------------------------------------------------------------------------
-Xstart  vdd vss pd fc pg na nb ngate ncas nbias psrc pcas ib_start
+Xstart  vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb
++                                                      ib_start
 
 * ---------------------------------------------------------------------------
 * Mirror banks
