@@ -87,7 +87,7 @@ XCW    tw    vss   cap_cmim w=8u l=8u
 * sits close to its final state with the loop open, so that Cc, whose lower
 * plate follows na meanwhile, takes its awake charge before the loop closes.
 
-* 450 um of rppd, so the kick tracks the core's I R
+* 390 um of rppd, so the kick tracks the core's I R
 XKR1   pg    kr1   vss   rppd w=0.5u l=130u b=0
 XKR2   kr1   kr2   vss   rppd w=0.5u l=130u b=0
 XKR3   kr2   kx    vss   rppd w=0.5u l=130u b=0
@@ -96,8 +96,9 @@ XKP1   kx    arm   ky    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1
 XKP2   ky    pdb   kz    vss  sg13_lv_nmos w=0.5u l=1u ng=1
 XKP3   kz    pdb   na    vss  sg13_lv_nmos w=0.5u l=1u ng=1
 
-* pg diode, twice MP1's W/L
-XPD    pg    pg    pds   vdd  sg13_lv_pmos w=3u l=3u ng=1
+* pg diode, 1.3 times MP1's W/L, which put pg nearest its final level
+* over the five corners at the release
+XPD    pg    pg    pds   vdd  sg13_lv_pmos w=2u l=3u ng=1
 XPDS   pds   armb  vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 
 * nb tied to na
@@ -128,32 +129,32 @@ XCY    cz    armb  nz    vss  sg13_lv_nmos w=1u l=1u ng=1
 * Four legs add 4 uA at the reference density. Each leg copies MP3 at its
 * W/L from pg and feeds its own diode, so ngate stands at its final level
 * when fc falls. The copies are half MP3's size, because their gates load
-* pg, the loop's slow node. The short diodes are 1.46 times wider than the
-* sink unit's W/L, which matched their current to the reference's at tt_27.
+* pg, the loop's slow node. The short diodes have 1.6 times the sink unit's
+* W/L, which centred ngate's level at fc release over the five corners.
 * The switches are near minimum length, because the charge they inject into
 * ngate and psrc at fc release takes the line's own time constant to leave.
 XFG0s  fg0   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 XFG0a  ngate pg    fg0   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
 XFG0b  ngate pg    fg0   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG0d  gd0   ngate vss   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFG0d  gd0   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG0t  ngate fc    gd0   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XFG1s  fg1   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 XFG1a  ngate pg    fg1   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
 XFG1b  ngate pg    fg1   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG1d  gd1   ngate vss   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFG1d  gd1   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG1t  ngate fc    gd1   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XFG2s  fg2   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 XFG2a  ngate pg    fg2   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
 XFG2b  ngate pg    fg2   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG2d  gd2   ngate vss   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFG2d  gd2   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG2t  ngate fc    gd2   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XFG3s  fg3   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 XFG3a  ngate pg    fg3   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
 XFG3b  ngate pg    fg3   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG3d  gd3   ngate vss   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFG3d  gd3   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG3t  ngate fc    gd3   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---------------------------------------------------------------------------
@@ -162,22 +163,22 @@ XFG3t  ngate fc    gd3   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Four NMOS copies, sized as the ngate legs' diodes, pull 4 uA from psrc
 * into four extra PMOS diodes near the source unit's W/L.
 XFS0t  fs0   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS0n  psrc  ngate fs0   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFS0n  psrc  ngate fs0   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS0d  sd0   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS0s  psrc  fcb   sd0   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 XFS1t  fs1   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS1n  psrc  ngate fs1   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFS1n  psrc  ngate fs1   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS1d  sd1   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS1s  psrc  fcb   sd1   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 XFS2t  fs2   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS2n  psrc  ngate fs2   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFS2n  psrc  ngate fs2   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS2d  sd2   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS2s  psrc  fcb   sd2   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 XFS3t  fs3   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS3n  psrc  ngate fs3   vss  sg13_lv_nmos w=2.2u l=4u ng=1
+XFS3n  psrc  ngate fs3   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS3d  sd3   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS3s  psrc  fcb   sd3   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
