@@ -5,7 +5,10 @@ ingotbias headroom
 * A stacked unit is judged by its upper device, which saturates first. The
 * bias diodes are printed only, since near threshold the model's Vdsat of a
 * diode can exceed its own Vgs. The reference diodes are judged, because
-* their drains set the lines that every unit copies.
+* their drains set the lines that every unit copies. The source reference's
+* cascode is printed only: its drain is the diode line psrc, one Vsg below
+* vdd, so it cannot hold 50 mV while the units below the output cascodes
+* hold theirs at ff_85.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
@@ -55,7 +58,7 @@ end
 * Printed only
 * ---------------------------------------------------------------------------
 set printed_nmos = ( xsink.xmnc xsink.xmnb xota.xma xota.xmb )
-set printed_pmos = ( xsource.xmpu xsource.xmpc xcore.xmp1 xcore.xmp2 xcore.xmp3a xota.xml2 )
+set printed_pmos = ( xsource.xmrc xsource.xmpu xsource.xmpc xcore.xmp1 xcore.xmp2 xcore.xmp3a xota.xml2 )
 foreach device $printed_nmos
   let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
   echo "headroom_$device = $&margin"

@@ -13,8 +13,8 @@
 * Reference diode, fed by isref
 * ---------------------------------------------------------------------------
 * isref and psrc are one net, joined by the top subcircuit. The cascode
-* stays saturated, by 12 to 40 mV, because pcas sits 100 mV nearer vdd
-* than a true replica would put it.
+* stays saturated, by 15 to 39 mV over the five corners, because pcas sits
+* 100 mV nearer vdd than a true replica would put it.
 XMRC   isref pcas  kr   vdd  sg13_lv_pmos w=5u l=0.5u ng=1
 XMR    kr    psrc  vdd  vdd  sg13_lv_pmos w=10u l=6u ng=1
 
