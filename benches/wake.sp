@@ -16,11 +16,11 @@ Vld    vld   0     {vdd}
 * Pin drivers, 2 ns edges through 1 kohm, wake 60 ns off the clock edges
 * ---------------------------------------------------------------------------
 Vclk   clks  0     pulse(0 {dvdd} 0 2n 2n 123n 250n)
-Vrst   rsts  0     pwl(0 0 1u 0 1.002u {dvdd})
-Vwake  wakes 0     pwl(0 0  2.06u 0  2.062u {dvdd}  11.06u {dvdd}  11.062u 0
-+                  17.06u 0  17.062u {dvdd}  26.06u {dvdd}  26.062u 0
-+                  32.06u 0  32.062u {dvdd}  33.06u {dvdd}  33.062u 0
-+                  33.31u 0  33.312u {dvdd}  42.31u {dvdd}  42.312u 0)
+Vrst   rsts  0     pwl(0 0 0.5u 0 0.502u {dvdd})
+Vwake  wakes 0     pwl(0 0  1.06u 0  1.062u {dvdd}  7.56u {dvdd}  7.562u 0
++                  13.06u 0  13.062u {dvdd}  19.56u {dvdd}  19.562u 0
++                  25.06u 0  25.062u {dvdd}  26.06u {dvdd}  26.062u 0
++                  26.31u 0  26.312u {dvdd}  32.81u {dvdd}  32.812u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -54,7 +54,7 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
 + v(wakep) v(fc) v(ready) v(xdut.pg) v(xdut.ngate) v(xdut.psrc)
-tran 5n 48.31u
+tran 5n 38.31u
 write wake.raw
 .endc
 .end

@@ -20,7 +20,7 @@ from ibmeasure.worst import pick_worst
 WAKE_LIMIT   = 5e-6
 OFF_LIMIT    = 5e-6
 FINAL_WINDOW = 0.3e-6
-MIN_AWAKE    = 8e-6
+MIN_AWAKE    = 6e-6
 OUTPUTS      = ["vs0", "vs1", "vs2", "vs3", "vo0", "vo1", "vo2", "vo3"]
 
 

@@ -33,10 +33,10 @@ def wake_plot(corners, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner in corners:
         t, currents = load_outputs(os.path.join(SPEC, "wake", corner, "wake.raw"))
-        window = (t > 1.5e-6) & (t < 12e-6)
+        window = (t > 0.5e-6) & (t < 7.5e-6)
         for name in ("vs0", "vo0"):
             bank = "sink" if name.startswith("vs") else "source"
-            axes.plot(1e6 * (t[window] - 2.06e-6), 1e6 * currents[name][window], label=f"{corner} {bank} 0")
+            axes.plot(1e6 * (t[window] - 1.06e-6), 1e6 * currents[name][window], label=f"{corner} {bank} 0")
     axes.axvline(5.0, color="grey", linestyle="--", linewidth=0.8)
     finish(figure, axes, "time after wake (us)", "First wake cycle", output)
 
