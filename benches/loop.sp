@@ -45,6 +45,11 @@ XW5    o1    0     cparasitic c=200f
 XW6    o2    0     cparasitic c=200f
 XW7    o3    0     cparasitic c=200f
 
+* The start-up latch is bistable at DC. It starts cleared, as after every
+* wake, so that the first operating point converges without ngspice's
+* transient fallback.
+.nodeset v(xstart.arm)=0 v(xstart.armb)=1
+
 .options method=gear
 .control
 set num_threads=1
