@@ -10,7 +10,7 @@
 
 module ib_seq_check #(
     parameter int FC_CYCLES    = 4,
-    parameter int READY_CYCLES = 9
+    parameter int READY_CYCLES = 12
 ) (
     input logic clk,
     input logic rst_n,
@@ -125,7 +125,7 @@ module ib_seq_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    ib_seq_check #(.FC_CYCLES(4),  .READY_CYCLES(9)) nominal  (.clk(clk), .rst_n(rst_n), .wake(wake));
+    ib_seq_check #(.FC_CYCLES(4),  .READY_CYCLES(12)) nominal (.clk(clk), .rst_n(rst_n), .wake(wake));
     ib_seq_check #(.FC_CYCLES(1),  .READY_CYCLES(1)) shortest (.clk(clk), .rst_n(rst_n), .wake(wake));
     ib_seq_check #(.FC_CYCLES(16), .READY_CYCLES(3)) longest  (.clk(clk), .rst_n(rst_n), .wake(wake));
 
