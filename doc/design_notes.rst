@@ -62,17 +62,64 @@ corner named, with its cause and the fix now in the netlists.
    9 nA, which took the analog sleep current to 101.4 nA. Its PMOS is now
    0.15 um by 8 um, which gave 95.0 nA.
 
-2. Open failures
-================
+1.9 Sink reference and units near triode (ff_85, ff_m20)
+   The first bank's ncas diode, 0.2 um wide, did not track the units, and
+   left the sink units 7 mV above saturation at ff_m20 and the sink
+   reference unit in triode. The reference unit's drain can stand no
+   higher than its own gate, and with units of W/L 0.375 that gate sat only
+   44 mV above the unit's saturation voltage at ff_85. The sink unit is now
+   three 6 by 8 um devices (W/L 0.25), the sink reference is a plain diode,
+   and ncas comes from a copy of the output cascode standing on 0.94 Mohm
+   of rppd at 0.25 uA.
 
-2.1 Wake settling above 5 us (every corner but ff_85)
-   Cc holds about vdd in sleep (pg at vdd, nb at vss) and 0.24 to 0.43 V
-   awake. Its charge returns through Rz with a time constant near 0.9 us
-   and pulls nb down by more than the branch current, so the OTA drives pg
-   low and the core overshoots to 3 to 4 times its current during fc. The
-   outputs then settle in 4.5 to 7.0 us. Four attempts were simulated on
-   the wake bench at tt_27, and at ss_m20 where named, and none is in the
-   netlists.
+1.10 Copy of another shape (tt_27)
+   A copy into psrc of twice a unit's area, four 8.5 by 8.5 um devices of
+   the unit's W/L, carried 11 % more than a unit, and the between-bank
+   sigma read 11 %. Copies are now unit stacks.
+
+1.11 Quarter copies of narrow devices (tt_27)
+   The 0.25 uA copy feeding the pcas replica, two 1.25 by 10 um devices,
+   carries 24 % less than a quarter unit, and a 1.25 um wide PMOS replica
+   fed by it left the source units 2 mV above saturation at ss_m20. The
+   source bank's replica is now a 10 by 6 um unit and a 5 by 0.5 um
+   cascode at a quarter of the outputs' density, which also keeps the
+   NMOS copy 61 mV out of saturation at ss_85.
+
+1.12 Source reference without its cascode (tt_27)
+   With a plain diode as the source reference, the reference unit sat
+   136 mV further from saturation than the outputs, and the source bank
+   ran 0.58 % below the sink bank at tt_27. The mean square pair
+   difference over six samples rose from 0.62 to 0.89 %2. The cascode is
+   back on the source reference.
+
+2. Wake
+=======
+
+2.1 Wake settling above 5 us (fixed)
+   The first start-up settled in 4.5 to 7.0 us, 6.11 us at ff_m20 after
+   the 250 ns sleep. Cc held about vdd in sleep (pg at vdd, nb at vss)
+   against 0.24 to 0.43 V awake, so at wake the drop of pg was coupled into
+   nb, the OTA saw nb far below na and drove pg lower, and the core
+   overshot until Cc had recharged through Rz. The kick's pull-up carried
+   29 % of MN1's current at ff_m20, so every undershoot re-armed it, and
+   the OTA's tail, fed from pg, collapsed whenever the core was starved.
+
+   The start-up now in the netlists settles in 2.20 to 3.50 us on the
+   wake bench over the five corners (section 4 of the datasheet names the
+   run). A latch set by pd arms the kick in sleep. While armed, a PMOS
+   diode pins pg near its final level, 390 um of rppd draws the kick from
+   pg into na, nb is tied to na and Cc's lower plate follows na, so that
+   Cc takes close to its awake charge with the loop open. A timer and the
+   current in na clear the latch, Cc's plate joins Rz, and nothing
+   re-arms the kick while awake. Cc is shorted in sleep.
+
+   Every attempt is listed below with its cause. Attempts a to e belong to
+   the first landing and were run on the wake bench. Attempts f to ad
+   were run on the analog wake deck (the timing and loads of
+   benches/wake_analog.sp, pd and fc from sources), at ss_m20 and ff_m20
+   and at all five corners once promising. Attempts f to s followed a
+   Cc precharge, attempts t to ad a Cc charge held through sleep, and the
+   two were tried side by side.
 
    a. nb sleeping one PMOS threshold below vdd. nb stayed above na after
       the wake, and the kick and the OTA fought for several microseconds.
@@ -84,30 +131,102 @@ corner named, with its cause and the fix now in the netlists.
    d. pg joined to nb while fc is high, so that the core runs as a plain
       self-biased beta-multiplier during fast charge. Settling took 8.8 us
       at tt_27.
-
    e. The kick pulling pg onto a replica diode of two MP units fed by a
       long NMOS, with the precharge of attempt c and a weaker sense device.
-      This was the best start: 4.6 to 5.4 us over the five corners, all
-      three cycles passing at tt_27 and ss_85. It was not kept, because the
-      replica node floats once the kick ends, which lifted the rtn bench's
-      null floor to 0.009 %, and the wake and loop benches' operating
-      points then converged only through ngspice's transient fallback.
+      4.6 to 5.4 us over the five corners. The replica node floated once
+      the kick ended, which lifted the rtn bench's null floor to 0.009 %.
+   f. Cc on na from sleep, kick into nbias, na sensed. The drop of pg
+      pulled na to -0.35 V through Cc, the kick-biased OTA saw nb above na
+      and held pg up, and at ss_m20 the output was 0.004 uA at 7.9 us.
+   g. Cc shorted in sleep and joined to na at wake. Charge sharing lifted
+      na to 0.48 V at once and tripped the sense within 70 ns. The core
+      overshot and then sat starved at 0.05 uA (ff_m20) while Cc held nb
+      above na.
+   h. A half-size copy of MP1 over MN1 as the level for Cc's plate. The
+      0.3 by 0.13 um NMOS switches barely conducted at ss_m20, Cc's charge
+      lifted the copy's node to 0.45 to 0.5 V, and Cc was 0.1 to 0.17 V
+      short at the hand-off.
+   i. Trip on the OTA's own decision, a mirror copy against a share of the
+      tail. It fired when nb crossed na, with pg 0.15 V below its final
+      level, and the core was several times over its current.
+   j. pg diode and na sense without a timer. At ss_m20 the latch never
+      cleared and the output stuck at 0.44 uA. At ff_m20 the charge step
+      on na cleared it at once.
+   k. Timer-only clear with the OTA strongly biased during the kick. The
+      OTA sank pg hard while na was pumped, and pg overshot.
+   l. A tail floor, rppd from vdd into nbias while awake. ff_m20 died at
+      0.006 uA, because a stronger OTA holds a wrong decision harder.
+   m. A second precharge phase with nb tied to na through 200 to 300 kohm.
+      The core's imbalance is about 0.06 uA, so pg moved only 40 mV in
+      0.3 us, and with a tail boost the OTA slammed pg.
+   n. The kick from a 0.15 by 10 um NMOS. Its current spread 0.43 to 1.74
+      times the final current over the corners. rppd, now used, spreads
+      about two times.
+   o. Rz bypassed to damp the ringing. The loop went unstable (-68 degrees
+      at ff_m20).
+   p. The sleep replica stack of the plan. At a few nA it needs devices
+      about 250 times smaller than MP1 and MN1 and a bounded current that
+      sleep does not have. Analysed, not simulated.
+   q. Single short off-switches. The sleep current reached 91.3 nA at
+      ff_85, 11.8 nA of it in one 1 by 0.5 um NMOS. The switches are now
+      stacked 1 um devices.
+   r. The kick into vss, with na's cmim. na charged too slowly and the
+      clear came at 1.14 us at ss_m20.
+   s. The wider OTA pair before the damper on pg was enlarged. pm_deg fell
+      to 54.34 at ff_85.
+   t. The hold with a strong kick, switches closed at the trip. The kick
+      drove pg 0.2 to 0.3 V past its final level, and Cc's charge then
+      starved the core: 6.5 to 7.9 us.
+   u. Cc onto na during fc. ff_m20 took 4.56 and 5.89 us, and the
+      fast-charge margin fell to 45 degrees.
+   v. nb tied to na while armed, with a weaker kick. 4.1 to 5.7 us, because
+      na charges slowly through its gate capacitance.
+   w. The hold alone, with a trip at two thirds of MP1's current. Held
+      wakes took 2.9 to 3.7 us, but from the leaked state, Cc at zero,
+      3.7 to 7.9 us. The held charge at ff_85 drifted 2.0 mV in 1 ms and
+      29.6 mV in 20 ms, so it stands for sleeps of a few tens of
+      milliseconds at most.
+   x. A resistor and diode clamp on pg with Cc equalised while clamped. The
+      clamp's level was -13 to +59 mV off over the corners: up to 5.2 us.
+   y. An equalising window onto na with the OTA tail boosted. The loop
+      rang during the window: up to 4.66 us.
+   z. A window onto nb without Rz: unstable, 5.7 to 8 us. A window onto
+      ngate: 4.0 to 6.4 us.
+   aa. Rz partly bypassed after the trip. At ff_85 the core stayed at
+       0.03 uA.
+   ab. The core run as a plain beta-multiplier during the kick. It settled
+       with a time constant near 1.5 us and 17 % high.
+   ac. Windows of other lengths. Each of 4 by 2, 8 by 4 and 8 by 8 um ramp
+       capacitors failed one cold corner.
+   ad. The hold with a valid flag that picks an equalising window after a
+       lost hold. Every corner settled within 3.81 us on the wake bench,
+       but from Cc at zero ss_m20 took 4.15 us, the circuit was the more
+       complex of the two, and the OTA tail kept 26 to 51 mV of headroom
+       only. It was not kept.
+   ae. The kept start-up with the first landing's sink units, diode 3 by
+       3 um and leg diodes 2.2 by 4 um, settled in up to 3.88 us at
+       ss_m20, where ngate stood 29 mV high at fc release. The pg diode is
+       now 2 by 3 um and the leg diodes 1.6 by 4 um, which gave 2.11 to
+       3.52 us on the analog wake deck.
+   af. Leg diodes of 2 by 8 um, near the unit's shape, carried less than a
+       unit, and ngate stood 10 to 33 mV high at fc release: up to 4.13 us.
+   ag. PMOS leg copies of 3 by 6 um, MP3's own shape. Their gates loaded
+       pg, which then missed its level at fc release by up to 96 mV: up
+       to 4.73 us.
 
-   Two changes that did help are in the netlists. Cc went from 0.73 pF to
-   0.49 pF, which shortened Rz Cc to 0.6 us at a cost of about 8 degrees of
-   phase margin, and the fast-charge switches went to minimum length, so
-   that they inject less charge into ngate and psrc at fc release. Together
-   they took the worst settling from 7.0 us to 6.1 us. READY_CYCLES went
-   from 9 to 12, so that ready follows the settling where the settling
-   is under 4.7 us.
+2.2 Loop margin with a pessimistic nb load
+   With 25 fF on nb the first landing's loop kept 42 to 48 degrees. A
+   larger Cc raised it slowly (52 to 55 degrees at 1.0 pF) and Rz of 0.8
+   or 1.6 Mohm lowered it. The loop now keeps 59 to 69 degrees with Cc of
+   0.38 pF, 0.29 pF of cmim on na, which slows the core's positive path
+   through MN2, and a damper of 0.36 Mohm and 0.38 pF on pg. Part of the
+   margin comes from the kick's rppd hanging on pg, whose removal cost
+   about 6 degrees in a trial.
 
-   The start itself relaxes between the kick and the OTA, because a kick
-   strong enough to start the core within 0.2 us overshoots it, and the
-   overshoot lifts nb far above na. Attempt e shows the direction: a
-   bounded kick, a Cc precharge that leaves nb below na at the wake, and a
-   replica node that is held rather than left floating.
+3. Open failures
+================
 
-2.2 Idle transient stops at a clock edge (ff_m20)
+3.1 Idle transient stops at a clock edge (ff_m20)
    With ib_seq in kit cells, the idle transient stopped with "timestep too
    small" at a clock edge, at the node between the clock source's 1 kohm
    and its buffer, at every corner. Gear and trapezoidal integration,
@@ -118,7 +237,7 @@ corner named, with its cause and the fix now in the netlists.
    minutes each. The run at ff_m20 still stops at 4.9 us and gives no
    figure. A bound of 0.1 ns did not finish within 10 minutes at ff_85.
 
-2.3 Power-down current at the fast corner (ff_85)
+3.2 Power-down current at the fast corner (ff_85)
    One idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk running,
    about 50 nA of it from the clock gate's own clock input and the rest
    leakage of the synthesised cells, against 72 nA on vdd from the analog
@@ -128,7 +247,7 @@ corner named, with its cause and the fix now in the netlists.
    cells that stay powered, would leave those cells and the analog
    leakage, which still come to more than 100 nA at ff_85.
 
-3. Crossing runs
+4. Crossing runs
 ================
 
 The corners in CI hold slow and cold (ss_m20) and the passives against the
@@ -139,9 +258,9 @@ degrees, start-up 1.41 uA, output headroom 44 mV, trap step 0.0020 %,
 analog sleep current 68 nA, and three of three wake cycles settling within
 3.88 us. main_typical does not apply at that corner.
 
-4. Tools
+5. Tools
 ========
 
-4.1 Comparisons in ngspice's control language
+5.1 Comparisons in ngspice's control language
    A ``<`` or ``>`` in an ``if`` of a .control block is taken as a
    redirection and writes a file. The benches use ``lt`` and ``gt``.

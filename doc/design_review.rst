@@ -161,3 +161,186 @@ shortest bench that shows it, and each that held is kept below.
        with four samples). The wake time misses at ss_m20 without mismatch
        as well, so READY_CYCLES is not yet set from this run.
      - pending (wake bench with fixed-seed mismatch at ss_m20)
+
+3. Review of the first landing
+==============================
+
+The first landing was reviewed from a clean clone, with its wake, sleep and
+loop decks rerun with more nodes saved, and its measurement code, trap
+enumeration, model bench, tests and documents read. The findings on the
+start-up, the bank headroom, the loop and the mismatch figure are closed by
+the changed start-up, compensation and cascode bias. The others belong to
+the power-down work and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Third wake at ff_m20 after the 250 ns sleep took 6.11 us. The kick
+       fired seven times, because its pull-up was 29 % of MN1's current.
+       Cc slept at vdd against 0.23 to 0.40 V awake, and the OTA's tail
+       collapsed with pg.
+     - serious
+     - A latch set by pd arms the kick once per wake, and it clears only
+       when a timer has run and na carries current. While armed, a PMOS
+       diode pins pg near its final level, the kick's rppd draws a bounded
+       current from pg into na, nb is tied to na and Cc's lower plate
+       follows na, so Cc takes its awake charge with the loop open. Cc is
+       shorted in sleep. Nothing re-arms the kick while awake.
+     - wake bench at every corner (long, aborted and 250 ns sleeps), rows
+       wake_time and main_corners; rows wake_mismatch and
+       wake_mismatch_cycles with 8 samples at ss_m20 and ff_m20
+   * - R2
+     - Power-down current of 538 nA at ff_85, mostly the sequencer's
+       cells on dvdd.
+     - serious
+     - Open. The OTA tail is now cut in sleep, which took 19 nA off vdd.
+       The sequencer's switched rail is not built yet.
+     - idle bench, row power_down (pending)
+   * - R3
+     - Bench figures that flatter: window means over samples, and the sink
+       outputs' leakage from the load supply not reported.
+     - serious
+     - Open for the window mean and the output leakage. The headroom row
+       now judges every bank device (finding R4).
+     - pending
+   * - R4
+     - Sink units 7 mV above saturation at ff_m20, the sink reference unit
+       in triode. ncas came from a 0.2 um wide diode that did not track.
+     - serious
+     - ncas comes from a copy of the output cascode at the outputs' density
+       standing on rppd, so the units' drains sit at 3.4 times the core's
+       I R. pcas comes from a unit and a cascode, both diode connected, at
+       a quarter of the outputs' density. The sink unit has W/L 0.25, so
+       its reference diode keeps 50 mV at ff_85, and the sink reference has
+       no cascode. The source reference keeps its cascode, so that the
+       source bank copies its input exactly. That cascode is saturated by
+       15 to 39 mV only and is printed, not judged, because its drain is
+       the diode line psrc.
+     - headroom bench at every corner, row output_headroom at 50 mV over
+       every bank unit, reference, copy, output cascode, bias feed and the
+       OTA tail
+   * - R5
+     - Loop margin at ff_m20 fell to 43.5 degrees with 20 fF more on nb.
+     - serious
+     - nb carries 25 fF of estimated wire. Cc is 0.38 pF, na carries
+       0.29 pF of cmim, and pg a damper of 0.36 Mohm and 0.38 pF.
+     - loop bench, both modes, row loop_phase_margin
+   * - V1
+     - model_agreement compares a fit with its own data.
+     - serious
+     - Open.
+     - pending
+   * - V2
+     - The mismatch figure assumed eight independent outputs and read low.
+     - serious
+     - The bench prints pair_ms_pct2, the mean over the 28 pairs of the
+       squared difference over the mean, with within-bank and between-bank
+       sigmas beside it.
+     - mismatch bench, row mismatch (30 samples), tests/test_pairs.py
+   * - V3
+     - Documents with stale figures.
+     - minor
+     - Open for the power-down figures. The figures of this change name
+       their run.
+     - pending
+
+4. Review of the changed start-up, compensation and cascode bias
+================================================================
+
+The changed plan was handed, with the specification, to a reviewer who had
+no part in it and did not read the netlists. The reviewer worked the cases
+below with small ngspice models of its own, in which the switches, latch
+and kick were behavioural, and reported nine faults. The plan's circuits
+were then tried side by side on the same quick wake bench and corners, and
+the one in the netlists answers each finding as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A one-shot kick that clears on a fixed current leaves the core dead
+       when the OTA, fed from pg, has not taken over: 9 to 15 of 18 model
+       cases stayed below 5 % of final 8 us after wake.
+     - serious
+     - The kick is cleared only after a timer has run and na carries
+       current, and while armed the PMOS diode pins pg near its final level
+       and nb is tied to na, so the core runs near its final current when
+       the loop closes. If na never carries current, the kick stays on.
+     - wake bench at every corner and under 8 mismatch samples at ss_m20
+       and ff_m20, startup bench at every corner
+   * - P2
+     - A Cc precharged in sleep and joined to Rz at wake while pg is still
+       at vdd lifts nb, and the kick-biased OTA holds pg up: the latch
+       never cleared in 2 to 4 of 18 model cases.
+     - serious
+     - Cc is shorted in sleep and takes its charge while armed, with its
+       lower plate on na. It joins Rz only when the latch clears.
+     - wake bench, rows wake_time and main_corners
+   * - P3
+     - A charge held through sleep leaks toward Cc at vdd within 0.14 to
+       9 ms at ff_85, the state that the first landing failed from.
+     - serious
+     - The hold was tried (design notes, attempt H2) and not kept.
+     - design notes
+   * - P4
+     - A trip at a fixed fraction of the final current has no reference
+       that tracks the core: a weak PMOS stack spread 5.1 times over the
+       corners.
+     - serious
+     - The clear waits on a timer and on na, which the pinned pg sets near
+       its final level at every corner, and the keeper it must beat spans
+       0.08 to 0.34 of the final branch current.
+     - wake bench at every corner, crossing runs
+   * - P5
+     - The sink reference diode of the first landing's unit cannot hold
+       50 mV at ff_85, and the lower device of a stacked unit is in triode
+       by construction.
+     - serious
+     - The sink unit is three 6 by 8 um devices (W/L 0.25), which leaves
+       its reference diode 51 to 188 mV out of saturation. A stacked unit
+       is judged by its upper device.
+     - headroom bench, row output_headroom at 50 mV
+   * - P6
+     - Replicas at the outputs' W and L would each carry 1 uA and take the
+       quiescent current to 5.5 to 5.75 uA.
+     - minor
+     - Both replicas carry 0.25 uA at a quarter of the width.
+     - idle bench, row quiescent
+   * - P7
+     - A sleep replica stack for Cc's precharge has no bounded current in
+       sleep, and its switches tunnel.
+     - minor
+     - No replica stack is used. The kick and its switches are cut by pdb
+       in sleep, and the off switches are stacked 1 um devices.
+     - sleep bench, rows sleep_analog and sleep_split_supply
+   * - P8
+     - Eight mismatch samples find a 1 % failure with a probability of
+       only 7.7 %.
+     - minor
+     - Not fixed. The rows hold 8 samples at each cold corner, and the
+       nominal settling at those corners stays 1.4 us or more below the
+       specification's 5 us. A deterministic 3 sigma case on the kick's
+       sense device and the fast-charge legs is not built.
+     - rows wake_mismatch and wake_mismatch_cycles
+   * - P9
+     - The wake's phase against the 4 MHz clock moves fc and ready by up
+       to one clock period.
+     - minor
+     - READY_CYCLES stays 12, the largest count that keeps ready below
+       5 us when wake arrives just after a clock edge (4.94 us). The wake
+       bench places wake 60 ns after a clock edge, and the sequencer's
+       bench sweeps wake across a clock period.
+     - wake bench (ready_us), seq bench, row sequencer_bench

@@ -19,7 +19,7 @@ ROWS = [
     ("wake_time_stretch",   "wake to within 1 %, stretch",              "at most 2 us"),
     ("trap_step",           "worst step over 32 trap states",           "at most 0.05 %"),
     ("baseline_ratio",      "baseline step over this design's, stretch", "at least 5"),
-    ("mismatch",            "output pair sigma, mean of 30 samples",    "at most 1 %"),
+    ("mismatch",            "mean square pair difference, 30 samples",  "at most 1 %2"),
     ("quiescent",           "quiescent current, tt_27",                 "at most 6 uA"),
     ("quiescent_corners",   "quiescent current, every corner",          "at most 6 uA"),
     ("power_down",          "power-down current, ff_85",                "at most 100 nA"),
@@ -32,22 +32,21 @@ ROWS = [
     ("flow_hold_slack",     "sequencer hold slack",                     "at least 0 ns"),
     ("sleep_analog",        "analog vdd current in power-down",         "at most 100 nA"),
     ("sleep_split_supply",  "the same, dvdd 1.08 V, vdd 1.32 V, ff_85", "at most 100 nA"),
-    ("output_headroom",     "least Vds minus Vdsat of the outputs",     "at least 0 mV"),
+    ("output_headroom",     "least Vds minus Vdsat, bank and bias devices", "at least 50 mV"),
+    ("wake_mismatch",       "wake to within 1 %, 8 mismatch samples",   "at most 5 us"),
+    ("wake_mismatch_cycles", "wake cycles that pass, 8 mismatch samples", "at least 3"),
 ]
 
 
-def main():
-    report = json.load(open(sys.argv[1] if len(sys.argv) > 1 else REPORT))
+def rows(report):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    print("| Row | Figure | Limit | Result | Status |")
-    print("|---|---|---|---|---|")
     for name, about, limit in ROWS:
         item = items.get(name)
         if item is None:
             # stretch rows gate nothing and appear among the figures only
             value = report["figures"].get(f"spec.{name}")
             result = "not run" if value is None else f"{value:g}"
-            print(f"| {name} | {about} | {limit} | {result} | stretch, printed only |")
+            yield name, about, limit, result, "stretch, printed only"
             continue
         text = item["text"]
         match = re.match(r"([-0-9.e]+ ?[a-zA-Z%]*) \(.*?\) at ([a-z0-9_]+(?: dvdd=[0-9.]+)?)", text)
@@ -59,7 +58,23 @@ def main():
         else:
             result = "none, " + text.split(";")[0]
         status = {"pass": "met", "fail": "unmet", "error": "no figure"}.get(item["status"], item["status"])
-        print(f"| {name} | {about} | {limit} | {result} | {status} |")
+        yield name, about, limit, result, status
+
+
+def main():
+    arguments = [a for a in sys.argv[1:] if a != "--rst"]
+    report = json.load(open(arguments[0] if arguments else REPORT))
+
+    # Markdown for the README, or the datasheet's list-table with --rst
+    if "--rst" in sys.argv[1:]:
+        print(".. list-table::\n   :header-rows: 1\n")
+        for cells in [("Row", "Figure", "Limit", "Result", "Status"), *rows(report)]:
+            print("\n".join(f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)))
+        return
+    print("| Row | Figure | Limit | Result | Status |")
+    print("|---|---|---|---|---|")
+    for cells in rows(report):
+        print("| " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
