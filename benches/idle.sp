@@ -21,7 +21,7 @@ Vld    vld    0     {vdd}
 * source stopped the transient at the buffer's input at every corner.
 Vclk   clks  0     sin({0.5*dvdd} {0.5*dvdd} 4meg)
 Vrst   rsts  0     pwl(0 0 0.5u 0 0.502u {dvdd})
-Vwake  wakes 0     pwl(0 0 1.06u 0 1.062u {dvdd} 7.06u {dvdd} 7.062u 0)
+Vwake  wakes 0     pwl(0 0 1.06u 0 1.062u {dvdd} 6.56u {dvdd} 6.562u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -50,7 +50,7 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd)
-tran 0.2n 12u
+tran 0.2n 10u
 write idle.raw
 .endc
 .end

@@ -13,8 +13,8 @@ from ibmeasure.bench import check_band, load_outputs, window_mean
 from ibmeasure.rawfile import read_raw
 
 # awake after ready, and late in the sleep
-AWAKE  = (6.0e-6, 7.0e-6)
-ASLEEP = (9.5e-6, 12e-6)
+AWAKE  = (6.0e-6, 6.5e-6)
+ASLEEP = (8.5e-6, 10e-6)
 SOURCES = ["vo0", "vo1", "vo2", "vo3"]
 
 
