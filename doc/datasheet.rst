@@ -59,14 +59,30 @@ the analog top subcircuit ``ingotbias`` through kit buffers on dvdd.
 ============
 
 In sleep, pd is high. ib_start then pulls pg, psrc and pcas to vdd and na,
-nb, ngate, ncas and nbias to vss, and charges the start-up kick's arm node.
-A rising wake releases pd at once. The kick pulls pg down until the core's
-current, sensed at na, empties the arm node. ib_seq opens its clock gate,
-leaves its two-flop reset synchroniser after two clock edges, and raises fc
-for FC_CYCLES cycles (4). While fc is high, four legs on ngate and four on
-psrc charge the lines at the reference density. ready rises READY_CYCLES
-cycles (12) after fc falls, and the clock gate closes. A falling wake or
-rst_n clears fc and ready and raises pd without waiting for a clock edge.
+nb, ngate, ncas and nbias to vss, cuts the OTA's tail, shorts the Miller
+capacitor Cc and sets the start-up latch. A rising wake releases pd at
+once. While the latch is set, a PMOS diode holds pg near its final level,
+an rppd resistor draws a bounded kick current from pg into na, nb is tied
+to na and Cc's lower plate follows na, so that Cc takes close to its awake
+charge with the loop open. The latch clears once a timer of about 0.2 to
+0.4 us has run and na carries current. Cc's plate then joins its nulling
+resistor and the OTA closes the loop. Nothing sets the latch again before
+the next sleep.
+
+ib_seq opens its clock gate, leaves its two-flop reset synchroniser after
+two clock edges, and raises fc for FC_CYCLES cycles (4). While fc is high,
+four legs on ngate and four on psrc charge the lines at the reference
+density. ready rises READY_CYCLES cycles (12) after fc falls, 4.69 us
+after a wake that arrives 60 ns after a clock edge and 4.94 us at most,
+and the clock gate closes. A falling wake or rst_n clears fc and ready
+and raises pd without waiting for a clock edge.
+
+The cascodes of both banks take their gate voltages from replicas. ncas
+comes from a copy of the sink cascode standing on rppd, so that the sink
+units' drains sit at about 3.4 times the core's I R. pcas comes from a
+source unit and a source cascode, both diode connected, at a quarter of
+the outputs' density. The sink reference is a plain diode, and the source
+reference carries the outputs' cascode.
 
 4. Electrical characteristics
 =============================

@@ -72,17 +72,19 @@ pass yet is named as such, and its row stands in signoff/pending.
    * - 6
      - Output stacks leave saturation at ss_85.
      - serious
-     - Mirror units at gm/ID near 13 at tt_27, cascodes in weak inversion,
-       NMOS units of 150 um2, cascode bias diodes sized from the headroom
-       run.
+     - Mirror units at gm/ID near 15 at tt_27, cascodes in weak inversion,
+       NMOS units of 144 um2, cascode gates from replicas of the units
+       (finding R4).
      - headroom bench (Vds minus Vdsat of every output and bias device at
        every corner), supply and wake benches at ss_85 and ss_m20
    * - 7
      - The OTA tail shared MN1's gate and left saturation at ss_m20.
      - minor
      - The tail has its own diode nbias, fed by a copy from pg. The input
-       pair runs in weak inversion.
-     - headroom bench, headroom_ota_tail_mv at ss_m20 and tt_27
+       pair runs in weak inversion at W/L 9.6, so that the tail keeps
+       50 mV.
+     - headroom bench, row output_headroom, which judges the tail at every
+       corner
    * - 8
      - The trap budget left out MP1 and MP2.
      - minor
@@ -110,7 +112,7 @@ pass yet is named as such, and its row stands in signoff/pending.
        cycles_ok requires ready after the worst settle and before 5 us.
      - wake bench (cycles_ok), seq bench with wake edges swept across a
        clock period, row sequencer_bench, planted fault
-       tests/faults/ready_not_cleared.patch; cycles_ok is pending
+       tests/faults/ready_not_cleared.patch, row main_corners
 
 2. Second review of the plan
 ============================
@@ -131,10 +133,10 @@ shortest bench that shows it, and each that held is kept below.
      - A short sleep leaves the kick disarmed while nb floats above na, so
        ready rises with dead outputs.
      - serious
-     - Every sleep charges the kick's arm node, the kick is cleared by the
-       core's own current sensed at na, and a weak stack re-arms it. nb has
-       its own pull-down, and ngate's switch takes its 9 pF to vss within
-       the 250 ns sleep (wake bench at tt_27, ss_m20 and ff_m20).
+     - Every sleep sets the start-up latch within a few ns of pd rising,
+       and the latch clears only when its timer has run and na carries
+       current (finding R1). nb has its own pull-down, and ngate's switch
+       takes the line to vss within the 250 ns sleep.
      - wake bench, third cycle after a wake that falls during fc and a
        250 ns sleep
    * - S2
@@ -152,15 +154,15 @@ shortest bench that shows it, and each that held is kept below.
        same bench.
      - sleep bench, row sleep_split_supply at ff_85 with dvdd 1.08 V
    * - S4
-     - Mismatch in the short fast-charge legs sets the line level at fc
+     - Mismatch in the short fast-charge legs sets the line levels at fc
        release and can delay settling past ready.
      - serious
-     - Open. Four fixed-seed samples of the wake bench at ss_m20 settled in
-       5.01 to 5.13 us against 5.08 us without mismatch, and the line
-       levels at fc release spread with a sigma near 20 mV (signoff sim
-       with four samples). The wake time misses at ss_m20 without mismatch
-       as well, so READY_CYCLES is not yet set from this run.
-     - pending (wake bench with fixed-seed mismatch at ss_m20)
+     - Closed by the changed start-up. The wake bench runs with 8
+       fixed-seed mismatch samples at ss_m20 and ff_m20 in CI, and every
+       sample must settle within 5 us with ready after its own last
+       output. READY_CYCLES stays 12, the largest count that keeps ready
+       below 5 us at any phase of wake against the clock.
+     - rows wake_mismatch and wake_mismatch_cycles
 
 3. Review of the first landing
 ==============================

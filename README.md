@@ -82,6 +82,7 @@ The targets are listed below.
 |---|---|
 | `make typ` | wake bench at tt_27, three wake cycles |
 | `make corners` | wake bench at every corner |
+| `make crossings` | each changed block's shortest bench and the wake bench at the crossing corners, outside CI |
 | `make rtn CORNER=ss_m20` | 32 trap states, worst step and numerical floor |
 | `make baseline CORNER=ss_m20` | same enumeration on a minimum-size subthreshold beta-multiplier |
 | `make test` | Python tests of the measurement package and the netlists |
@@ -115,5 +116,6 @@ The Verilog-A model is model/ib_model.va.
 The sequencer is rtl/ib_seq.sv, with its build in mk/seq.mk and flow/. Benches
 are in benches/, the measurement package in ibmeasure/, the trap enumeration
 in scripts/, tests in tests/, and the sign-off configuration with the locked
-rows and the pending list in signoff/. The datasheet, the design review table
-and the design notes are in doc/.
+rows and the pending list in signoff/. The crossing corners have a
+configuration of their own in crossings/, which CI does not run. The
+datasheet, the design review table and the design notes are in doc/.
