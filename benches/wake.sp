@@ -50,6 +50,12 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .include $ROOT/benches/loads.sp
 
+* The sequencer's outputs are low at the operating point, so it is solved
+* awake, where the core and the start-up latch are bistable. 1 Tohm from
+* every node to ground gives the nodes between stacked off switches a DC
+* path; without it the operating point failed at fs 1.08 V 85 C.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)

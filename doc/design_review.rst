@@ -312,7 +312,7 @@ the one in the netlists answers each finding as shown.
        by construction.
      - serious
      - The sink unit is three 6 by 8 um devices (W/L 0.25), which leaves
-       its reference diode 51 to 188 mV out of saturation. A stacked unit
+       its reference diode 57 to 188 mV out of saturation. A stacked unit
        is judged by its upper device.
      - headroom bench, row output_headroom at 50 mV
    * - P6
