@@ -250,13 +250,95 @@ corner named, with its cause and the fix now in the netlists.
 4. Crossing runs
 ================
 
-The corners in CI hold slow and cold (ss_m20) and the passives against the
-transistors (ff_m20, ss_85). The remaining crossing, fast and hot at low
-supply, was run once outside CI with signoff sim at ff_85 and vdd 1.08 V.
-Every row that those benches hold was met there: loop phase margin 50.3
-degrees, start-up 1.41 uA, output headroom 44 mV, trap step 0.0020 %,
-analog sleep current 68 nA, and three of three wake cycles settling within
-3.88 us. main_typical does not apply at that corner.
+The corners in CI hold slow and cold (ss_m20), fast and hot (ff_85) and
+the passives against the transistors (ff_m20, ss_85). ``make crossings``
+runs the loop, start-up, headroom and sleep benches and the wake bench at
+eight more corners, from crossings/ingotbias_crossings.toml, with the
+limits of the sign-off rows. CI does not run it. The table below holds the
+figures of one such run on the netlists of this change. ss_m20_hv is ss at
+1.32 V and -20 C, ff_85_lv is ff at 1.08 V and 85 C, the skewed corners
+are at 1.08 V with typical passives, ss_m20_bcs is ss at 1.08 V and -20 C
+with res and cap bcs, and ff_85_wcs is ff at 1.32 V and 85 C with res and
+cap wcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop (deg)
+     - Start-up (uA)
+     - Headroom (mV)
+     - Sleep (nA)
+     - Wake (us)
+     - Cycles
+   * - ss_m20_hv
+     - 69.1
+     - 0.702
+     - 60.5
+     - 0.17
+     - 4.08
+     - 3
+   * - ff_85_lv
+     - 60.6
+     - 1.394
+     - 49.4
+     - 46.8
+     - 3.30
+     - 3
+   * - sf_m20
+     - 65.7
+     - 0.798
+     - 61.3
+     - 0.35
+     - 2.89
+     - 3
+   * - sf_85
+     - 62.8
+     - 1.235
+     - 67.6
+     - 8.3
+     - 3.09
+     - 3
+   * - fs_m20
+     - 65.7
+     - 0.789
+     - 54.6
+     - 0.35
+     - 3.05
+     - 3
+   * - fs_85
+     - 63.1
+     - 1.207
+     - 65.5
+     - 23.7
+     - 3.45
+     - 3
+   * - ss_m20_bcs
+     - 62.9
+     - 0.930
+     - 43.4
+     - 0.08
+     - 2.87
+     - 3
+   * - ff_85_wcs
+     - 59.5
+     - 1.039
+     - 43.4
+     - 49.3
+     - 3.28
+     - 3
+
+Every block works at every crossing, and every row of the specification
+that these benches hold is met. The wake at ss_m20_hv takes 4.08 us, which
+is within the specification's 5 us but over the 4.0 us that the schematic
+aims at. The headroom of 50 mV, a row of this project, is missed at three
+crossings and stands in signoff/pending: the quarter copy that feeds the
+pcas replica (43.4 mV at ss_m20_bcs), the sink reference diode (43.4 mV at
+ff_85_wcs) and the source reference unit (49.4 mV at ff_85_lv). Mending
+the first two moves margin away from the sink cascode at ss_85, which holds
+57.5 mV. In the first run of this configuration the wake bench's operating
+point failed at fs_85; the wake bench now has 1 Tohm shunts on its nodes
+(section 5.2), and the table holds the run after that change.
 
 5. Tools
 ========
@@ -264,3 +346,16 @@ analog sleep current 68 nA, and three of three wake cycles settling within
 5.1 Comparisons in ngspice's control language
    A ``<`` or ``>`` in an ``if`` of a .control block is taken as a
    redirection and writes a file. The benches use ``lt`` and ``gt``.
+
+5.2 Operating points with stacked off switches
+   The start-up block's stacked off switches leave nodes whose only DC
+   path is leakage, and its latch is bistable. The wake bench solves its
+   operating point awake, because the sequencer's outputs are low there,
+   and at fs_85 neither ngspice's gmin and source stepping nor its
+   transient fallback converged. 1 Tohm from every node to ground
+   (rshunt) let the fallback converge there, and the loop bench starts
+   its operating point with the latch cleared (.nodeset). Elsewhere the
+   loop, wake and headroom benches still reach some operating points
+   only through the transient fallback, which signoff notes. The loop
+   bench at tt_27 gave 66.44 degrees both from the fallback and from the
+   directly converged point.
