@@ -88,9 +88,11 @@ reference carries the outputs' cascode.
 =============================
 
 The figures below come from the sign-off run of section 6, on the
-schematic with estimated wire loads. Every output is loaded by a diode of its next
-stage and 0.2 pF of wire. Each figure is the worst over the corners that
-its row names.
+schematic with estimated wire loads and 25 fF on nb. Every output is
+loaded by a diode of its next stage and 0.2 pF of wire. Each figure is the
+worst over the corners that its row names. In the same run the mean
+within-bank pair sigma over the 30 mismatch samples was 0.51 % and the
+mean between-bank pair sigma 0.65 %.
 
 .. list-table::
    :header-rows: 1
@@ -103,82 +105,82 @@ its row names.
    * - main_typical
      - mean output current, tt_27
      - 0.95 to 1.05 uA
-     - 0.98768 uA at tt_27
+     - 0.97489 uA at tt_27
      - met
    * - main_corners
      - wake cycles that pass, of 3
      - at least 3
-     - 1 at ss_m20
-     - unmet
+     - 3 at tt_27
+     - met
    * - iout_low
      - lowest output current
      - at least 0.525 uA
-     - 0.70256 uA at ff_m20
+     - 0.6896 uA at ff_m20
      - met
    * - iout_high
      - highest output current
      - at most 1.9 uA
-     - 1.46664 uA at ss_85
+     - 1.45171 uA at ss_85
      - met
    * - supply_change
      - output change over 1.08 to 1.32 V
      - at most 2 %
-     - 0.2147 % at ss_85
+     - 0.1919 % at ss_85
      - met
    * - wake_time
      - wake to within 1 %
      - at most 5 us
-     - 6.1103 us at ff_m20
-     - unmet
+     - 3.5204 us at ss_m20
+     - met
    * - wake_time_stretch
      - wake to within 1 %, stretch
      - at most 2 us
-     - 6.1103
+     - 3.5204
      - stretch, printed only
    * - trap_step
      - worst step over 32 trap states
      - at most 0.05 %
-     - 0.00324799 % at ss_m20
+     - 0.00333908 % at ss_m20
      - met
    * - baseline_ratio
      - baseline step over this design's, stretch
      - at least 5
-     - 555.882
+     - 542.86
      - stretch, printed only
    * - mismatch
-     - output pair sigma, mean of 30 samples
-     - at most 1 %
-     - 0.7039283 % at tt_27
+     - mean square pair difference, 30 samples
+     - at most 1 %2
+     - 0.4088881 %2 at tt_27
      - met
    * - quiescent
      - quiescent current, tt_27
      - at most 6 uA
-     - 4.33917 uA at tt_27
+     - 4.26527 uA at tt_27
      - met
    * - quiescent_corners
      - quiescent current, every corner
      - at most 6 uA
-     - none, the bench stopped at ff_m20
+     - none, the bench stopped at ff_85
      - no figure
    * - power_down
      - power-down current, ff_85
      - at most 100 nA
-     - 537.8703 nA at ff_85
-     - unmet
+     - none, the bench stopped at ff_85
+     - no figure
    * - loop_phase_margin
      - OTA loop phase margin
      - at least 45 deg
-     - 47.9281 deg at ff_m20
+     - 59.06 deg at ff_85
      - met
    * - startup
      - lowest output after a supply ramp
      - at least 0.525 uA
-     - 0.70256 uA at ff_m20
+     - 0.68949 uA at ff_m20
      - met
    * - model_agreement
      - Verilog-A model against transistors
      - at most 2 %
-     - 0.0964627 % at ff_85
+     - 0.101112 % at ff_85
      - met
    * - sequencer_bench
      - sequencer bench failures
@@ -203,22 +205,32 @@ its row names.
    * - sleep_analog
      - analog vdd current in power-down
      - at most 100 nA
-     - 72.5466 nA at ff_85
+     - 49.4064 nA at ff_85
      - met
    * - sleep_split_supply
      - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
      - at most 100 nA
-     - 75.4735 nA at ff_85 dvdd=1.08
+     - 53.1324 nA at ff_85 dvdd=1.08
      - met
    * - output_headroom
-     - least Vds minus Vdsat of the outputs
-     - at least 0 mV
-     - 7.37618 mV at ff_m20
+     - least Vds minus Vdsat, bank and bias devices
+     - at least 50 mV
+     - 51.3095 mV at ff_85
+     - met
+   * - wake_mismatch
+     - wake to within 1 %, 8 mismatch samples
+     - at most 5 us
+     - 3.664 us at ss_m20 sample 4
+     - met
+   * - wake_mismatch_cycles
+     - wake cycles that pass, 8 mismatch samples
+     - at least 3
+     - 3 at ss_m20 sample 1
      - met
 
 The wake transient of the first cycle is shown below for three corners
-(wake bench of a sign-off run of the same netlists in the work tree, whose
-figures equal those of the CI run). The dashed line marks the 5 us limit.
+(wake bench of the CI run of section 6, plotted by
+scripts/plot_datasheet.py). The dashed line marks the 5 us limit.
 
 .. image:: wake.png
 
@@ -241,9 +253,12 @@ beta-multiplier, enumerated the same way.
 ===============
 
 The figures of section 4 were made by ``signoff run signoff/ingotbias.toml``
-in ``.ci/run``, at the five corners tt_27, ss_m20, ff_85, ff_m20 and ss_85,
-with 30 fixed-seed mismatch samples at tt_27. Every figure comes from the
-schematic, since no block is drawn yet, except model_agreement, which
-compares the Verilog-A model with the transistors at each corner, and the
-three flow rows, which come from the sequencer's routed layout. The
-sequencer's bench and reset test run in Icarus.
+in ``.ci/run``, run in a fresh clone of commit 2559a6f, at the five
+corners tt_27, ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed
+mismatch samples at tt_27 and 8 fixed-seed samples of the wake bench at
+ss_m20 and ff_m20. Every figure comes from the schematic, since no block
+is drawn yet, except model_agreement, which compares the Verilog-A model
+with the transistors at each corner, and the three flow rows, which come
+from the sequencer's routed layout. The sequencer's bench and reset test
+run in Icarus. The idle bench stopped with timestep too small at ff_85 in
+that run, so power_down and quiescent_corners have no figure there.

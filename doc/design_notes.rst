@@ -104,7 +104,7 @@ corner named, with its cause and the fix now in the netlists.
    29 % of MN1's current at ff_m20, so every undershoot re-armed it, and
    the OTA's tail, fed from pg, collapsed whenever the core was starved.
 
-   The start-up now in the netlists settles in 2.20 to 3.50 us on the
+   The start-up now in the netlists settles in 2.20 to 3.52 us on the
    wake bench over the five corners (section 4 of the datasheet names the
    run). A latch set by pd arms the kick in sleep. While armed, a PMOS
    diode pins pg near its final level, 390 um of rppd draws the kick from

@@ -49,7 +49,7 @@ def rows(report):
             yield name, about, limit, result, "stretch, printed only"
             continue
         text = item["text"]
-        match = re.match(r"([-0-9.e]+ ?[a-zA-Z%]*) \(.*?\) at ([a-z0-9_]+(?: dvdd=[0-9.]+)?)", text)
+        match = re.match(r"([-0-9.e]+ ?(?:%2|[a-zA-Z%]*)) \(.*?\) at ([a-z0-9_]+(?: dvdd=[0-9.]+| sample [0-9]+)?)", text)
         if match:
             result = f"{match.group(1)} at {match.group(2)}"
         elif item["status"] == "error":
