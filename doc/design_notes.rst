@@ -226,16 +226,36 @@ corner named, with its cause and the fix now in the netlists.
 3. Open failures
 ================
 
-3.1 Idle transient stops at a clock edge (ff_m20)
+3.1 Idle transient stops at a clock edge (ff_85)
    With ib_seq in kit cells, the idle transient stopped with "timestep too
    small" at a clock edge, at the node between the clock source's 1 kohm
    and its buffer, at every corner. Gear and trapezoidal integration,
    reltol 1e-3, maxord 2, gmin, 100 fF or 5 fF of input capacitance and a
    driver without its resistor all stopped within the first 6 us. A step
    bound of 0.2 ns, 1 Tohm shunts and a sine clock squared by its buffer
-   let the runs at tt_27, ss_m20, ff_85 and ss_85 through in 7 to 10
-   minutes each. The run at ff_m20 still stops at 4.9 us and gives no
-   figure. A bound of 0.1 ns did not finish within 10 minutes at ff_85.
+   let the runs at tt_27, ss_m20, ff_85 and ss_85 of the first landing
+   through, and the run at ff_m20 stopped at 4.9 us.
+
+   With the start-up of this change, the CI run of commit 2559a6f gave a
+   figure at ff_m20 and stopped at ff_85 at 3.6 us. The stop moves with
+   the step sequence: the same deck at ff_85 ran through to 5 us when only
+   its end time was changed. Runs made outside CI with a step bound of
+   1 ns (with the sine clock, with a 2 ns pulse clock, and with reltol
+   1e-4), with maxord 1, with itl4 100, abstol 1e-10 or gmin 1e-10, each
+   stopped at one or more corners, and a deck holding only the sequencer,
+   its buffers and the pin drivers stopped as well. The fault lies with the
+   kit cells' transients, not with the analog blocks. Mending the bench's
+   clock driver is left to the power-down work.
+
+3.3 Idle bench past its time-out (tt_27)
+   In the first full sign-off run of this change the idle run at tt_27 had
+   not finished after 25 minutes. It ran beside the 16 new mismatch runs of
+   the wake bench, and the start-up block's extra nodes made a 3 us stretch
+   of the deck 20 % slower (4.1 against 3.4 minutes, run alone). The idle
+   windows were shortened (quiescent 6.0 to 6.5 us, power-down 8.5 to
+   10 us, 10 us in all) and the idle and wake benches are listed first, so
+   that their runs start first. The CI run of commit 2559a6f then took
+   20 min 36 s.
 
 3.2 Power-down current at the fast corner (ff_85)
    One idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk running,

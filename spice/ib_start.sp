@@ -49,6 +49,7 @@ XBNT   nbias pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 
 * set in sleep
 XLS    arm   pdb   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+* minimum inverter, since arm changes only once a wake
 XLIP   armb  arm   vdd   vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLIN   armb  arm   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 * holds arm low once cleared; the pdb device stacks it off in sleep
@@ -65,6 +66,7 @@ XLK4   lk3   pd    lk4   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XLK5   lk4   pd    vdd   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 
 * clear, once the wake timer has run and na carries current
+* long, so that the na device below sets the clear strength
 XLRT   arm   tw    lr    vss  sg13_lv_nmos w=0.3u l=2u ng=1
 * W/L 2, several times MN1's, so the clear never waits on a slow corner
 XLRS   lr    na    vss   vss  sg13_lv_nmos w=2u l=1u ng=1
@@ -76,6 +78,8 @@ XLRS   lr    na    vss   vss  sg13_lv_nmos w=2u l=1u ng=1
 XWP1   tw    pd    wp1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XWP2   wp1   pd    wp2   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XWP3   wp2   pd    vdd   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+* resets the timer in sleep; 0.1 pF against three 0.15 by 10 um PMOS
+* sets its time
 XWN    tw    pd    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XCW    tw    vss   cap_cmim w=8u l=8u
 
@@ -91,6 +95,7 @@ XCW    tw    vss   cap_cmim w=8u l=8u
 XKR1   pg    kr1   vss   rppd w=0.5u l=130u b=0
 XKR2   kr1   kr2   vss   rppd w=0.5u l=130u b=0
 XKR3   kr2   kx    vss   rppd w=0.5u l=130u b=0
+* 0.5 by 0.5 um, small beside the resistor, which sets the kick current
 XKP1   kx    arm   ky    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1
 * stacked and long, to leak little in sleep at ff_85
 XKP2   ky    pdb   kz    vss  sg13_lv_nmos w=0.5u l=1u ng=1
@@ -99,9 +104,10 @@ XKP3   kz    pdb   na    vss  sg13_lv_nmos w=0.5u l=1u ng=1
 * pg diode, 1.3 times MP1's W/L, which put pg nearest its final level
 * over the five corners at the release
 XPD    pg    pg    pds   vdd  sg13_lv_pmos w=2u l=3u ng=1
+* short and 1 um wide, so it drops little beside the diode
 XPDS   pds   armb  vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 
-* nb tied to na
+* nb tied to na; minimum size, it carries only their offset
 XNS    nb    arm   na    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---------------------------------------------------------------------------
@@ -111,10 +117,11 @@ XNS    nb    arm   na    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * latch clears. The off switches between vdd and vss levels in sleep are
 * stacked 1 um devices, because a single 0.5 um one leaked 12 nA at ff_85.
 
-* Cc shorted in sleep
+* Cc shorted in sleep; minimum size, it only equalises the plates
 XCS    nc    pdb   pg    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* lower plate on na while armed
+* lower plate on na while armed, 1 um wide so that it follows na
+* within the kick
 XCA    nc    arm   ca    vss  sg13_lv_nmos w=1u l=0.13u ng=1
 XCB    ca    pdb   cb    vss  sg13_lv_nmos w=1u l=1u ng=1
 XCE    cb    pdb   na    vss  sg13_lv_nmos w=1u l=1u ng=1
