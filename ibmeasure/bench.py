@@ -25,10 +25,27 @@ def load_outputs(path, probes=PROBES):
 
 
 def window_mean(t, y, start, stop):
-    inside = (t > start) & (t <= stop)
+    """Time average of y over (start, stop], by the trapezoid rule.
+
+    The adaptive time points crowd at edges, so a plain mean of the samples
+    would weigh the edges far above their share of the window.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not stop > start:
+        raise SystemExit(f"window ({start:.4g}, {stop:.4g}] is empty")
+    if start < t[0] or stop > t[-1]:
+        raise SystemExit(f"window ({start:.4g}, {stop:.4g}] leaves the run "
+                         f"({t[0]:.4g}, {t[-1]:.4g})")
+    inside = (t > start) & (t < stop)
     if np.count_nonzero(inside) < 3:
         raise SystemExit(f"window ({start:.4g}, {stop:.4g}] holds fewer than 3 points")
-    return float(np.mean(y[inside]))
+
+    # window ends interpolated, so each point weighs its own time span
+    times  = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    area   = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (stop - start))
 
 
 def check_band(values, bench, band=BAND):
