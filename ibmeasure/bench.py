@@ -34,7 +34,9 @@ def window_mean(t, y, start, stop):
     y = np.asarray(y, dtype=float)
     if not stop > start:
         raise SystemExit(f"window ({start:.4g}, {stop:.4g}] is empty")
-    if start < t[0] or stop > t[-1]:
+    # the last time point may fall a rounding short of the stop time
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
         raise SystemExit(f"window ({start:.4g}, {stop:.4g}] leaves the run "
                          f"({t[0]:.4g}, {t[-1]:.4g})")
     inside = (t > start) & (t < stop)

@@ -64,3 +64,9 @@ def test_empty_window_fails():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(SystemExit):
         window_mean(t, t, 0.5e-6, 0.5e-6)
+
+
+def test_stop_a_rounding_past_the_last_point():
+    t = np.linspace(0, 10e-6, 101)
+    t[-1] = 10e-6 * (1 - 1e-12)
+    assert window_mean(t, np.ones_like(t), 8.5e-6, 10e-6) == pytest.approx(1.0)
