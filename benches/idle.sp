@@ -2,9 +2,9 @@ ingotbias idle
 * ---------------------------------------------------------------------------
 * idle.sp   Supply current awake and in power-down
 * ---------------------------------------------------------------------------
-* ib_seq is its synthesised netlist of kit cells here, so its dvdd current
-* is real, and clk keeps running through the sleep. The pin drivers sit on
-* their own supply dvddin and are not counted.
+* ib_seq is its synthesised netlist of kit cells on the switched rail here,
+* so its dvdd current is real, and clk keeps running through the sleep.
+* The pin drivers sit on their own supply dvddin and are not counted.
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -30,26 +30,27 @@ XBrst  rstp  rstr  dvddin 0  sg13g2_buf_1
 XBwake wakep waker dvddin 0  sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
-* Sequencer in kit cells, its output buffers and the circuit
+* Always-on gates, sequencer in kit cells on the switched rail
 * ---------------------------------------------------------------------------
 .include $ROOT/build/seq/ib_seq.spice
-Xseq   dvdd 0 clkp rstp wakep pdv fcv readyv  ib_seq
-XBpd   pd    pdv    dvdd 0  sg13g2_buf_1
-XBfc   fc    fcv    dvdd 0  sg13g2_buf_1
-XBrdy  ready readyv dvdd 0  sg13g2_buf_1
+Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sfc sready pd fc ready  ib_rail
+Xseq   vsw 0 sclk srst sfc sready  ib_seq
+* ready pin load
+XWRD   ready 0 cparasitic c=50f
 
 .include $ROOT/spice/ingotbias.sp
 .include $ROOT/benches/loads.sp
 Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 * The transistor flops stall the step control at clock edges unless the
-* step stays at 0.2 ns or less. reltol 1e-3 and a 1 Tohm shunt on every
-* node help as well, and the shunts and gmin add well under 1 nA.
-.options reltol=1e-3 rshunt=1e12 gmin=1e-12
+* step stays at 0.2 ns or less. reltol 1e-3, a 1 Tohm shunt and 10 fF on
+* every node help as well; without the 10 fF the run stopped at a clock
+* edge. The shunts and gmin add well under 1 nA.
+.options reltol=1e-3 rshunt=1e12 gmin=1e-12 cshunt=1e-14
 
 .control
 set num_threads=1
-save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd)
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd) v(vsw)
 tran 0.2n 10u
 write idle.raw
 .endc

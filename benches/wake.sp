@@ -29,18 +29,20 @@ XBrst  rstp  rstr  dvdd 0  sg13g2_buf_1
 XBwake wakep waker dvdd 0  sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
-* Sequencer in d_cosim
+* Always-on gates in transistors, sequencer in d_cosim
 * ---------------------------------------------------------------------------
+* d_cosim draws no supply, so the switched rail carries only its own
+* decoupling here; the idle bench holds the sequencer's cells on it.
+Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sfc sready pd fc ready  ib_rail
+XWRD   ready 0 cparasitic c=50f
+
 * One threshold, so that an edge never hands the flops an unknown level
 .model tobits   adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
 .model tovolts  dac_bridge out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=1n t_fall=1n
 .model seqmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ib_seq.vvp"]
-Abits  [clkp rstp wakep] [dclk drst dwake] tobits
-Aseq   [dclk drst dwake] [dpd dfc dready] seqmodel
-Avolts [dpd dfc dready] [pdv fcv readyv] tovolts
-XBpd   pd    pdv    dvdd 0  sg13g2_buf_1
-XBfc   fc    fcv    dvdd 0  sg13g2_buf_1
-XBrdy  ready readyv dvdd 0  sg13g2_buf_1
+Abits  [sclk srst] [dclk drst] tobits
+Aseq   [dclk drst] [dfc dready] seqmodel
+Avolts [dfc dready] [sfc sready] tovolts
 
 * ---------------------------------------------------------------------------
 * Circuit
@@ -59,7 +61,7 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
-+ v(wakep) v(fc) v(ready) v(xdut.pg) v(xdut.ngate) v(xdut.psrc)
++ v(wakep) v(fc) v(ready) v(pd) v(vsw) v(xdut.pg) v(xdut.ngate) v(xdut.psrc)
 tran 5n 38.31u
 write wake.raw
 .endc

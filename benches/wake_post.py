@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
+from ibmeasure.bench import crossings
 from ibmeasure.rawfile import read_raw
 from ibmeasure.settling import SettlingError, settle_time, turn_off_time
 from ibmeasure.worst import pick_worst
@@ -22,18 +23,6 @@ OFF_LIMIT    = 5e-6
 FINAL_WINDOW = 0.3e-6
 MIN_AWAKE    = 6e-6
 OUTPUTS      = ["vs0", "vs1", "vs2", "vs3", "vo0", "vo1", "vo2", "vo3"]
-
-
-def crossings(t, y, level, rising):
-    above = y > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    found = []
-    for i in edges:
-        if bool(above[i + 1]) != rising:
-            continue
-        fraction = (level - y[i]) / (y[i + 1] - y[i])
-        found.append(t[i] + fraction * (t[i + 1] - t[i]))
-    return found
 
 
 def main():

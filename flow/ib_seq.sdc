@@ -24,22 +24,22 @@ set_timing_derate -late  1.05
 # Inputs
 # ---------------------------------------------------------------------------
 
-set async_inputs [get_ports {wake rst_n}]
+set async_inputs [get_ports rst_n]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $async_inputs
 set_input_delay  0.0 -clock clk $async_inputs
 
-# wake and rst_n are asynchronous. Their release may reach the clock gate
-# and the flops at any point of the cycle: the two-stage synchroniser
-# settles it, and the phase flops hold while run is low, so no path from
-# them is timed.
+# rst_n comes from the always-on gates and is asynchronous. Its release
+# may reach the clock gate and the flops at any point of the cycle: the
+# two-stage synchroniser settles it, and the phase flops hold while run is
+# low, so no path from it is timed.
 set_false_path -from $async_inputs
 
 # ---------------------------------------------------------------------------
 # Outputs
 # ---------------------------------------------------------------------------
 
-# pd, fc and ready drive switch gates of the analog blocks; a fifth of the
-# period is left outside for them.
+# fc and ready pass the always-on output gates; a fifth of the period is
+# left outside for them.
 set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 set_load         0.01 [all_outputs]

@@ -92,9 +92,7 @@ if {![string is integer -strict $antenna_count]} {
 # ---------------------------------------------------------------------------
 
 # A register off the gated clock or an endpoint without a constraint would
-# leave its slack out of the worst figures instead of failing them. pd is
-# the one exception: a gate of the asynchronous inputs alone, so no clock
-# reaches it.
+# leave its slack out of the worst figures instead of failing them.
 # multiple clocks, no clock, unconstrained endpoints, loops, generated clocks
 set timing_errors [sta::check_timing_cmd 0 0 1 1 1 1 1]
 foreach timing_error $timing_errors {
@@ -102,9 +100,7 @@ foreach timing_error $timing_errors {
     set objects [lrange $timing_error 1 end]
     puts $message
     puts "  $objects"
-    if {![string match "*unconstrained endpoint*" $message] || $objects ne "pd"} {
-        error "report.tcl: timing set-up check failed: $message $objects"
-    }
+    error "report.tcl: timing set-up check failed: $message $objects"
 }
 
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \

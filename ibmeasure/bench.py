@@ -50,6 +50,19 @@ def window_mean(t, y, start, stop):
     return float(area / (stop - start))
 
 
+def crossings(t, y, level, rising):
+    """Times at which y passes level, rising or falling, interpolated."""
+    above = y > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    found = []
+    for i in edges:
+        if bool(above[i + 1]) != rising:
+            continue
+        fraction = (level - y[i]) / (y[i + 1] - y[i])
+        found.append(t[i] + fraction * (t[i + 1] - t[i]))
+    return found
+
+
 def check_band(values, bench, band=BAND):
     low, high = band
     for name, value in values.items():

@@ -51,12 +51,11 @@ $(SEQ_GATE): $(SEQ_CELLS_V) mk/seq.mk
 # ivlng maps the ports of the top module in declaration order, inputs
 # first, then outputs, so a deck reads
 #   .model seqmodel d_cosim simulation="ivlng" sim_args=["build/seq/ib_seq.vvp"]
-#   aseq [clk rst_n wake] [pd fc ready] seqmodel
+#   aseq [clk rst_n] [fc ready] seqmodel
 # ngspice lowercases sim_args, so the path must hold no capitals, and a
 # missing file is only a warning, after which every output stays low.
 # An adc_bridge with in_low below in_high hands the flops an unknown state
 # while an input lies between the two levels; one threshold avoids it.
-# pd reads low for the first 1.5 ns of a run with 1 ns bridge delays.
 $(SEQ_VVP): $(SEQ_RTL) $(SEQ_GATE) $(SEQ_UDP)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s ib_seq -o $@ $(SEQ_RTL) $(SEQ_GATE) -l $(SEQ_UDP)

@@ -10,8 +10,6 @@ module ib_seq #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic wake,
-    output logic pd,
     output logic fc,
     output logic ready
 );
@@ -31,16 +29,20 @@ module ib_seq #(
     end
 
     // -----------------------------------------------------------------------
-    // Power-down and clock gate
+    // Clock gate
     // -----------------------------------------------------------------------
 
-    logic awake;
+    // The sequencer sits on a rail that is off in sleep. rst_n comes from
+    // the always-on gates of ib_rail, which hold it low while wake or the
+    // reset pin is low and until the rail is valid. The internal reset is
+    // its inverse, a gate rather than an alias of the port, so that a
+    // simulation that starts with rst_n low sees the reset's edge.
+    logic reset;
     logic enable;
     logic gclk;
 
-    assign awake  = wake & rst_n;
-    assign pd     = ~awake;
-    assign enable = awake & ~ready;
+    assign reset  = ~rst_n;
+    assign enable = ~reset & ~ready;
 
     // The latch-based kit cell holds GCLK low in sleep, so no flop toggles
     // while clk keeps running. Synthesis must keep it as this instance.
@@ -57,8 +59,8 @@ module ib_seq #(
     logic [1:0] sync;
     logic       run;
 
-    always_ff @(posedge gclk or negedge awake) begin
-        if (!awake) sync <= 2'b00;
+    always_ff @(posedge gclk or posedge reset) begin
+        if (reset) sync <= 2'b00;
         else        sync <= {sync[0], 1'b1};
     end
 
@@ -73,8 +75,8 @@ module ib_seq #(
     logic                   settle;
     logic [COUNT_WIDTH-1:0] count;
 
-    always_ff @(posedge gclk or negedge awake) begin
-        if (!awake) begin
+    always_ff @(posedge gclk or posedge reset) begin
+        if (reset) begin
             fc     <= 1'b0;
             settle <= 1'b0;
             ready  <= 1'b0;

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 // ---------------------------------------------------------------------------
-// One sequencer against its reference model
+// One sequencer behind a model of its always-on gates
 // ---------------------------------------------------------------------------
 
 module ib_seq_check #(
@@ -17,53 +17,106 @@ module ib_seq_check #(
     input logic wake
 );
 
+    int failures = 0;
+
+    // -----------------------------------------------------------------------
+    // Always-on gates and switched rail
+    // -----------------------------------------------------------------------
+
+    // ib_rail in behaviour: pd from the pins, the rail valid some time after
+    // pd falls and gone some time after it rises, run once the rail is valid.
+    // The transistor runs give rail delays of tens of nanoseconds.
+    localparam realtime RAIL_RISE = 30.0;
+    localparam realtime RAIL_OK   = 60.0;
+    localparam realtime RAIL_FALL = 100.0;
+
     logic pd;
+    logic rail = 1'b0;
+    logic valid = 1'b0;
+    logic run;
+
+    assign pd  = ~(wake & rst_n);
+    assign run = ~pd & valid;
+
+    always @(pd) begin
+        if (pd === 1'b1) begin
+            valid = 1'b0;
+            #(RAIL_FALL) if (pd === 1'b1) rail = 1'b0;
+        end else begin
+            #(RAIL_RISE) if (pd === 1'b0) rail = 1'b1;
+            #(RAIL_OK)   if (pd === 1'b0) valid = 1'b1;
+        end
+    end
+
+    // The clock runs from pd's fall until ready, so that run, which follows
+    // the rail, reaches the clock gate as an asynchronous enable, as wake
+    // did before the rail was switched. An unpowered sequencer sees nothing defined at
+    // its inputs, and its flops come back unknown with the rail.
+    logic seq_clk;
+    logic seq_rst_n;
     logic fc;
     logic ready;
-    int   failures = 0;
+    logic seq_fc;
+    logic seq_ready;
+
+    assign seq_clk   = rail ? (clk & ~pd & ~ready) : 1'bx;
+    assign seq_rst_n = rail ? run         : 1'bx;
+
+    always @(rail) begin
+        if (rail === 1'b0) begin
+            force dut.sync   = 'x;
+            force dut.fc     = 1'bx;
+            force dut.settle = 1'bx;
+            force dut.ready  = 1'bx;
+            force dut.count  = 'x;
+            #0.001;
+            release dut.sync;
+            release dut.fc;
+            release dut.settle;
+            release dut.ready;
+            release dut.count;
+        end
+    end
 
     ib_seq #(
         .FC_CYCLES    (FC_CYCLES),
         .READY_CYCLES (READY_CYCLES)
     ) dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .wake  (wake),
-        .pd    (pd),
-        .fc    (fc),
-        .ready (ready)
+        .clk   (seq_clk),
+        .rst_n (seq_rst_n),
+        .fc    (seq_fc),
+        .ready (seq_ready)
     );
+
+    // output clamps
+    assign fc    = seq_fc & run;
+    assign ready = seq_ready & run;
 
     // -----------------------------------------------------------------------
     // Reference model
     // -----------------------------------------------------------------------
 
-    // Rising clock edges are counted from wake; the first two belong to the
+    // Rising clock edges are counted from run; the first two belong to the
     // synchroniser, fc rises on the third.
     localparam int FC_EDGE    = 3;
     localparam int FALL_EDGE  = FC_EDGE + FC_CYCLES;
     localparam int READY_EDGE = FALL_EDGE + READY_CYCLES;
 
-    logic awake;
-    int   edges = 0;
-
-    assign awake = wake & rst_n;
+    int edges = 0;
 
     always @(posedge clk) begin
-        if (awake === 1'b1 && edges < READY_EDGE) edges <= edges + 1;
+        if (run === 1'b1 && edges < READY_EDGE) edges <= edges + 1;
     end
 
-    always @(awake) begin
-        if (awake !== 1'b1) edges = 0;
+    always @(run) begin
+        if (run !== 1'b1) edges = 0;
     end
 
-    logic pd_expected;
     logic fc_expected;
     logic ready_expected;
 
-    assign pd_expected    = (awake !== 1'b1);
-    assign fc_expected    = (awake === 1'b1) && edges >= FC_EDGE && edges < FALL_EDGE;
-    assign ready_expected = (awake === 1'b1) && edges >= READY_EDGE;
+    assign fc_expected    = (run === 1'b1) && edges >= FC_EDGE && edges < FALL_EDGE;
+    assign ready_expected = (run === 1'b1) && edges >= READY_EDGE;
 
     // -----------------------------------------------------------------------
     // Checks
@@ -71,9 +124,9 @@ module ib_seq_check #(
 
     function automatic void fail(string what);
         failures++;
-        $display("FAIL  %0.3f ns  FC_CYCLES=%0d READY_CYCLES=%0d  %s  pd=%b fc=%b ready=%b expected %b%b%b",
+        $display("FAIL  %0.3f ns  FC_CYCLES=%0d READY_CYCLES=%0d  %s  pd=%b fc=%b ready=%b expected %b%b",
                  $realtime, FC_CYCLES, READY_CYCLES, what, pd, fc, ready,
-                 pd_expected, fc_expected, ready_expected);
+                 fc_expected, ready_expected);
     endfunction
 
     // $isunknown of Icarus 13 can report a known concatenation as unknown,
@@ -81,8 +134,10 @@ module ib_seq_check #(
     function automatic void compare(string where);
         if ((^{pd, fc, ready}) === 1'bx)
             fail({"unknown output at ", where});
-        else if ({pd, fc, ready} !== {pd_expected, fc_expected, ready_expected})
+        else if ({fc, ready} !== {fc_expected, ready_expected})
             fail({"mismatch at ", where});
+        else if (run === 1'b1 && (^{seq_fc, seq_ready}) === 1'bx)
+            fail({"unknown sequencer output while running at ", where});
     endfunction
 
     always @(negedge clk) compare("clock fall");
@@ -94,17 +149,23 @@ module ib_seq_check #(
         compare("input change");
     end
 
+    // The outputs are known at every moment, the rail's comings and goings
+    // included.
+    always @(fc or ready or pd) begin
+        if ((^{pd, fc, ready}) === 1'bx) fail("unknown output");
+    end
+
     // The gated clock must stay low in sleep and once ready has settled.
     logic ready_settled;
 
-    always @(negedge clk or negedge awake) begin
-        if (!awake) ready_settled <= 1'b0;
-        else        ready_settled <= ready;
+    always @(negedge clk or negedge run) begin
+        if (!run) ready_settled <= 1'b0;
+        else      ready_settled <= ready;
     end
 
     always @(posedge dut.gclk) begin
-        if (awake !== 1'b1)         fail("gated clock runs in sleep");
-        if (ready_settled === 1'b1) fail("gated clock runs after ready");
+        if (rail === 1'b1 && run !== 1'b1) fail("gated clock runs in sleep");
+        if (ready_settled === 1'b1)        fail("gated clock runs after ready");
     end
 
 endmodule
@@ -202,6 +263,17 @@ module ib_seq_tb;
         $display("case  wake shorter than the synchroniser");
         wake_after_edge(40.0);
         #(PERIOD) wake = 1'b0;
+        clocks(SLEEP);
+
+        $display("case  wake falling while the rail rises");
+        wake_after_edge(100.0);
+        #(20.0) wake = 1'b0;
+        #(250.0) wake = 1'b1;
+        clocks(LONGEST);
+        sleep_after_edge(90.0);
+        #(250.0) wake = 1'b1;
+        clocks(LONGEST);
+        sleep_after_edge(15.0);
         clocks(SLEEP);
 
         $display("case  rst_n while awake");
