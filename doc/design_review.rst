@@ -171,8 +171,9 @@ The first landing was reviewed from a clean clone, with its wake, sleep and
 loop decks rerun with more nodes saved, and its measurement code, trap
 enumeration, model bench, tests and documents read. The findings on the
 start-up, the bank headroom, the loop and the mismatch figure are closed by
-the changed start-up, compensation and cascode bias. The others belong to
-the power-down work and stay open.
+the changed start-up, compensation and cascode bias, and the model bench's
+by the rebuilt model bench. The others belong to the power-down work and
+stay open.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +238,17 @@ the power-down work and stay open.
    * - V1
      - model_agreement compares a fit with its own data.
      - serious
-     - Open.
-     - pending
+     - i0 and s come from wakes of the blocks held at 1.08 and 1.32 V,
+       tau from their slowest 1 % settling and the step from the trap
+       enumeration. The model is judged at 1.14, 1.2 and 1.26 V and
+       3.5 us after a wake at 1.2 V, where the outputs still lie 0.8 to
+       2.8 % below their final values. The model bench read 0.56, 0.76 and
+       0.54 % at tt_27, ss_m20 and ff_85. A flipped sign of s moves the
+       model by under 0.1 % there, since the circuit's own slope is 0.002
+       to 0.0065 /V in those runs, so no 2 % row can see it; the planted
+       fault reverses the model's supply branch instead.
+     - row model_agreement at every corner, fault model_supply_sign,
+       tests/test_model_fit.py
    * - V2
      - The mismatch figure assumed eight independent outputs and read low.
      - serious

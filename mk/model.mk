@@ -19,7 +19,7 @@ model-osdi: $(MODEL_OSDI)
 # OpenVAF build
 # ---------------------------------------------------------------------------
 
-# The bench loads this file by its path and refuses one older than the source.
+# For simulations outside the bench, which compiles its own copy per run.
 $(MODEL_OSDI): $(MODEL_VA)
 	@mkdir -p $(@D)
 	$(OPENVAF) $(MODEL_VA) -o $@
@@ -28,5 +28,5 @@ $(MODEL_OSDI): $(MODEL_VA)
 # Model bench at one corner
 # ---------------------------------------------------------------------------
 
-model: $(MODEL_OSDI)
+model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -192,10 +191,13 @@ def test_signed_step(flip):
 # Stimulus and inputs
 # ---------------------------------------------------------------------------
 
-def test_supply_wave_plateaus():
-    wave = model_bench.supply_wave().replace("{vdd}", "1.3")
+def wave_points(wave):
     pairs = re.fullmatch(r"pwl\((.*)\)", wave).group(1).split()
-    times, values = np.array(pairs[0::2], float), np.array(pairs[1::2], float)
+    return np.array(pairs[0::2], float), np.array(pairs[1::2], float)
+
+
+def test_supply_wave_plateaus():
+    times, values = wave_points(model_bench.supply_wave())
     assert np.all(np.diff(times) > 0)
 
     ends = model_bench.plateau_ends()
@@ -203,7 +205,26 @@ def test_supply_wave_plateaus():
     for end, level in zip(ends, model_bench.LEVELS):
         inside = np.linspace(end - model_bench.WINDOW, end, 11)
         assert np.interp(inside, times, values) == pytest.approx(level, abs=1e-12)
-    assert np.interp(model_bench.CORNER_END, times, values) == pytest.approx(1.3)
+    held = np.linspace(0, model_bench.RUN_END, 11)
+    assert np.interp(held, times, values) == pytest.approx(model_bench.WAKE_LEVEL)
+
+
+@pytest.mark.parametrize("level", model_bench.FIT_LEVELS)
+def test_fit_wave_held(level):
+    times, values = wave_points(model_bench.supply_wave(level, ()))
+    assert times[-1] == pytest.approx(model_bench.RUN_END)
+    assert values == pytest.approx(level, abs=1e-12)
+
+
+def test_wake_wave_from_own_supply():
+    times, values = wave_points(model_bench.wake_wave(1.32))
+    assert values[0] == pytest.approx(1.32)
+    assert values[-1] == 0
+    assert np.interp(model_bench.WAKE, times, values) == pytest.approx(0.66)
+
+
+def test_wake_point_before_plateaus():
+    assert model_bench.WAKE + model_bench.WAKE_POINT < model_bench.RUN_END - 1e-6
 
 
 def test_truncated_raw_refused():
@@ -221,20 +242,115 @@ def test_missing_raw_refused(tmp_path):
         model_bench.read_sweep(tmp_path / "absent.raw")
 
 
-def test_library_missing_refused(tmp_path):
+def test_instant_outside_run_refused():
+    result = sweep({"vs0": wake_trace(0.5e-6)})
     with pytest.raises(model_bench.BenchError):
-        model_bench.model_library(REPO / model_bench.MODEL_SOURCE,
-                                  tmp_path / "ib_model.osdi")
+        model_bench.instant_levels(result, 20e-6)
 
 
-def test_library_stale_refused(tmp_path):
-    source  = tmp_path / "ib_model.va"
-    library = tmp_path / "ib_model.osdi"
-    library.write_text("")
-    source.write_text("")
-    os.utime(library, (1e9, 1e9))
+# ---------------------------------------------------------------------------
+# Fit and comparison points
+# ---------------------------------------------------------------------------
+
+def test_bench_points_disjoint():
+    compared = (model_bench.WAKE_LEVEL,) + model_bench.LEVELS
+    assert model_bench.comparison_supplies(model_bench.FIT_LEVELS,
+                                           compared) == compared
+
+
+def test_bench_points_inside_fit():
+    low, high = min(model_bench.FIT_LEVELS), max(model_bench.FIT_LEVELS)
+    for level in (model_bench.WAKE_LEVEL,) + model_bench.LEVELS:
+        assert low < level < high
+
+
+@pytest.mark.parametrize("compared", [(1.14, 1.08), (1.2, 1.3205), (1.0795,)])
+def test_overlap_refused(compared):
     with pytest.raises(model_bench.BenchError):
-        model_bench.model_library(source, library)
+        model_bench.comparison_supplies((1.08, 1.32), compared)
+
+
+@pytest.mark.parametrize("fitted, compared", [((), (1.2,)), ((1.08, 1.32), ())])
+def test_empty_points_refused(fitted, compared):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.comparison_supplies(fitted, compared)
+
+
+# ---------------------------------------------------------------------------
+# Comparison against synthetic transistors
+# ---------------------------------------------------------------------------
+
+# The circuit's own slope, 0.002 to 0.0065 /V at tt_27, ss_m20 and ff_85,
+# moves the model by under 0.1 % at 1.14 to 1.26 V when its sign flips; a
+# steep synthetic slope makes the flip show.
+STEEP = 0.3
+
+
+def synthetic(slope, tau=0.8e-6):
+    """Comparison run of a linear supply law with a first-order wake."""
+    times, values = wave_points(model_bench.supply_wave())
+    time   = np.arange(0, times[-1] + 5e-9, 10e-9)
+    supply = np.interp(time, times, values)
+    rise   = np.where(time < model_bench.WAKE, 0.0,
+                      1 - np.exp(-(time - model_bench.WAKE) / tau))
+    level  = I0 * (1 + slope * (supply - model_bench.VNOM)) * rise
+    return model_bench.Sweep(time, {name: level for name in model_bench.PROBES},
+                             supply)
+
+
+def test_compare_same_law():
+    errors, _, _ = model_bench.compare(synthetic(STEEP), synthetic(STEEP))
+    assert errors["err_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_wrong_supply_sign_large_error():
+    errors, _, place = model_bench.compare(synthetic(-STEEP), synthetic(STEEP))
+    assert errors["plateau_err_pct"] > 2
+    assert errors["err_pct"] == errors["plateau_err_pct"]
+    assert place == "the 1.14 V plateau"
+
+
+def test_slow_wake_caught_at_wake_point():
+    errors, _, place = model_bench.compare(synthetic(0, tau=1.2e-6), synthetic(0))
+    assert errors["wake_err_pct"] > 2
+    assert errors["plateau_err_pct"] < 1e-3
+    assert place.startswith("3.5 us after the wake")
+
+
+def test_fit_from_ends_predicts_inside():
+    """A line fitted at the two ends alone gives the compared levels."""
+    fitted   = np.array(model_bench.FIT_LEVELS)
+    compared = np.array(model_bench.LEVELS)
+    levels = {name: I0 * (1 + STEEP * (fitted - model_bench.VNOM))
+              for name in model_bench.PROBES}
+    i0, s = model_bench.fit_supply(fitted, levels)
+    truth = {name: I0 * (1 + STEEP * (compared - model_bench.VNOM))
+             for name in model_bench.PROBES}
+    right = {name: i0 * (1 + s * (compared - model_bench.VNOM))
+             for name in model_bench.PROBES}
+    wrong = {name: i0 * (1 - s * (compared - model_bench.VNOM))
+             for name in model_bench.PROBES}
+    assert model_bench.worst_error(right, truth)[0] < 1e-6
+    assert model_bench.worst_error(wrong, truth)[0] > 2
+
+
+# ---------------------------------------------------------------------------
+# Model library
+# ---------------------------------------------------------------------------
+
+def test_compile_missing_source_refused(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compile_model(tmp_path, tmp_path / "absent.va")
+
+
+def test_compile_broken_source_refused(tmp_path):
+    source  = tmp_path / "broken.va"
+    library = tmp_path / model_bench.MODEL_OSDI
+    source.write_text("module broken(a); inout a; analog begin I(a) <+ ; end\n")
+    library.write_text("an earlier library")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compile_model(tmp_path, source)
+    assert not library.exists()
 
 
 # ---------------------------------------------------------------------------
@@ -244,15 +360,15 @@ def test_library_stale_refused(tmp_path):
 KNOWN = model_bench.Parameters(i0=1.3e-6, s=0.05, tau=0.7e-6, step=-0.01)
 
 
+def compile_into(folder, source=None):
+    if shutil.which(model_bench.OPENVAF) is None:
+        pytest.fail(f"{model_bench.OPENVAF} is not on PATH")
+    return model_bench.compile_model(folder, source or REPO / model_bench.MODEL_SOURCE)
+
+
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    openvaf = shutil.which("openvaf")
-    if openvaf is None:
-        pytest.fail("openvaf is not on PATH")
-    library = tmp_path_factory.mktemp("osdi") / "ib_model.osdi"
-    subprocess.run([openvaf, str(REPO / model_bench.MODEL_SOURCE), "-o", str(library)],
-                   check=True, capture_output=True)
-    return library
+    return compile_into(tmp_path_factory.mktemp("osdi"))
 
 
 def make_corner(tmp_path):
@@ -301,3 +417,53 @@ def test_model_without_library_refused(tmp_path, monkeypatch):
     monkeypatch.chdir(REPO)
     with pytest.raises(model_bench.BenchError):
         model_bench.run_model(make_corner(tmp_path), KNOWN, tmp_path / "absent.osdi")
+
+
+# ---------------------------------------------------------------------------
+# Faulted models against the synthetic law
+# ---------------------------------------------------------------------------
+
+STEEP_MODEL = model_bench.Parameters(i0=I0, s=STEEP, tau=0.8e-6, step=0.0)
+
+
+def model_errors(library, tmp_path):
+    result = model_bench.run_model(make_corner(tmp_path), STEEP_MODEL, library)
+    return model_bench.compare(result, synthetic(STEEP, STEEP_MODEL.tau))[0]
+
+
+def patched_source(tmp_path, edit):
+    source = tmp_path / "model" / "ib_model.va"
+    source.parent.mkdir()
+    shutil.copy(REPO / model_bench.MODEL_SOURCE, source)
+    edit(tmp_path)
+    return source
+
+
+def test_true_model_meets_law(compiled, tmp_path, monkeypatch):
+    monkeypatch.chdir(REPO)
+    assert model_errors(compiled, tmp_path)["err_pct"] < 0.5
+
+
+def test_flipped_slope_model_large_error(tmp_path, monkeypatch):
+    def flip(root):
+        source = root / "model" / "ib_model.va"
+        text   = source.read_text()
+        assert text.count("s * (supply - vnom)") == 1
+        source.write_text(text.replace("s * (supply - vnom)", "s * (vnom - supply)"))
+
+    library = compile_into(tmp_path, patched_source(tmp_path, flip))
+    monkeypatch.chdir(REPO)
+    assert model_errors(library, tmp_path)["plateau_err_pct"] > 2
+
+
+def test_planted_supply_fault_large_error(tmp_path, monkeypatch):
+    def plant(root):
+        patch = REPO / "tests" / "faults" / "model_supply_sign.patch"
+        if shutil.which("patch") is None:
+            pytest.fail("patch is not on PATH")
+        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=root, check=True,
+                       capture_output=True)
+
+    library = compile_into(tmp_path, patched_source(tmp_path, plant))
+    monkeypatch.chdir(REPO)
+    assert model_errors(library, tmp_path)["err_pct"] > 2

@@ -90,7 +90,7 @@ The targets are listed below.
 | `make baseline CORNER=ss_m20` | same enumeration on a minimum-size subthreshold beta-multiplier |
 | `make test` | Python tests of the measurement package and the netlists |
 | `make ci` | the test command: `make test`, `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make model CORNER=ss_m20` | fit the Verilog-A model from transistor runs and compare it |
+| `make model CORNER=ss_m20` | fit the Verilog-A model from block runs and compare it with the whole circuit |
 | `make layout` | not built yet, listed in signoff/pending |
 
 ## 4. Tools
