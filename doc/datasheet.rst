@@ -21,8 +21,11 @@ trap enumeration of section 5 shows.
 2. Pins
 =======
 
-The pins of the top level are given in the following table. ib_seq joins
-the analog top subcircuit ``ingotbias`` through kit buffers on dvdd.
+The pins of the top level are given in the following table. The pins
+wake, rst_n, clk and ready belong to ib_rail, a block of thick-oxide gates
+on dvdd that stays powered. It drives pd and fc of the analog top
+subcircuit ``ingotbias`` and joins ib_seq, whose kit cells sit on the
+switched rail vsw.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +38,8 @@ the analog top subcircuit ``ingotbias`` through kit buffers on dvdd.
      - analog supply, 1.08 V to 1.32 V
    * - dvdd
      - supply
-     - supply of ib_seq and its buffers, same range, need not track vdd
+     - supply of ib_rail and, through its header, of ib_seq, same range,
+       need not track vdd
    * - clk
      - input
      - sequencer clock, 4 MHz, may run in sleep
@@ -69,13 +73,19 @@ charge with the loop open. The latch clears once a timer of about 0.2 to
 resistor and the OTA closes the loop. Nothing sets the latch again before
 the next sleep.
 
-ib_seq opens its clock gate, leaves its two-flop reset synchroniser after
+ib_rail switches the sequencer's rail on with pd and gives ib_seq its
+clock. It holds ib_seq in reset until the rail has been valid for some
+tens of nanoseconds, 45 to 175 ns after wake on the rail bench. ib_seq
+then opens its clock gate, leaves its two-flop reset synchroniser after
 two clock edges, and raises fc for FC_CYCLES cycles (4). While fc is high,
 four legs on ngate and four on psrc charge the lines at the reference
 density. ready rises READY_CYCLES cycles (12) after fc falls, 4.69 us
 after a wake that arrives 60 ns after a clock edge and 4.94 us at most,
-and the clock gate closes. A falling wake or rst_n clears fc and ready
-and raises pd without waiting for a clock edge.
+and the clock gate closes. ib_rail stops the sequencer's clock once ready
+is high. A falling wake or rst_n raises pd and holds ib_seq in reset, which
+clears fc and ready without waiting for a clock edge, and ib_rail's clamps
+hold both low until the next wake. The rail then falls to vss, so that the
+sequencer's cells draw nothing in sleep.
 
 The cascodes of both banks take their gate voltages from replicas. ncas
 comes from a copy of the sink cascode standing on rppd, so that the sink

@@ -223,10 +223,48 @@ corner named, with its cause and the fix now in the netlists.
    margin comes from the kick's rppd hanging on pg, whose removal cost
    about 6 degrees in a trial.
 
-3. Open failures
-================
+2.3 Power-down current at the fast corner (fixed)
+   One idle run of the first landing at ff_85 gave 538 nA in sleep with
+   clk running, 465 nA of it on dvdd: leakage of the sequencer's 41 kit
+   cells between clock edges, the clock itself, and 22 nA of gate current
+   into the thin-oxide switches that pd holds on in ib_start. The analog
+   blocks drew 72.5 nA on vdd, 35 nA of it through the OTA's tail.
 
-3.1 Idle transient stops at a clock edge (ff_85)
+   The sequencer now sits on a rail, vsw, that a thick-oxide header
+   switches off in sleep and a pull-down holds at vss. ib_rail, a block of
+   sg13_hv gates on dvdd, makes pd from wake and rst_n, holds the
+   sequencer's reset until the rail is valid, gives it a clock only
+   between pd's fall and ready, and clamps fc and ready low whenever the
+   sequencer is held in reset. sg13_hv devices draw no gate current in the
+   kit's models and leak about 0.01 nA per um at ff_85, against 2 to 13 nA
+   for sg13_lv. The first idle run of the switched rail at tt_27 read
+   5.0 nA in sleep, 2.7 nA of it on dvdd (signoff sim, idle bench, tt_27,
+   commit 98a4901).
+
+2.4 Sequencer in d_cosim without a reset (tt_27)
+   With the sequencer's reset taken straight from its rst_n port, the
+   wake bench's d_cosim sequencer never raised fc. Icarus made the
+   internal reset an alias of the port, and a port that starts low gives
+   no edge, so the flops kept their unknown start. The reset is now the
+   inverse of rst_n, a gate whose output changes at time zero, as the
+   former wake and rst_n gate did.
+
+2.5 Rail left high by a short sleep (ss_m20)
+   A 0.3 by 1 um pull-down left the rail at 0.80 V after the 250 ns
+   sleep, above the detector's trip, so run rose 12 ns after wake with the
+   rail at 77 % of dvdd, and a 20 ns wake released the sequencer. A 1 by
+   0.45 um pull-down takes the rail below the trip within about 60 ns,
+   and every wake of the rail bench then waits for a fresh ramp.
+
+2.6 Rail droop at clock edges (ff_85)
+   With 2 pF of decoupling the rail dipped to 87 % of dvdd at a clock edge
+   at ff_85 in the rail bench, and to 89 % with 3 pF. The dip lasts about
+   a nanosecond. The bench's 10 fF on every node (section 2.7) adds about
+   2.5 pF of switched capacitance to the sequencer's cells, so a real
+   dip is smaller. The rail keeps 3 pF, and the row rail_droop holds it at
+   85 % of dvdd or more.
+
+2.7 Idle transient stops at a clock edge (fixed)
    With ib_seq in kit cells, the idle transient stopped with "timestep too
    small" at a clock edge, at the node between the clock source's 1 kohm
    and its buffer, at every corner. Gear and trapezoidal integration,
@@ -244,10 +282,17 @@ corner named, with its cause and the fix now in the netlists.
    1e-4), with maxord 1, with itl4 100, abstol 1e-10 or gmin 1e-10, each
    stopped at one or more corners, and a deck holding only the sequencer,
    its buffers and the pin drivers stopped as well. The fault lies with the
-   kit cells' transients, not with the analog blocks. Mending the bench's
-   clock driver is left to the power-down work.
+   kit cells' transients, not with the analog blocks.
 
-3.3 Idle bench past its time-out (tt_27)
+   ngspice's cshunt option, a capacitor from every node to ground, let the
+   runs through. With 1 fF the old idle deck ran to its end at ff_85 and
+   ff_m20, but a deck of ib_rail and the sequencer alone stopped at 1.9 us.
+   With 10 fF that deck, the idle deck and the rail deck ran to their ends.
+   The idle and rail benches carry 10 fF on every node. It adds switched
+   capacitance to the clock's nodes, so the dvdd current awake reads high.
+
+
+2.8 Idle bench past its time-out (tt_27)
    In the first full sign-off run of this change the idle run at tt_27 had
    not finished after 25 minutes. It ran beside the 16 new mismatch runs of
    the wake bench, and the start-up block's extra nodes made a 3 us stretch
@@ -257,15 +302,12 @@ corner named, with its cause and the fix now in the netlists.
    that their runs start first. The CI run of commit 2559a6f then took
    20 min 36 s.
 
-3.2 Power-down current at the fast corner (ff_85)
-   One idle run at ff_85 gave 1.08 uA on dvdd in sleep with clk running,
-   about 50 nA of it from the clock gate's own clock input and the rest
-   leakage of the synthesised cells, against 72 nA on vdd from the analog
-   blocks (sleep bench). The 100 nA limit cannot be met while the
-   sequencer's cells see full dvdd in sleep. Switching the sequencer's
-   supply off in sleep, with pd and the isolation of fc and ready in a few
-   cells that stay powered, would leave those cells and the analog
-   leakage, which still come to more than 100 nA at ff_85.
+
+3. Open failures
+================
+
+3.1 Quiescent current at the hot corners
+   To be written from the attempts of this change.
 
 4. Crossing runs
 ================

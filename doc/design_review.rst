@@ -171,9 +171,8 @@ The first landing was reviewed from a clean clone, with its wake, sleep and
 loop decks rerun with more nodes saved, and its measurement code, trap
 enumeration, model bench, tests and documents read. The findings on the
 start-up, the bank headroom, the loop and the mismatch figure are closed by
-the changed start-up, compensation and cascode bias, and the model bench's
-by the rebuilt model bench. The others belong to the power-down work and
-stay open.
+the changed start-up, compensation and cascode bias, the model bench's by
+the rebuilt model bench, and the others by the power-down work.
 
 .. list-table::
    :header-rows: 1
@@ -203,16 +202,25 @@ stay open.
      - Power-down current of 538 nA at ff_85, mostly the sequencer's
        cells on dvdd.
      - serious
-     - Open. The OTA tail is now cut in sleep, which took 19 nA off vdd.
-       The sequencer's switched rail is not built yet.
-     - idle bench, row power_down (pending)
+     - The sequencer's kit cells sit on a rail vsw that a thick-oxide
+       header switches off in sleep and a pull-down holds at vss. pd, the
+       sequencer's reset and clock, and the clamps of fc and ready come
+       from always-on sg13_hv gates in ib_rail. The OTA tail is cut in
+       sleep, and the switches that pd holds on are thick-oxide (section 5
+       and the design notes, section 2.3).
+     - idle bench, row power_down at ff_85; sleep bench, rows sleep_analog
+       and sleep_split_supply; rail bench, rows rail_valid, rail_droop and
+       rail_wakes
    * - R3
      - Bench figures that flatter: window means over samples, and the sink
        outputs' leakage from the load supply not reported.
      - serious
-     - Open for the window mean and the output leakage. The headroom row
-       now judges every bank device (finding R4).
-     - pending
+     - Window means are time integrals by the trapezoid rule, with a test
+       on uneven steps where the plain mean of the samples reads five times
+       too high. The sleep bench prints the largest off output current of
+       the eight and the load supply's total. The headroom row judges every
+       bank device (finding R4).
+     - tests/test_window_mean.py, sleep bench, row sleep_output
    * - R4
      - Sink units 7 mV above saturation at ff_m20, the sink reference unit
        in triode. ncas came from a 0.2 um wide diode that did not track.
@@ -259,9 +267,10 @@ stay open.
    * - V3
      - Documents with stale figures.
      - minor
-     - Open for the power-down figures. The figures of this change name
-       their run.
-     - pending
+     - Every figure in the README, the datasheet and the design notes
+       names the run that made it, and signoff/pending is written from the
+       same run.
+     - README results table, datasheet section 4
 
 4. Review of the changed start-up, compensation and cascode bias
 ================================================================
@@ -356,3 +365,70 @@ the one in the netlists answers each finding as shown.
        bench places wake 60 ns after a clock edge, and the sequencer's
        bench sweeps wake across a clock period.
      - wake bench (ready_us), seq bench, row sequencer_bench
+
+5. Review of the sequencer's switched rail
+==========================================
+
+The plan for the power-down current, a sequencer on a switched rail behind
+always-on thick-oxide gates, was handed with the specification to one
+reviewer who had no part in it and did not read the netlists. The reviewer
+worked the rail's power-up, a wake that falls while the rail rises, rst_n
+in sleep, split supplies, a clock running into the unpowered rail and the
+sleep budget, with small ngspice decks of its own sketch of ib_rail, and
+reported four faults. It found the rail's power-up, the 250 ns sleep, the
+clock clamp and the sleep current of the gates sound in its sketch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Split supply in sleep at ff_85: pd reaches ib_start's pdb inverter
+       at 1.08 V against vdd at 1.32 V, and a thin-oxide PMOS of 0.42 by
+       0.13 um there draws 250 nA, 60 nA at 0.5 um. The plan's budget had
+       no line for the split case.
+     - serious
+     - The pdb inverter's PMOS is thick-oxide (sg13_hv_pmos, L of 1 um or
+       more), which draws a fraction of a nanoampere at a Vsg of 0.24 V.
+     - sleep bench, row sleep_split_supply at ff_85 with dvdd at 1.08 V
+   * - F2
+     - The planned Icarus power-up test fails a correct design: the reset
+       falls before the flops are forced unknown, so a flop reset on the
+       falling edge of rst_n never sees another reset edge and stays
+       unknown.
+     - serious (bench)
+     - The bench drives the sequencer's inputs unknown while the rail is
+       off, so rst_n passes from unknown to low when the rail returns and
+       the reset fires, as it does in the cells.
+     - seq bench (reset at power-up, wake swept across a clock period, a
+       wake falling while the rail rises), row sequencer_bench, fault
+       ready_not_cleared
+   * - F3
+     - A thick-oxide inverter cannot trip at 0.75 dvdd: 0.59 dvdd at best
+       at ss_m20, so on a slow ramp the sequencer could leave reset with
+       the rail at 0.63 V. The header's ramp is set by its saturation
+       current, not by its on resistance.
+     - minor
+     - The detector is a delay as well as a level: its 0.3 by 10 um
+       pull-down lets run rise 45 to 175 ns after wake, when the rail
+       stands near dvdd. The header is sized from its saturated ramp.
+     - rail bench, row rail_valid at ss_m20 and ff_85 (rail at 90 % of
+       dvdd or more when the sequencer leaves reset)
+   * - F4
+     - No planned bench runs the kit cells through the rail's ramp, and a
+       clock that is high as the sequencer leaves reset gave a first gated
+       clock about 1 ns long in the reviewer's sketch.
+     - minor
+     - The sequencer's clock runs from pd's fall, before run rises, so run
+       reaches the kit's clock gate as an asynchronous enable and the first
+       gated edge is a whole one. A transistor bench holds ib_rail and the
+       synthesised sequencer through four wakes at different clock phases,
+       a wake that falls while the rail rises and 250 ns sleeps.
+     - rail bench, rows rail_valid, rail_droop and rail_wakes at ss_m20
+       and ff_85
+

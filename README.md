@@ -19,8 +19,13 @@ The block diagram shows the signal flow.
 
 ```
                  +----------+  pd, fc   +-----------+
- wake, clk, ---->|  ib_seq  |---------->| ib_start  |  power-down switches, start-up kick on pg,
- rst_n           |  (RTL)   |--> ready  +-----------+  fast-charge legs on ngate and psrc
+ wake, clk, ---->|  ib_rail |---------->| ib_start  |  power-down switches, start-up kick on pg,
+ rst_n           | always on|--> ready  +-----------+  fast-charge legs on ngate and psrc
+                 +----------+
+     vsw, clock, reset |  ^ fc, ready
+                       v  |
+                 +----------+
+                 |  ib_seq  |  kit cells on the switched rail vsw, off in sleep
                  +----------+
                  +----------+    pg     +-----------+  ngate  +-----------+  psrc, pcas  +-----------+
                  |  ib_ota  |---------->|  ib_core  |-------->|  ib_sink  |------------->| ib_source |
@@ -29,6 +34,11 @@ The block diagram shows the signal flow.
                        ^ nbias          +-----------+            | isnk0..3                  | isrc0..3
                        +---------------------------------------- nbias
 ```
+
+The sequencer's kit cells sit on a rail that ib_rail switches off in sleep.
+ib_rail is a block of thick-oxide gates on dvdd that stays powered. It makes
+pd from wake and rst_n, holds the sequencer in reset until its rail is
+valid, and holds fc and ready low while it does.
 
 ## 1. Results
 
