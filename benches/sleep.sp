@@ -2,9 +2,12 @@ ingotbias sleep
 * ---------------------------------------------------------------------------
 * sleep.sp   Analog supply current and outputs in power-down
 * ---------------------------------------------------------------------------
-* pd comes from a buffer on dvdd, which may sit below vdd. Only vdd is
-* counted, so the figure holds the analog blocks alone. The outputs must be
-* off here, so this bench has no band check.
+* pd comes from a buffer on dvdd, which may sit below vdd. ivdd_na counts
+* vdd alone, so it holds the analog blocks. idvdd_na is dvdd's whole
+* current, the bench's two buffers included; ipd_na is the part that flows
+* into the pin pd. iout_na is the largest current of the eight off outputs
+* and ivld_na the load supply's total. The outputs must be off here, so
+* this bench has no band check.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
@@ -12,9 +15,12 @@ Vld    vld   0     {vdd}
 
 Vpdin  pds   0     {dvdd}
 Rpdin  pds   pdr   1k
-XBpd   pd    pdr   dvdd 0  sg13g2_buf_1
+XBpd   pdbuf pdr   dvdd 0  sg13g2_buf_1
 Vfcin  fcr   0     0
 XBfc   fc    fcr   dvdd 0  sg13g2_buf_1
+
+* 0 V probe into the pin pd
+Vpd    pdbuf pd    0
 
 .include $ROOT/spice/ingotbias.sp
 .include $ROOT/benches/loads.sp
@@ -23,12 +29,43 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 tran 10n 10u
-meas tran ivdd avg i(vdd) from=5u to=10u
-meas tran isnk avg i(vs0) from=5u to=10u
-meas tran isrc avg i(vo0) from=5u to=10u
-let ivdd_na = -1e9*ivdd
-let iout_na = 1e9*max(abs(isnk), abs(isrc))
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+meas tran ivdd  avg i(vdd)   from=5u to=10u
+meas tran idvdd avg i(vdvdd) from=5u to=10u
+meas tran ipd   avg i(vpd)   from=5u to=10u
+meas tran ivld  avg i(vld)   from=5u to=10u
+
+* ---------------------------------------------------------------------------
+* Outputs
+* ---------------------------------------------------------------------------
+meas tran isnk0 avg i(vs0) from=5u to=10u
+meas tran isnk1 avg i(vs1) from=5u to=10u
+meas tran isnk2 avg i(vs2) from=5u to=10u
+meas tran isnk3 avg i(vs3) from=5u to=10u
+meas tran isrc0 avg i(vo0) from=5u to=10u
+meas tran isrc1 avg i(vo1) from=5u to=10u
+meas tran isrc2 avg i(vo2) from=5u to=10u
+meas tran isrc3 avg i(vo3) from=5u to=10u
+let iout = max(abs(isnk0), abs(isnk1))
+let iout = max(iout, abs(isnk2))
+let iout = max(iout, abs(isnk3))
+let iout = max(iout, abs(isrc0))
+let iout = max(iout, abs(isrc1))
+let iout = max(iout, abs(isrc2))
+let iout = max(iout, abs(isrc3))
+
+let ivdd_na  = -1e9*ivdd
+let idvdd_na = -1e9*idvdd
+let ipd_na   =  1e9*ipd
+let iout_na  =  1e9*iout
+let ivld_na  = -1e9*ivld
 echo "ivdd_na = $&ivdd_na"
+echo "idvdd_na = $&idvdd_na"
+echo "ipd_na = $&ipd_na"
 echo "iout_na = $&iout_na"
+echo "ivld_na = $&ivld_na"
 .endc
 .end

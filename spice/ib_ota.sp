@@ -26,8 +26,10 @@ XML2   out  da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
 * two units of the nbias diode, 0.5 uA
 XMT1   tail nbias ts  vss  sg13_lv_nmos w=4u l=2u ng=1
 XMT2   tail nbias ts  vss  sg13_lv_nmos w=4u l=2u ng=1
-* cut in sleep, where the tail path leaked 26 nA at ff_85
-XMTS   ts   pdb   vss vss  sg13_lv_nmos w=4u l=0.5u ng=1
+* cut in sleep, where the tail path leaked 26 nA at ff_85. Thick oxide,
+* since the thin 0.5 um device still let 15.7 nA through; 8 by 0.45 um,
+* 0.8 kohm at ss_m20, drops 0.4 mV at the 0.5 uA tail.
+XMTS   ts   pdb   vss vss  sg13_hv_nmos w=8u l=0.45u ng=1
 
 XWTL   tail vss  cparasitic c=3f
 XWDA   da   vss  cparasitic c=3f

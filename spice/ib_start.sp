@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * pd and fc come from the dvdd domain and may sit 0.24 V below vdd, so the
 * local inverters use long, narrow PMOS devices that leak little when their
-* gate is a weak high.
+* gate is a weak high. The NMOS switches that pd holds on through sleep are
+* thick oxide, so that their gates draw no tunnelling current from dvdd.
 
 .subckt ib_start vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb
 
@@ -11,26 +12,41 @@
 * Local inverters on vdd
 * ---------------------------------------------------------------------------
 * 0.15 um by 8 um, so a pd 0.24 V below vdd leaves it near off at ff_85,
-* at the price of about 70 ns on pdb's rise
+* at the price of about 70 ns on pdb's rise. It stays thin: a thick-oxide
+* device cut its 2.9 nA there, but pdb then rose twice as fast at ff_m20,
+* and with XIFP also thick the wake bench's third wake took 3.4 us in
+* place of 2.5 us.
 XIPP   pdb   pd    vdd  vdd  sg13_lv_pmos w=0.15u l=8u ng=1
-XIPN   pdb   pd    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1
-* fc is low in sleep, so this PMOS is fully on there and leaks nothing
+* thick oxide, since pd holds it on through sleep; 1 by 0.45 um matches
+* the thin 0.3 by 0.5 um device's 6 kohm at ss_m20
+XIPN   pdb   pd    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+* fc is low in sleep, so this PMOS is fully on there; its gate draws
+* 0.43 nA from vdd at ff_85
 XIFP   fcb   fc    vdd  vdd  sg13_lv_pmos w=0.3u l=4u ng=1
-XIFN   fcb   fc    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1
+* thick oxide, since fcb is high in sleep and a thin 0.5 um device leaked
+* 5.6 nA at ff_85; 1 by 0.45 um matches the thin device's 6 kohm
+XIFN   fcb   fc    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Power-down switches
 * ---------------------------------------------------------------------------
-* L = 0.5 um keeps the awake leakage into each line below 0.1 % of its current
+* L = 0.5 um keeps the awake leakage into each line below 0.1 % of its current.
+* They stay thin although their gates draw 1 nA from vdd in sleep at ff_85:
+* thick-oxide pull-ups let go at a lower pdb, and the wake bench's third
+* wake then took 3.6 us in place of 2.5 us at ff_m20.
 XSPG   pg    pdb   vdd  vdd  sg13_lv_pmos w=1u l=0.5u ng=1
 XSPS   psrc  pdb   vdd  vdd  sg13_lv_pmos w=2u l=0.5u ng=1
 XSPC   pcas  pdb   vdd  vdd  sg13_lv_pmos w=1u l=0.5u ng=1
-XSNA   na    pd    vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1
-XSNB   nb    pd    vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1
-* ngate holds about 9 pF and must reach vss within a short sleep
-XSNG   ngate pd    vss  vss  sg13_lv_nmos w=4u l=0.5u ng=1
-XSNC   ncas  pd    vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1
-XSNT   nbias pd    vss  vss  sg13_lv_nmos w=1u l=0.5u ng=1
+* The NMOS switches are on through sleep, so they are thick oxide: a thin
+* gate drew 4.8 nA per um2 from pd, and so from dvdd, at ff_85.
+* 2 by 0.45 um, 3.2 kohm at ss_m20, ns on each line's capacitance
+XSNA   na    pd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+XSNB   nb    pd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+* ngate holds about 9 pF and must reach vss within a 250 ns sleep:
+* 8 by 0.45 um, 0.8 kohm and 0.2 mA at ss_m20, under 50 ns to 1 %
+XSNG   ngate pd    vss  vss  sg13_hv_nmos w=8u l=0.45u ng=1
+XSNC   ncas  pd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+XSNT   nbias pd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Cascode and tail bias feeds
@@ -54,7 +70,9 @@ XLIP   armb  arm   vdd   vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLIN   armb  arm   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 * holds arm low once cleared; the pdb device stacks it off in sleep
 XLFN   arm   armb  lf    vss  sg13_lv_nmos w=0.15u l=1u ng=1
-XLFS   lf    pdb   vss   vss  sg13_lv_nmos w=0.15u l=1u ng=1
+* thick oxide, so the stack leaks near nothing while XLS holds arm high;
+* 0.3 by 0.45 um, 25 kohm at ss_m20, near the thin 0.15 by 1 um's 20 kohm
+XLFS   lf    pdb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * Keeper, 0.08 to 0.34 of the final branch current. Its long devices take
 * their gate from pd, so that they are off and free of gate current in sleep.
@@ -69,7 +87,11 @@ XLK5   lk4   pd    vdd   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 * long, so that the na device below sets the clear strength
 XLRT   arm   tw    lr    vss  sg13_lv_nmos w=0.3u l=2u ng=1
 * W/L 2, several times MN1's, so the clear never waits on a slow corner
-XLRS   lr    na    vss   vss  sg13_lv_nmos w=2u l=1u ng=1
+XLRS   lr    na    lrcut vss  sg13_lv_nmos w=2u l=1u ng=1
+* cuts the clear path in sleep, where it leaked 3 nA at ff_85; thick
+* oxide 8 by 0.45 um, 0.8 kohm at ss_m20, so XLRS's clear current of a
+* few uA loses only a few mV
+XLRC   lrcut pdb   vss   vss  sg13_hv_nmos w=8u l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Wake timer
@@ -79,8 +101,9 @@ XWP1   tw    pd    wp1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XWP2   wp1   pd    wp2   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XWP3   wp2   pd    vdd   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 * resets the timer in sleep; 0.1 pF against three 0.15 by 10 um PMOS
-* sets its time
-XWN    tw    pd    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+* sets its time. Thick oxide, since pd holds it on; 0.3 by 0.45 um,
+* 25 kohm at ss_m20, resets the 0.1 pF in a few ns.
+XWN    tw    pd    vss   vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
 XCW    tw    vss   cap_cmim w=8u l=8u
 
 * ---------------------------------------------------------------------------
@@ -116,6 +139,9 @@ XNS    nb    arm   na    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Cc is shorted in sleep, follows na while armed and joins Rz once the
 * latch clears. The off switches between vdd and vss levels in sleep are
 * stacked 1 um devices, because a single 0.5 um one leaked 12 nA at ff_85.
+* 0.13 um devices here and in the kick would leak 7.7 nA less, but the
+* on switches' gate area loads na and Rz: without it the loop's unity-gain
+* frequency fell 7 % at ff_m20.
 
 * Cc shorted in sleep; minimum size, it only equalises the plates
 XCS    nc    pdb   pg    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
