@@ -239,7 +239,98 @@ corner named, with its cause and the fix now in the netlists.
    kit's models and leak about 0.01 nA per um at ff_85, against 2 to 13 nA
    for sg13_lv. The first idle run of the switched rail at tt_27 read
    5.0 nA in sleep, 2.7 nA of it on dvdd (signoff sim, idle bench, tt_27,
-   commit 98a4901).
+   commit 98a4901), and 68.8 nA at ff_85, 21.5 nA of it on dvdd, most of
+   that gate current into ib_start's switches.
+
+   In ib_start the switches that pd holds on in sleep (na, nb, ngate,
+   ncas, nbias, the pdb inverter's pull-down and the timer's reset) are
+   now sg13_hv, sized for the same on resistance at ss_m20. The ngate
+   switch, 8 by 0.45 um, takes ngate from 0.37 V to 3 mV in about 50 ns
+   at ss_m20. The fcb inverter's pull-down, the OTA's tail cut and the
+   latch's hold switch are thick-oxide too, and a thick-oxide switch on
+   pdb cuts the latch's clear path in sleep. The sleep bench at ff_85 then
+   read 23.2 nA on vdd against 49.4 nA, and 26.9 nA in the split-supply
+   case against 53.1 nA (signoff sim, sleep bench, commit f8eb2d3). The
+   loop, headroom, start-up and wake figures moved by less than 0.5
+   degree, 0.4 mV, nothing and 0.04 us.
+
+   Three changes were tried and not kept. Thick-oxide pull-ups on pg, psrc
+   and pcas let go at a lower pdb, the lines left reset early, and the
+   wake after the 250 ns sleep took 3.6 us at ff_m20 against 2.5 us. A
+   thick-oxide PMOS in the pdb inverter lifted pdb twice as fast, and the
+   same wake took 3.4 us. Minimum-length devices in the Cc switch stacks
+   and the kick saved 7.7 nA but added gate area on na and Rz, and the
+   loop's unity-gain frequency fell by 7 % at ff_m20.
+
+   The table below gives each block's share of the sleep current at ff_85
+   from the sleep bench (commit f8eb2d3), in nA. Each supply's current is
+   traced to the device with the largest voltage drop on its path. dvdd
+   there holds only the bench's pd and fc buffers. The idle bench's dvdd
+   figure in the datasheet holds ib_rail and the sequencer's rail.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - vdd
+        - vdd, dvdd at 1.08 V
+        - vld
+      * - ib_core
+        - 0.54
+        - 0.54
+        - 0
+      * - ib_ota
+        - 0.50
+        - 0.50
+        - 0
+      * - ib_start, inverters
+        - 0.45
+        - 3.38
+        - 0
+      * - ib_start, power-down switches (gates)
+        - 0.98
+        - 0.98
+        - 0
+      * - ib_start, latch and keeper
+        - 0.27
+        - 0.27
+        - 0
+      * - ib_start, timer
+        - 0.00
+        - 0.79
+        - 0
+      * - ib_start, kick
+        - 2.48
+        - 2.49
+        - 0
+      * - ib_start, fast-charge legs
+        - 2.78
+        - 2.78
+        - 0
+      * - ib_start, Cc switches
+        - 6.96
+        - 6.96
+        - 0
+      * - ib_start, bias feeds
+        - 0.14
+        - 0.14
+        - 0
+      * - ib_sink, copies into psrc and pcas
+        - 6.85
+        - 6.85
+        - 0
+      * - ib_source, outputs into their loads
+        - 1.22
+        - 1.22
+        - 0
+      * - sink outputs, from the load supply
+        - 0
+        - 0
+        - 22.13
+      * - total
+        - 23.17
+        - 26.89
+        - 22.13
 
 2.4 Sequencer in d_cosim without a reset (tt_27)
    With the sequencer's reset taken straight from its rst_n port, the

@@ -393,8 +393,12 @@ clock clamp and the sleep current of the gates sound in its sketch.
        0.13 um there draws 250 nA, 60 nA at 0.5 um. The plan's budget had
        no line for the split case.
      - serious
-     - The pdb inverter's PMOS is thick-oxide (sg13_hv_pmos, L of 1 um or
-       more), which draws a fraction of a nanoampere at a Vsg of 0.24 V.
+     - The pdb inverter's PMOS was already 0.15 by 8 um, after the second
+       review's case S3, and draws 2.9 nA at a Vsg of 0.24 V. A thick-oxide
+       PMOS there was tried: it lifted pdb sooner at wake, the lines left
+       reset early, and the wake after the 250 ns sleep took 3.4 us at
+       ff_m20 against 2.5 us, so it was not kept. The switches that pd
+       holds on are thick-oxide, so pd itself draws no gate current.
      - sleep bench, row sleep_split_supply at ff_85 with dvdd at 1.08 V
    * - F2
      - The planned Icarus power-up test fails a correct design: the reset
