@@ -397,8 +397,75 @@ corner named, with its cause and the fix now in the netlists.
 3. Open failures
 ================
 
-3.1 Quiescent current at the hot corners
-   To be written from the attempts of this change.
+3.1 Quiescent current at the hot corners (ff_85, ss_85)
+   The kept circuit reads 6.55 uA at ff_85 and 6.23 uA at ss_85 on the
+   idle bench (signoff sim, commit 4ee6345), against the 6 uA that the
+   project row quiescent_corners holds at every corner. The outputs carry
+   about 1.4 uA each there, and the analog blocks draw about 4.4 times
+   the output current, as at tt_27. The row stays in signoff/pending.
+
+   Three attempts were made on the netlists before the switched rail, where
+   the idle bench read 6.70 uA at ff_85 and 6.28 uA at ss_85. The core
+   branches and the two references were left alone, so the cut had to
+   come from the OTA tail and the three bias feeds. The quick figure below
+   is the vdd current less the four sourcing outputs, from a deck of the
+   awake circuit without the sequencer (pd and fc low, 15 us, mean of the
+   last 2 us). It read 6.21 uA at ff_85 and
+   6.23 uA at ss_85 before the change.
+
+   a. OTA tail at 0.25 uA: the nbias feed a 0.75 by 6 um copy of MP3,
+      0.125 uA, with the tail units and their diode unchanged. Quick figure
+      5.70 uA at ff_85 and at ss_85. The loop kept 59.8 degrees or more
+      (loop bench, five corners), but the wake took 4.21 us at ss_m20 and
+      3.82 us at ff_m20 (wake bench, against 3.52 and 2.47 us before).
+      With a feed of two 1.5 by 6 um devices in series instead, the loop
+      bench's fast-charge operating point failed at tt_27. Dropped.
+   b. The nbias, ncas and pcas feeds at half their current, each line held
+      by a replica of half the width (tail diode 2 by 2 um, ncas replica
+      1.25 um wide on twice the rppd, pcas replica 5 by 6 um and 2.5 by
+      0.5 um on a copy of four 1.25 by 10 um devices in series). Quick
+      figure 5.79 uA at ff_85 and 5.90 uA at ss_85, and the analog wake
+      deck settled in 4.12 us at ss_m20. Singly on that deck at ss_m20 the
+      nbias half cost 0.49 us, the ncas half 0.11 us and the pcas half
+      0.05 us. The narrow replicas moved ncas by +12 mV at ss_85 and pcas
+      by +8 mV towards vdd at ff_85. A variant with the ncas replica at
+      full width left 41.7 mV on the upper device of the pcas copy at
+      ss_85 and 44.9 mV on the source reference unit at ff_85 (headroom
+      bench). Dropped.
+   c. Not taken into the netlists. The tail units are 2 by 1 um, a quarter of the first tail's
+      gate area, on a 4 by 0.25 um diode. The diode's short length has the
+      higher threshold, so the tail's current rises less with temperature:
+      0.43 uA at ss_m20 and 0.29 uA at ff_m20, where the wake is slowest,
+      against 0.53 uA at ss_85 and 0.40 uA at ff_85 (the first tail drew
+      0.34, 0.37, 0.78 and 0.83 uA there). The small tail lets nbias rise
+      at wake on half the feed. The nbias and ncas feeds carry 0.125 uA,
+      each two 1.5 by 6 um devices in series. The ncas replica keeps its
+      width and stands on 13 rppd segments in place of 6, whose extra
+      20 mV make up its lower Vgs at half density. The pcas feed is
+      unchanged. Quick figure 5.40 uA at ff_85 and 5.60 uA at ss_85. The
+      idle bench, with cshunt=1e-14 added to its options so that its
+      transient passes the clock edges, read 6.0028 uA at ff_85 (5.397 uA
+      on vdd, 0.606 uA on dvdd) and 5.743 uA at ss_85. With the same
+      options it read 6.8214 uA at ff_85 before the change, so cshunt adds
+      about 0.12 uA there against the 6.70 uA run. Wake bench 3.71 us
+      at ss_m20 and 3.70 us at ff_m20. Loop bench 56.7 degrees at worst
+      (ff_85, fast-charge mode). Headroom bench 52.3, 51.3 and 58.5 mV at
+      ss_85, ff_85 and ff_m20. Supply bench 0.197 % at worst (ss_85), rtn
+      bench 0.00335 % at ss_m20, mismatch bench 0.563 %2 at tt_27 over 30
+      samples, and 4.26 us at worst over the 8 wake samples at ss_m20 and
+      ff_m20 (ff_m20 sample 6). The row quiescent_corners is still missed
+      at ff_85 by 3 nA in that run. With the switched rail, whose clock
+      stops at ready, dvdd carries 0.36 uA at ff_85 awake, so this attempt
+      would come to about 5.76 uA there. It was not merged, because its
+      worst mismatch wake, 4.26 us, leaves less than the 1 us that the plan
+      keeps for the extracted core, against 3.66 us without it.
+
+   Further trials on the quick and analog wake decks: a 4.4 um diode took
+   0.04 uA more off at ff_85 but 3.91 us at ff_m20; the nbias or the ncas
+   feed at a quarter took 4.58 and 4.51 us at ss_m20; diodes of 0.18 and
+   0.13 um shaped the tail less than 0.25 um. Sharing one feed between two
+   lines would remove XBNC, XBNT or XMPa, which the headroom bench judges
+   by name.
 
 4. Crossing runs
 ================
