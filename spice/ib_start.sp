@@ -120,7 +120,8 @@ XKR2   kr1   kr2   vss   rppd w=0.5u l=130u b=0
 XKR3   kr2   kx    vss   rppd w=0.5u l=130u b=0
 * 0.5 by 0.5 um, small beside the resistor, which sets the kick current
 XKP1   kx    arm   ky    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1
-* stacked and long, to leak little in sleep at ff_85
+* stacked, so that each holds part of the drop in sleep; 0.13 um devices
+* leaked less but their gates slowed the loop (design notes 2.3)
 XKP2   ky    pdb   kz    vss  sg13_lv_nmos w=0.5u l=1u ng=1
 XKP3   kz    pdb   na    vss  sg13_lv_nmos w=0.5u l=1u ng=1
 
