@@ -22,6 +22,7 @@ from ibmeasure.rawfile import RawFileError       # noqa: E402
 
 HEADER = """\
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .option method=gear reltol=1e-4

@@ -19,6 +19,7 @@ from ibmeasure import trap                       # noqa: E402
 
 HEADER = """\
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
