@@ -21,10 +21,11 @@ ABORT       = 100e-9
 SETTLE_RUN  = 20e-9
 CLAMP_DELAY = 20e-9
 
-# fc rises on the third gated edge after run: at least two whole periods
-# after the wake, and at most three plus run's own delay
-FC_EARLIEST = 2 * PERIOD
-FC_LATEST   = 3 * PERIOD + 150e-9
+# fc rises on the third gated edge after run, within a clock-to-output
+# delay of it. A run that rises within the clock gate's set-up time of a
+# clock edge takes the next edge as its first, so the fourth is accepted.
+FC_DELAY = 20e-9
+FC_EDGES = (2, 3)
 
 
 def level_at(t, y, when):
@@ -51,6 +52,7 @@ def main():
 
     run_rises = crossings(t, run, half, True)
     fc_rises = crossings(t, fc, half, True)
+    clock_rises = crossings(t, plot.data("v(sclk)"), half, True)
 
     ok = 0
     at_run, delays, fc_delays, lows = [], [], [], []
@@ -79,7 +81,10 @@ def main():
         lows.append(low)
         print(f"wake_{number}: vsw {vsw_run:.2f} % at run, run {1e9 * delay:.1f} ns, "
               f"fc {1e9 * fc_delay:.1f} ns, lowest vsw {low:.2f} %", file=sys.stderr)
-        ok += FC_EARLIEST < fc_delay < FC_LATEST
+        edges = [e for e in clock_rises if e > runs[0]]
+        on_time = any(0 < fcs[0] - edges[k] < FC_DELAY
+                      for k in FC_EDGES if k < len(edges))
+        ok += on_time
 
     # fc and ready low whenever pd is high, once their two gate delays
     # after pd's rise have passed
