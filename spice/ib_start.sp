@@ -165,29 +165,34 @@ XCY    cz    armb  nz    vss  sg13_lv_nmos w=1u l=1u ng=1
 * when fc falls. The copies are half MP3's size, because their gates load
 * pg, the loop's slow node. The short diodes have 1.6 times the sink unit's
 * W/L, which centred ngate's level at fc release over the five corners.
-* The switches are near minimum length, because the charge they inject into
-* ngate and psrc at fc release takes the line's own time constant to leave.
-XFG0s  fg0   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
-XFG0a  ngate pg    fg0   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG0b  ngate pg    fg0   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+* The switches are near minimum length and 0.3 um wide, because the charge
+* they inject into ngate and psrc at fc release takes the line's own time
+* constant to leave.
+* Each PMOS switch sits between its copies and ngate, so that the copies
+* hold the node above it at vdd while fc is low. Between vdd and the
+* copies, that node was set by the switch's off leakage alone, and its
+* level moved the outputs by 18 ppm between operating points at ss_85.
+XFG0a  fg0   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG0b  fg0   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG0s  ngate fcb   fg0   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 XFG0d  gd0   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG0t  ngate fc    gd0   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XFG1s  fg1   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
-XFG1a  ngate pg    fg1   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG1b  ngate pg    fg1   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG1a  fg1   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG1b  fg1   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG1s  ngate fcb   fg1   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 XFG1d  gd1   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG1t  ngate fc    gd1   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XFG2s  fg2   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
-XFG2a  ngate pg    fg2   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG2b  ngate pg    fg2   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG2a  fg2   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG2b  fg2   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG2s  ngate fcb   fg2   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 XFG2d  gd2   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG2t  ngate fc    gd2   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XFG3s  fg3   fcb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
-XFG3a  ngate pg    fg3   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
-XFG3b  ngate pg    fg3   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG3a  fg3   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG3b  fg3   pg    vdd   vdd  sg13_lv_pmos w=1.5u l=3u ng=1
+XFG3s  ngate fcb   fg3   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 XFG3d  gd3   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFG3t  ngate fc    gd3   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -195,24 +200,28 @@ XFG3t  ngate fc    gd3   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Fast-charge legs on psrc
 * ---------------------------------------------------------------------------
 * Four NMOS copies, sized as the ngate legs' diodes, pull 4 uA from psrc
-* into four extra PMOS diodes near the source unit's W/L.
-XFS0t  fs0   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS0n  psrc  ngate fs0   vss  sg13_lv_nmos w=1.6u l=4u ng=1
+* into four extra PMOS diodes near the source unit's W/L. Each switch sits
+* above its copy, which holds the node between them at vss while fc is
+* low. Below the copy, that node was set by the switch's off leakage alone
+* and settled to levels 6 to 78 mV apart between operating points at
+* ss_85, which moved the outputs by up to 54 ppm.
+XFS0t  psrc  fc    fs0   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XFS0n  fs0   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS0d  sd0   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS0s  psrc  fcb   sd0   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-XFS1t  fs1   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS1n  psrc  ngate fs1   vss  sg13_lv_nmos w=1.6u l=4u ng=1
+XFS1t  psrc  fc    fs1   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XFS1n  fs1   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS1d  sd1   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS1s  psrc  fcb   sd1   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-XFS2t  fs2   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS2n  psrc  ngate fs2   vss  sg13_lv_nmos w=1.6u l=4u ng=1
+XFS2t  psrc  fc    fs2   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XFS2n  fs2   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS2d  sd2   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS2s  psrc  fcb   sd2   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-XFS3t  fs3   fc    vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XFS3n  psrc  ngate fs3   vss  sg13_lv_nmos w=1.6u l=4u ng=1
+XFS3t  psrc  fc    fs3   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XFS3n  fs3   ngate vss   vss  sg13_lv_nmos w=1.6u l=4u ng=1
 XFS3d  sd3   psrc  vdd   vdd  sg13_lv_pmos w=4.85u l=3u ng=1
 XFS3s  psrc  fcb   sd3   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
