@@ -75,7 +75,7 @@ the next sleep.
 
 ib_rail switches the sequencer's rail on with pd and gives ib_seq its
 clock. It holds ib_seq in reset until the rail has been valid for some
-tens of nanoseconds, 45 to 175 ns after wake on the rail bench. ib_seq
+tens of nanoseconds, 50 to 185 ns after wake on the rail bench. ib_seq
 then opens its clock gate, leaves its two-flop reset synchroniser after
 two clock edges, and raises fc for FC_CYCLES cycles (4). While fc is high,
 four legs on ngate and four on psrc charge the lines at the reference
@@ -101,8 +101,10 @@ The figures below come from the sign-off run of section 6, on the
 schematic with estimated wire loads and 25 fF on nb. Every output is
 loaded by a diode of its next stage and 0.2 pF of wire. Each figure is the
 worst over the corners that its row names. In the same run the mean
-within-bank pair sigma over the 30 mismatch samples was 0.51 % and the
-mean between-bank pair sigma 0.65 %.
+within-bank pair sigma over the 30 mismatch samples was 0.46 % and the
+mean between-bank pair sigma 0.70 %. The power-down current at ff_85 is
+24.8 nA, 23.0 nA of it on vdd from the analog blocks, and the four off
+sinking outputs draw 22.1 nA from their load supply.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +117,7 @@ mean between-bank pair sigma 0.65 %.
    * - main_typical
      - mean output current, tt_27
      - 0.95 to 1.05 uA
-     - 0.97489 uA at tt_27
+     - 0.97533 uA at tt_27
      - met
    * - main_corners
      - wake cycles that pass, of 3
@@ -125,72 +127,72 @@ mean between-bank pair sigma 0.65 %.
    * - iout_low
      - lowest output current
      - at least 0.525 uA
-     - 0.6896 uA at ff_m20
+     - 0.68966 uA at ff_m20
      - met
    * - iout_high
      - highest output current
      - at most 1.9 uA
-     - 1.45171 uA at ss_85
+     - 1.45314 uA at ss_85
      - met
    * - supply_change
      - output change over 1.08 to 1.32 V
      - at most 2 %
-     - 0.1919 % at ss_85
+     - 0.1923 % at ss_85
      - met
    * - wake_time
      - wake to within 1 %
      - at most 5 us
-     - 3.5204 us at ss_m20
+     - 3.7862 us at ss_m20
      - met
    * - wake_time_stretch
      - wake to within 1 %, stretch
      - at most 2 us
-     - 3.5204
+     - 3.7862
      - stretch, printed only
    * - trap_step
      - worst step over 32 trap states
      - at most 0.05 %
-     - 0.00333908 % at ss_m20
+     - 0.00333681 % at ss_m20
      - met
    * - baseline_ratio
      - baseline step over this design's, stretch
      - at least 5
-     - 542.86
+     - 550.125
      - stretch, printed only
    * - mismatch
      - mean square pair difference, 30 samples
      - at most 1 %2
-     - 0.4088881 %2 at tt_27
+     - 0.4418693 %2 at tt_27
      - met
    * - quiescent
      - quiescent current, tt_27
      - at most 6 uA
-     - 4.26527 uA at tt_27
+     - 4.20242 uA at tt_27
      - met
    * - quiescent_corners
      - quiescent current, every corner
      - at most 6 uA
-     - none, the bench stopped at ff_85
-     - no figure
+     - 6.5447 uA at ff_85
+     - unmet
    * - power_down
      - power-down current, ff_85
      - at most 100 nA
-     - none, the bench stopped at ff_85
-     - no figure
+     - 24.8245 nA at ff_85
+     - met
    * - loop_phase_margin
      - OTA loop phase margin
      - at least 45 deg
-     - 59.06 deg at ff_85
+     - 63.0884 deg at ff_85
      - met
    * - startup
      - lowest output after a supply ramp
      - at least 0.525 uA
-     - 0.68949 uA at ff_m20
+     - 0.68963 uA at ff_m20
      - met
    * - model_agreement
      - Verilog-A model against transistors
      - at most 2 %
-     - 0.101112 % at ff_85
+     - 1.45693 % at ff_m20
      - met
    * - sequencer_bench
      - sequencer bench failures
@@ -205,32 +207,57 @@ mean between-bank pair sigma 0.65 %.
    * - flow_setup_slack
      - sequencer setup slack
      - at least 0 ns
-     - 198.982 ns at tt_27
+     - 198.941 ns at tt_27
      - met
    * - flow_hold_slack
      - sequencer hold slack
      - at least 0 ns
-     - 0.117 ns at tt_27
+     - 0.124 ns at tt_27
      - met
    * - sleep_analog
      - analog vdd current in power-down
      - at most 100 nA
-     - 49.4064 nA at ff_85
+     - 23.0275 nA at ff_85
      - met
    * - sleep_split_supply
      - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
      - at most 100 nA
-     - 53.1324 nA at ff_85 dvdd=1.08
+     - 26.7458 nA at ff_85 dvdd=1.08
+     - met
+   * - sleep_output
+     - largest off output current in power-down
+     - at most 10 nA
+     - 5.53174 nA at ff_85
+     - met
+   * - sleep_load_supply
+     - load supply current of the off sinks
+     - at most 40 nA
+     - 22.127 nA at ff_85
+     - met
+   * - rail_valid
+     - sequencer rail when its reset releases
+     - at least 90 %
+     - 95.475 % at ff_85
+     - met
+   * - rail_droop
+     - lowest sequencer rail while it runs
+     - at least 85 %
+     - 89.123 % at ff_85
+     - met
+   * - rail_wakes
+     - rail bench wakes that pass, of 5
+     - at least 5
+     - 5 at ss_m20
      - met
    * - output_headroom
      - least Vds minus Vdsat, bank and bias devices
      - at least 50 mV
-     - 51.3095 mV at ff_85
+     - 51.4178 mV at ff_85
      - met
    * - wake_mismatch
      - wake to within 1 %, 8 mismatch samples
      - at most 5 us
-     - 3.664 us at ss_m20 sample 4
+     - 4.21 us at ff_m20 sample 7
      - met
    * - wake_mismatch_cycles
      - wake cycles that pass, 8 mismatch samples
@@ -263,12 +290,13 @@ beta-multiplier, enumerated the same way.
 ===============
 
 The figures of section 4 were made by ``signoff run signoff/ingotbias.toml``
-in ``.ci/run``, run in a fresh clone of commit 2559a6f, at the five
+in ``.ci/run``, run in a fresh clone of commit 14adf1e, at the five
 corners tt_27, ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed
 mismatch samples at tt_27 and 8 fixed-seed samples of the wake bench at
 ss_m20 and ff_m20. Every figure comes from the schematic, since no block
 is drawn yet, except model_agreement, which compares the Verilog-A model
 with the transistors at each corner, and the three flow rows, which come
 from the sequencer's routed layout. The sequencer's bench and reset test
-run in Icarus. The idle bench stopped with timestep too small at ff_85 in
-that run, so power_down and quiescent_corners have no figure there.
+run in Icarus. The rail bench holds ib_rail and the sequencer's kit cells
+at ss_m20 and ff_85. quiescent_corners is missed at ff_85 (6.54 uA) and
+ss_85 and stays in signoff/pending.

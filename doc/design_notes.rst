@@ -332,6 +332,10 @@ corner named, with its cause and the fix now in the netlists.
         - 26.89
         - 22.13
 
+   In the CI run of commit 14adf1e the idle bench read 24.8 nA at ff_85
+   with clk running, 1.1 nA of it on dvdd, against the 100 nA limit and the
+   60 nA aim, and the split-supply case 26.7 nA on vdd.
+
 2.4 Sequencer in d_cosim without a reset (tt_27)
    With the sequencer's reset taken straight from its rst_n port, the
    wake bench's d_cosim sequencer never raised fc. Icarus made the
@@ -428,8 +432,8 @@ corner named, with its cause and the fix now in the netlists.
 ================
 
 3.1 Quiescent current at the hot corners (ff_85, ss_85)
-   The kept circuit reads 6.55 uA at ff_85 and 6.23 uA at ss_85 on the
-   idle bench (signoff sim, commit 4ee6345), against the 6 uA that the
+   The kept circuit reads 6.54 uA at ff_85 and 6.23 uA at ss_85 on the
+   idle bench (CI run of commit 14adf1e), against the 6 uA that the
    project row quiescent_corners holds at every corner. The outputs carry
    about 1.4 uA each there, and the analog blocks draw about 4.4 times
    the output current, as at tt_27. The row stays in signoff/pending.
@@ -488,7 +492,8 @@ corner named, with its cause and the fix now in the netlists.
       stops at ready, dvdd carries 0.36 uA at ff_85 awake, so this attempt
       would come to about 5.76 uA there. It was not merged, because its
       worst mismatch wake, 4.26 us, leaves less than the 1 us that the plan
-      keeps for the extracted core, against 3.66 us without it.
+      keeps for the extracted core, against 3.66 us without it. It was not
+      retried after the fast-charge switches moved (section 2.9).
 
    Further trials on the quick and analog wake decks: a 4.4 um diode took
    0.04 uA more off at ff_85 but 3.91 us at ff_m20; the nbias or the ncas
@@ -496,6 +501,16 @@ corner named, with its cause and the fix now in the netlists.
    0.13 um shaped the tail less than 0.25 um. Sharing one feed between two
    lines would remove XBNC, XBNT or XMPa, which the headroom bench judges
    by name.
+
+3.2 Worst mismatch wake above the 4 us aim (ff_m20)
+   The plan keeps every wake within 4 us on the schematic, so that the
+   extracted core has 1 us in hand. With the fast-charge switches next to
+   their lines (section 2.9) the CI run of commit 14adf1e read 4.21 us at
+   ff_m20 sample 7 and 4.10 us at sample 1, against 3.47 us before that
+   change; the nominal wake is 3.79 us at ss_m20. The row wake_mismatch,
+   5 us, is met. Lowering the copies' gate load on pg while fc is low,
+   for example with their gates switched, is the next step and is not
+   built.
 
 4. Crossing runs
 ================

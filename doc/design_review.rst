@@ -48,9 +48,10 @@ pass yet is named as such, and its row stands in signoff/pending.
      - ipd is vdd plus dvdd from the idle bench, with ib_seq as its
        synthesised netlist of kit cells and clk running. ib_seq gates its
        own clock with sg13g2_lgcp_1.
-     - idle bench, rows quiescent (tt_27, met at 4.34 uA) and power_down
-       (ff_85, 538 nA, pending), and the project's row quiescent_corners,
-       which runs the bench at every corner (sign-off run in .ci/run)
+     - idle bench, rows quiescent (tt_27, met at 4.20 uA) and power_down
+       (ff_85, met at 24.8 nA), and the project's row quiescent_corners,
+       which runs the bench at every corner (6.54 uA at ff_85, pending),
+       in the CI run of commit 14adf1e
    * - 4
      - A core that never starts passes relative figures.
      - serious
@@ -151,7 +152,8 @@ shortest bench that shows it, and each that held is kept below.
      - serious
      - Held at 101.4 nA on vdd alone (sleep bench, ff_85, dvdd 1.08 V). The
        inverter's PMOS is now 0.15 um by 8 um, which gave 95.0 nA on the
-       same bench.
+       same bench then. With the thick-oxide switches the row reads
+       26.7 nA (CI run of commit 14adf1e).
      - sleep bench, row sleep_split_supply at ff_85 with dvdd 1.08 V
    * - S4
      - Mismatch in the short fast-charge legs sets the line levels at fc
@@ -419,7 +421,7 @@ clock clamp and the sleep current of the gates sound in its sketch.
        current, not by its on resistance.
      - minor
      - The detector is a delay as well as a level: its 0.3 by 10 um
-       pull-down lets run rise 45 to 175 ns after wake, when the rail
+       pull-down lets run rise 50 to 185 ns after wake, when the rail
        stands near dvdd. The header is sized from its saturated ramp.
      - rail bench, row rail_valid at ss_m20 and ff_85 (rail at 90 % of
        dvdd or more when the sequencer leaves reset)

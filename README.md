@@ -43,7 +43,7 @@ valid, and holds fc and ready low while it does.
 ## 1. Results
 
 The table below holds the figures of `signoff run signoff/ingotbias.toml`
-as `.ci/run` made it in a fresh clone of commit 2559a6f, whose netlists,
+as `.ci/run` made it in a fresh clone of commit 14adf1e, whose netlists,
 benches and configuration this tree keeps. Every figure comes from the
 schematic (no analog block is drawn yet). Each is the worst over the
 corners that its row names, and every unmet row stands in signoff/pending.
@@ -51,30 +51,35 @@ corners that its row names, and every unmet row stands in signoff/pending.
 <!-- table typed out by scripts/results_table.py from the run's report -->
 | Row | Figure | Limit | Result | Status |
 |---|---|---|---|---|
-| main_typical | mean output current, tt_27 | 0.95 to 1.05 uA | 0.97489 uA at tt_27 | met |
+| main_typical | mean output current, tt_27 | 0.95 to 1.05 uA | 0.97533 uA at tt_27 | met |
 | main_corners | wake cycles that pass, of 3 | at least 3 | 3 at tt_27 | met |
-| iout_low | lowest output current | at least 0.525 uA | 0.6896 uA at ff_m20 | met |
-| iout_high | highest output current | at most 1.9 uA | 1.45171 uA at ss_85 | met |
-| supply_change | output change over 1.08 to 1.32 V | at most 2 % | 0.1919 % at ss_85 | met |
-| wake_time | wake to within 1 % | at most 5 us | 3.5204 us at ss_m20 | met |
-| wake_time_stretch | wake to within 1 %, stretch | at most 2 us | 3.5204 | stretch, printed only |
-| trap_step | worst step over 32 trap states | at most 0.05 % | 0.00333908 % at ss_m20 | met |
-| baseline_ratio | baseline step over this design's, stretch | at least 5 | 542.86 | stretch, printed only |
-| mismatch | mean square pair difference, 30 samples | at most 1 %2 | 0.4088881 %2 at tt_27 | met |
-| quiescent | quiescent current, tt_27 | at most 6 uA | 4.26527 uA at tt_27 | met |
-| quiescent_corners | quiescent current, every corner | at most 6 uA | none, the bench stopped at ff_85 | no figure |
-| power_down | power-down current, ff_85 | at most 100 nA | none, the bench stopped at ff_85 | no figure |
-| loop_phase_margin | OTA loop phase margin | at least 45 deg | 59.06 deg at ff_85 | met |
-| startup | lowest output after a supply ramp | at least 0.525 uA | 0.68949 uA at ff_m20 | met |
-| model_agreement | Verilog-A model against transistors | at most 2 % | 0.101112 % at ff_85 | met |
+| iout_low | lowest output current | at least 0.525 uA | 0.68966 uA at ff_m20 | met |
+| iout_high | highest output current | at most 1.9 uA | 1.45314 uA at ss_85 | met |
+| supply_change | output change over 1.08 to 1.32 V | at most 2 % | 0.1923 % at ss_85 | met |
+| wake_time | wake to within 1 % | at most 5 us | 3.7862 us at ss_m20 | met |
+| wake_time_stretch | wake to within 1 %, stretch | at most 2 us | 3.7862 | stretch, printed only |
+| trap_step | worst step over 32 trap states | at most 0.05 % | 0.00333681 % at ss_m20 | met |
+| baseline_ratio | baseline step over this design's, stretch | at least 5 | 550.125 | stretch, printed only |
+| mismatch | mean square pair difference, 30 samples | at most 1 %2 | 0.4418693 %2 at tt_27 | met |
+| quiescent | quiescent current, tt_27 | at most 6 uA | 4.20242 uA at tt_27 | met |
+| quiescent_corners | quiescent current, every corner | at most 6 uA | 6.5447 uA at ff_85 | unmet |
+| power_down | power-down current, ff_85 | at most 100 nA | 24.8245 nA at ff_85 | met |
+| loop_phase_margin | OTA loop phase margin | at least 45 deg | 63.0884 deg at ff_85 | met |
+| startup | lowest output after a supply ramp | at least 0.525 uA | 0.68963 uA at ff_m20 | met |
+| model_agreement | Verilog-A model against transistors | at most 2 % | 1.45693 % at ff_m20 | met |
 | sequencer_bench | sequencer bench failures | 0 | 0 at tt_27 | met |
 | flow_violations | sequencer layout violations | 0 | 0 at tt_27 | met |
-| flow_setup_slack | sequencer setup slack | at least 0 ns | 198.982 ns at tt_27 | met |
-| flow_hold_slack | sequencer hold slack | at least 0 ns | 0.117 ns at tt_27 | met |
-| sleep_analog | analog vdd current in power-down | at most 100 nA | 49.4064 nA at ff_85 | met |
-| sleep_split_supply | the same, dvdd 1.08 V, vdd 1.32 V, ff_85 | at most 100 nA | 53.1324 nA at ff_85 dvdd=1.08 | met |
-| output_headroom | least Vds minus Vdsat, bank and bias devices | at least 50 mV | 51.3095 mV at ff_85 | met |
-| wake_mismatch | wake to within 1 %, 8 mismatch samples | at most 5 us | 3.664 us at ss_m20 sample 4 | met |
+| flow_setup_slack | sequencer setup slack | at least 0 ns | 198.941 ns at tt_27 | met |
+| flow_hold_slack | sequencer hold slack | at least 0 ns | 0.124 ns at tt_27 | met |
+| sleep_analog | analog vdd current in power-down | at most 100 nA | 23.0275 nA at ff_85 | met |
+| sleep_split_supply | the same, dvdd 1.08 V, vdd 1.32 V, ff_85 | at most 100 nA | 26.7458 nA at ff_85 dvdd=1.08 | met |
+| sleep_output | largest off output current in power-down | at most 10 nA | 5.53174 nA at ff_85 | met |
+| sleep_load_supply | load supply current of the off sinks | at most 40 nA | 22.127 nA at ff_85 | met |
+| rail_valid | sequencer rail when its reset releases | at least 90 % | 95.475 % at ff_85 | met |
+| rail_droop | lowest sequencer rail while it runs | at least 85 % | 89.123 % at ff_85 | met |
+| rail_wakes | rail bench wakes that pass, of 5 | at least 5 | 5 at ss_m20 | met |
+| output_headroom | least Vds minus Vdsat, bank and bias devices | at least 50 mV | 51.4178 mV at ff_85 | met |
+| wake_mismatch | wake to within 1 %, 8 mismatch samples | at most 5 us | 4.21 us at ff_m20 sample 7 | met |
 | wake_mismatch_cycles | wake cycles that pass, 8 mismatch samples | at least 3 | 3 at ss_m20 sample 1 | met |
 
 ## 2. Set-up
