@@ -26,7 +26,7 @@ XPBN   pdb    pd     vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1
 * ---------------------------------------------------------------------------
 * Switched rail
 * ---------------------------------------------------------------------------
-* Header: 20 um brings the rail to 90 % in about 30 ns at ss_m20 from
+* Header: 20 um brings the 3 pF rail to 90 % in about 40 ns at ss_m20 from
 * saturation, and leaks 0.4 nA at ff_85.
 XRH    vsw    pd     dvdd  dvdd  sg13_hv_pmos w=20u l=0.45u ng=1
 * Pull-down: the rail sits at vss in sleep instead of floating. 1 um takes
