@@ -16,7 +16,6 @@ from ibmeasure.rawfile import read_raw
 # Bench timing
 # ---------------------------------------------------------------------------
 
-PERIOD      = 250e-9
 ABORT       = 100e-9
 SETTLE_RUN  = 20e-9
 CLAMP_DELAY = 20e-9
@@ -24,8 +23,8 @@ CLAMP_DELAY = 20e-9
 # fc rises on the third gated edge after run, within a clock-to-output
 # delay of it. A run that rises within the clock gate's set-up time of a
 # clock edge takes the next edge as its first, so the fourth is accepted.
-FC_DELAY = 20e-9
-FC_EDGES = (2, 3)
+FC_DELAY    = 20e-9
+FC_EDGES    = (2, 3)
 
 
 def level_at(t, y, when):

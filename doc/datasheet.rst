@@ -75,13 +75,15 @@ the next sleep.
 
 ib_rail switches the sequencer's rail on with pd and gives ib_seq its
 clock. It holds ib_seq in reset until the rail has been valid for some
-tens of nanoseconds, 50 to 185 ns after wake on the rail bench. ib_seq
-then opens its clock gate, leaves its two-flop reset synchroniser after
-two clock edges, and raises fc for FC_CYCLES cycles (4). While fc is high,
-four legs on ngate and four on psrc charge the lines at the reference
-density. ready rises READY_CYCLES cycles (12) after fc falls, 4.69 us
-after a wake that arrives 60 ns after a clock edge and 4.94 us at most,
-and the clock gate closes. ib_rail stops the sequencer's clock once ready
+tens of nanoseconds, 50 to 185 ns after wake on the rail bench of the
+run of section 6. ib_seq then opens its clock gate, leaves its two-flop
+reset synchroniser after two clock edges, and raises fc for FC_CYCLES
+cycles (4). While fc is high, four legs on ngate and four on psrc charge
+the lines at the reference density. ready rises READY_CYCLES cycles (12)
+after fc falls, 4.69 us after a wake that arrives 60 ns after a clock edge
+(wake bench of the run of section 6). By the count, with run at most
+185 ns after wake, it rises 4.94 us after wake at most, and the clock
+gate closes. ib_rail stops the sequencer's clock once ready
 is high. A falling wake or rst_n raises pd and holds ib_seq in reset, which
 clears fc and ready without waiting for a clock edge, and ib_rail's clamps
 hold both low until the next wake. The rail then falls to vss, so that the

@@ -428,6 +428,22 @@ corner named, with its cause and the fix now in the netlists.
    cause was not found. The test stays in as an expected failure and is
    listed in signoff/pending.
 
+2.10 Rail bench's fc window (ss_m20)
+   In the first CI run with the rail bench, rail_wakes read 4 of 5 at
+   ss_m20. The post script took fc's rise as late when it came more than
+   three clock periods and 150 ns after wake, but run itself rose 178 ns
+   after wake there, and the sequencer took its third gated edge 248 ns
+   after run, as designed. The script now finds fc's rise on the third
+   clock edge after run, or the fourth when run lands within the clock
+   gate's set-up time of an edge, within 20 ns. In that run every wake at
+   both corners took the third edge.
+
+2.11 Unit tests without the thick-oxide models
+   The first CI run after the thick-oxide switches stopped at make test:
+   the corner headers of tests/test_trap.py and tests/test_model_fit.py
+   named only the thin-oxide model library. They now name both, as the
+   sign-off headers do.
+
 3. Open failures
 ================
 

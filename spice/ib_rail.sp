@@ -64,13 +64,15 @@ XRUNO  seq_rst_n okb vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1
 * It stops once ready is high, so that the gate and the sequencer's clock
 * input do not toggle on dvdd while the outputs are in use. clk's NMOS sits
 * at the top of the stack, so a clock running through sleep moves only the
-* node below it.
+* node below it. 1.5 um for the three NMOS in series, so that the NAND
+* falls about as fast as it rises.
 XCKPC  clkn   clk    dvdd  dvdd  sg13_hv_pmos w=1u l=0.45u ng=1
 XCKPE  clkn   pdb    dvdd  dvdd  sg13_hv_pmos w=1u l=0.45u ng=1
 XCKPR  clkn   readyn dvdd  dvdd  sg13_hv_pmos w=1u l=0.45u ng=1
 XCKNC  clkn   clk    ckn   vss   sg13_hv_nmos w=1.5u l=0.45u ng=1
 XCKNE  ckn    pdb    ckm   vss   sg13_hv_nmos w=1.5u l=0.45u ng=1
 XCKNR  ckm    readyn vss   vss   sg13_hv_nmos w=1.5u l=0.45u ng=1
+* drives the kit clock gate's input, a few fF
 XCKIP  seq_clk clkn  dvdd  dvdd  sg13_hv_pmos w=2u l=0.45u ng=1
 XCKIN  seq_clk clkn  vss   vss   sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -80,6 +82,7 @@ XCKIN  seq_clk clkn  vss   vss   sg13_hv_nmos w=1u l=0.45u ng=1
 * fc = AND(seq_fc, run) and ready = AND(seq_ready, run): low whenever run
 * is, whatever a collapsing rail leaves on the sequencer's outputs. run's
 * NMOS sits at the bottom, so a mid-level input draws nothing in sleep.
+* 1 um NANDs, since each drives one inverter.
 XFCPS  fcn    seq_fc dvdd  dvdd  sg13_hv_pmos w=1u l=0.45u ng=1
 XFCPR  fcn    seq_rst_n dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1
 XFCNS  fcn    seq_fc fcm   vss   sg13_hv_nmos w=1u l=0.45u ng=1
