@@ -11,7 +11,11 @@ CORNERS := tt_27 ss_m20 ff_85 ff_m20 ss_85
 # The kit's ngspice start-up file picks its models by PDK.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build typ corners crossings rtn baseline test ci layout
+# KLayout's Python, which has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS    := ib_core ib_ota
+
+.PHONY: all setup build typ corners crossings rtn baseline test ci layout layout-png
 
 all: build
 
@@ -30,7 +34,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build: seq-cosim seq-netlist model-osdi
+build: seq-cosim seq-netlist model-osdi layout
 
 # ---------------------------------------------------------------------------
 # Benches
@@ -68,9 +72,17 @@ ci: test build
 	@cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# Parts not built yet
+# Layout
 # ---------------------------------------------------------------------------
 
+# Always redrawn, in under a second a block, so that a patched script
+# never leaves an older GDS in place.
 layout:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+	@mkdir -p build/gds
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+
+# Pictures of the drawn blocks for the datasheet
+layout-png: layout
+	for cell in $(LAYOUTS); do \
+	    $(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/$$cell.png 480 640 || exit 1; \
+	done

@@ -36,7 +36,7 @@ end
 * Judged devices
 * ---------------------------------------------------------------------------
 let output_margin = 1e6
-set judged_nmos = ( xsink.xmc0 xsink.xmc1 xsink.xmc2 xsink.xmc3 xsink.xmo0a xsink.xmo1a xsink.xmo2a xsink.xmo3a xsink.xmra xsink.xmcs xsink.xmsa xsink.xmpa xota.xmt1 xota.xmt2 )
+set judged_nmos = ( xsink.xmc0 xsink.xmc1 xsink.xmc2 xsink.xmc3 xsink.xmo0a xsink.xmo1a xsink.xmo2a xsink.xmo3a xsink.xmra xsink.xmcs xsink.xmsa xsink.xmpa )
 set judged_pmos = ( xsource.xmc0 xsource.xmc1 xsource.xmc2 xsource.xmc3 xsource.xmo0 xsource.xmo1 xsource.xmo2 xsource.xmo3 xsource.xmr xstart.xbnc xstart.xbnt )
 
 foreach device $judged_nmos
@@ -55,10 +55,22 @@ foreach device $judged_pmos
 end
 
 * ---------------------------------------------------------------------------
+* OTA tail
+* ---------------------------------------------------------------------------
+* Extraction renumbers the devices of the drawn blocks, so the tail is
+* judged from its nodes. Each tail unit copies the sink's bias diode XMNB
+* at the same size, Vgs and current, so that diode's Vdsat stands in.
+let margin = 1e3*(v(xdut.xota.tail) - v(xdut.xota.ts) - abs(@n.xdut.xsink.xmnb.nsg13_lv_nmos[vdss]))
+echo "headroom_ota_tail = $&margin"
+if margin lt output_margin
+  let output_margin = margin
+end
+
+* ---------------------------------------------------------------------------
 * Printed only
 * ---------------------------------------------------------------------------
-set printed_nmos = ( xsink.xmnc xsink.xmnb xota.xma xota.xmb )
-set printed_pmos = ( xsource.xmrc xsource.xmpu xsource.xmpc xcore.xmp1 xcore.xmp2 xcore.xmp3a xota.xml2 )
+set printed_nmos = ( xsink.xmnc xsink.xmnb )
+set printed_pmos = ( xsource.xmrc xsource.xmpu xsource.xmpc )
 foreach device $printed_nmos
   let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
   echo "headroom_$device = $&margin"

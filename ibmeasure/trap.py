@@ -228,6 +228,10 @@ def find_devices(netlist_text, subckt, expected=5):
         name = statement.words[0]
         drain, gate, source, _ = nodes
 
+        # A drawn dummy has every terminal on one net and carries no current
+        if drain == gate == source:
+            continue
+
         # A device is symmetric: extraction may name either end the drain
         key = (kind, gate, frozenset((drain, source)))
         if key not in groups:

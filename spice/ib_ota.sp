@@ -10,15 +10,21 @@
 * ---------------------------------------------------------------------------
 * weak inversion at 0.25 uA; 60 um2 each keeps the offset and its trap
 * shift below MN2's. W/L 9.6 lowers Vgs, so the tail keeps 50 mV of headroom.
-XMA    da   inp  tail vss  sg13_lv_nmos w=24u l=2.5u ng=1
-XMB    out  inn  tail vss  sg13_lv_nmos w=24u l=2.5u ng=1
+* Two units a side, drawn in common centroid.
+XMAa   da   inp  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
+XMAb   da   inp  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
+XMBa   out  inn  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
+XMBb   out  inn  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
 
 * ---------------------------------------------------------------------------
 * Mirror load
 * ---------------------------------------------------------------------------
 * W/L 0.5 at 0.25 uA, out rests near pg's level
-XML1   da   da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
-XML2   out  da   vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
+* two units a side, in common centroid
+XML1a  da   da   vdd  vdd  sg13_lv_pmos w=1u l=4u ng=1
+XML1b  da   da   vdd  vdd  sg13_lv_pmos w=1u l=4u ng=1
+XML2a  out  da   vdd  vdd  sg13_lv_pmos w=1u l=4u ng=1
+XML2b  out  da   vdd  vdd  sg13_lv_pmos w=1u l=4u ng=1
 
 * ---------------------------------------------------------------------------
 * Tail
@@ -30,8 +36,5 @@ XMT2   tail nbias ts  vss  sg13_lv_nmos w=4u l=2u ng=1
 * since the thin 0.5 um device still let 15.7 nA through; 8 by 0.45 um,
 * 0.8 kohm at ss_m20, drops 0.4 mV at the 0.5 uA tail.
 XMTS   ts   pdb   vss vss  sg13_hv_nmos w=8u l=0.45u ng=1
-
-XWTL   tail vss  cparasitic c=3f
-XWDA   da   vss  cparasitic c=3f
 
 .ends ib_ota

@@ -24,6 +24,7 @@ HEADER = """\
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param dvdd=1.2
+.options method=gear reltol=1e-4
 """
 
 PROBE = re.compile(r"^probe (\d+)$")
@@ -103,6 +104,22 @@ def test_five_groups():
 def test_product_core_groups():
     groups = trap.find_devices((REPO / "spice" / "ib_core.sp").read_text(), "ib_core")
     assert trap.roles(groups) == ["mn1", "mn2", "mp1", "mp2", "mp3"]
+
+
+def test_drawn_dummies_skipped():
+    text = case("core_small.sp").replace(
+        ".ends",
+        "XD1    vss vss vss vss  sg13_lv_nmos w=2u l=4u ng=1\n"
+        "XD2    vdd vdd vdd vdd  sg13_lv_pmos w=2u l=4u ng=1\n.ends")
+    groups = trap.find_devices(text, "ib_core")
+    assert trap.roles(groups) == ["mn1", "mn2", "mp1", "mp2", "mp3"]
+
+
+def test_half_shorted_device_kept():
+    text = case("core_small.sp").replace(
+        ".ends", "XD1    vss vss nr vss  sg13_lv_nmos w=2u l=4u ng=1\n.ends")
+    with pytest.raises(trap.NetlistError, match="expected 5"):
+        trap.find_devices(text, "ib_core")
 
 
 @pytest.mark.parametrize("name", ["core_four.sp", "core_six.sp"])
@@ -334,11 +351,6 @@ def product_netlist():
     return "".join(p.read_text() for p in files)
 
 
-# Listed miss (signoff/pending): with the fast-charge legs' switches next to
-# their lines, every operating point of this deck at tt_27 falls back to
-# ngspice's transient, and the run with 1 mV on MP3 ends 3.3 % off against
-# the 0.58 % that gm/ID gives. The rtn bench's own null floor still passes.
-@pytest.mark.xfail(reason="operating points reached only through the transient fallback", strict=False)
 def test_one_millivolt_product(tmp_path):
     top = REPO / trapstates.TOP_FILE
     assert top.is_file(), f"no {top}"

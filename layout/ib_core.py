@@ -1,0 +1,230 @@
+# ---------------------------------------------------------------------------
+# ib_core.py   Layout of the beta-multiplier core
+# ---------------------------------------------------------------------------
+# Usage: $PYTHON_EXE layout/ib_core.py build/gds/ib_core.gds
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from common import TRACK_PITCH, Block, Row, Tracks, join  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+NMOS     = {"w": "2u", "l": "8u", "ng": 1}
+PMOS     = {"w": "3u", "l": "6u", "ng": 1}
+SEGMENT  = {"w": "0.5u", "l": "65.5u", "b": 0}
+PITCH    = 1.0
+RING     = 0.78
+MARGIN   = 1.6
+RISERS   = 6.0
+ROW_LENGTH = 66.0
+
+# resistor chains, left to right: (first net, last net, segments)
+CHAINS = [
+    ("nr", "vss", 4),
+    ("pg", "rd",  10),
+    ("nz", "nb",  36),
+]
+DUMMIES = 2
+
+# capacitors: (top plate, bottom plate, side)
+CAPS = [
+    ("pg", "nc",  "16u"),
+    ("na", "vss", "14u"),
+    ("rd", "vss", "16u"),
+]
+
+
+# ---------------------------------------------------------------------------
+# Resistor array
+# ---------------------------------------------------------------------------
+
+def resistor_array(block, x, y):
+    """Segments side by side, joined at alternate ends; returns the top
+    head of each chain end and of each dummy, and the array's top."""
+    nets = ["vss"] * DUMMIES
+    for first, last, count in CHAINS:
+        nets += [(first, last, index, count) for index in range(count)]
+    nets += ["vss"] * DUMMIES
+
+    heads = []
+    for column, _ in enumerate(nets):
+        placed = block.device("rppd", SEGMENT, x + column * PITCH, y)
+        bottom, top = placed.boxes("Metal1")
+        heads.append((bottom, top))
+    body_left = x + 0.2
+    body_right = x + (len(nets) - 1) * PITCH + 0.7
+
+    # common implant, salicide block and resistor block over the array
+    bottom, top = heads[0]
+    body_bottom = bottom.top + 0.13
+    body_top = top.bottom - 0.13
+    block.box("pSD", body_left - 0.18 - 0.02, body_bottom - 0.61, body_right + 0.18 + 0.02, body_top + 0.61)
+    block.box("SalBlock", body_left - 0.2, body_bottom, body_right + 0.2, body_top)
+    block.box("EXTBlock", body_left - 0.2, body_bottom - 0.61, body_right + 0.2, body_top + 0.61)
+
+    ends = []
+    for column, net in enumerate(nets):
+        bottom, top = heads[column]
+        if net == "vss":
+            ends.append(("vss", top))
+            ends.append(("ring", bottom))
+            continue
+        first_net, last_net, index, count = net
+        if index == 0:
+            ends.append((first_net, top))
+        if index == count - 1:
+            ends.append((last_net, top))
+        if index < count - 1:
+            other_bottom, other_top = heads[column + 1]
+            head, other = (bottom, other_bottom) if index % 2 == 0 else (top, other_top)
+            block.box("Metal1", head.left, head.bottom, other.right, head.top)
+    return ends, top.top
+
+
+def to_ring(block, x, y):
+    block.cuts("Via1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def top_plate(block, cap, offset):
+    """Bring a MIM's top plate down to Metal3 below the capacitor; returns
+    the Metal3 line's x."""
+    box = cap.bbox()
+    x = box.left + offset
+    block.box("TopMetal1", x - 1.0, box.bottom - 3.2, x + 1.0, box.bottom + 3.0)
+    block.box("Metal5", x - 0.6, box.bottom - 3.2, x + 0.6, box.bottom - 1.6)
+    block.cuts("TopVia1", x - 1.0, box.bottom - 3.2, x + 1.0, box.bottom - 1.6)
+    block.via("Metal3", "Metal5", x - 0.6, box.bottom - 3.2, x + 0.6, box.bottom - 1.6)
+    return x
+
+
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+
+def draw():
+    block = Block("ib_core")
+    x0 = RING + MARGIN + RISERS
+
+    # resistor array and the channel above it
+    ends, array_top = resistor_array(block, x0, RING + MARGIN)
+    nets = ["vss", "nr", "pg", "rd", "nz", "nb"]
+    channel = Tracks(block, {("below", net): array_top + 0.8 + order * TRACK_PITCH
+                             for order, net in enumerate(nets)})
+    for net, head in ends:
+        mid = head.center().x
+        if net == "ring":
+            block.box("Metal1", head.left, RING - 0.2, head.right, head.top)
+            continue
+        y = channel.y("below", net)
+        block.box("Metal1", head.left, head.bottom, head.right, y + 0.145)
+        block.cuts("Via1", mid - 0.145, y - 0.145, mid + 0.145, y + 0.145)
+        channel.reach(("below", net), mid)
+    channel.draw()
+    channel_top = channel.y("below", nets[-1]) + 0.8
+
+    # Inner tie row under the core pair. The pair's middle units lie more
+    # than 20 um from the ring (LU.b).
+    tie_bottom = channel_top + 0.4
+    block.ptap(x0, tie_bottom, x0 + ROW_LENGTH, tie_bottom + RING)
+    block.box("Metal1", x0, tie_bottom, x0 + ROW_LENGTH, tie_bottom + RING)
+
+    # core pair, 1 : 4 in common centroid with dummies
+    nmos = [
+        ("nmos", NMOS, "vss", "vss", "vss"),
+        ("nmos", NMOS, "nb",  "na",  "nr"),
+        ("nmos", NMOS, "nb",  "na",  "nr"),
+        ("nmos", NMOS, "na",  "na",  "vss"),
+        ("nmos", NMOS, "nb",  "na",  "nr"),
+        ("nmos", NMOS, "nb",  "na",  "nr"),
+        ("nmos", NMOS, "vss", "vss", "vss"),
+    ]
+    lower = Row(block, nmos, x0, tie_bottom + RING + 0.6,
+                below=["vss", "nr", "nb", "na"], above=["na", "vss"])
+
+    # branch sources and output pair, interdigitated with dummies
+    pmos = [
+        ("pmos", PMOS, "vdd",  "vdd", "vdd"),
+        ("pmos", PMOS, "iref", "pg",  "vdd"),
+        ("pmos", PMOS, "na",   "pg",  "vdd"),
+        ("pmos", PMOS, "nb",   "pg",  "vdd"),
+        ("pmos", PMOS, "iref", "pg",  "vdd"),
+        ("pmos", PMOS, "vdd",  "vdd", "vdd"),
+    ]
+    upper = Row(block, pmos, x0 + 10.0, lower.high + 2.8,
+                below=["vdd", "na", "nb", "iref"], above=["pg", "vdd"])
+    well_bottom = upper.active_bottom - 0.31 - 3.6
+    well_top = upper.high + 2.2
+    block.box("NWell", upper.left - 1.2, well_bottom, upper.right + 1.2, well_top)
+    block.box("pSD", upper.left - 0.18, upper.active_bottom - 0.3, upper.right + 0.18,
+              upper.active_top + 0.3)
+    ntap = block.device("ntap1", {"w": "1u", "l": f"{upper.right - upper.left:.3f}u"}, upper.left,
+                        upper.high + 0.6, rotation=90)
+
+    # capacitors in one row above
+    caps_bottom = well_top + 1.6
+    placed_caps = []
+    cursor = x0
+    for top_net, bottom_net, side in CAPS:
+        cap = block.device("cmim", {"w": side, "l": side}, cursor, caps_bottom)
+        placed_caps.append((cap, top_net, bottom_net))
+        cursor = cap.bbox().right + 4.0
+    caps_top = max(cap.bbox().top for cap, *_ in placed_caps)
+
+    width = x0 + ROW_LENGTH + RISERS + MARGIN + RING
+    height = caps_top + 4.0 + MARGIN + RING
+    block.ring(0, 0, width, height, RING)
+
+    # vss tracks onto the ring
+    slots = [RING + MARGIN + 0.6 + 0.8 * index for index in range(6)]
+    for tracks, side in ((channel, "below"), (lower, "below"), (lower, "above")):
+        tracks.extend(side, "vss", RING / 2)
+        to_ring(block, RING / 2, tracks.y(side, "vss"))
+
+    # joins on the left
+    join(block, slots[1], [(channel, "below", "nr"), (lower, "below", "nr")])
+    join(block, slots[2], [(channel, "below", "nb"), (lower, "below", "nb"), (upper, "below", "nb")])
+    join(block, upper.left - 0.6, [(upper, "below", "vdd"), (upper, "above", "vdd")])
+    tap = ntap.bbox("Metal1")
+    x = upper.left + 0.4
+    upper.extend("above", "vdd", x)
+    block.box("Metal2", x - 0.15, upper.y("above", "vdd"), x + 0.15, tap.center().y + 0.15)
+    block.cuts("Via1", x - 0.145, tap.center().y - 0.145, x + 0.145, tap.center().y + 0.145)
+
+    # capacitor plates
+    (cc, _, _), (cna, _, _), (cd, _, _) = placed_caps
+    x = top_plate(block, cc, 4.0)
+    join(block, x, [(upper, "above", "pg"), (channel, "below", "pg")], top=cc.bbox().bottom - 2.0)
+    x = top_plate(block, cna, 4.0)
+    join(block, x, [(upper, "below", "na"), (lower, "above", "na"), (lower, "below", "na")],
+         top=cna.bbox().bottom - 2.0)
+    x = top_plate(block, cd, 4.0)
+    join(block, x, [(channel, "below", "rd")], top=cd.bbox().bottom - 2.0)
+    for cap in (cna, cd):
+        box = cap.bbox()
+        block.box("Metal5", box.right - 3.0, box.top - 0.5, box.right - 1.0, height - 0.1)
+        block.via("Metal1", "Metal5", box.right - 3.0, height - RING, box.right - 1.0, height)
+    box = cc.bbox()
+    block.box("Metal5", box.left + 1.0, box.top - 0.5, box.left + 3.0, box.top + 2.0)
+    block.via("Metal3", "Metal5", box.left + 1.0, box.top + 0.4, box.left + 3.0, box.top + 2.0)
+    block.label("Metal3", "nc", box.left + 1.8, box.top + 1.0, box.left + 2.2, box.top + 1.4)
+
+    # ports
+    for net in ("nz", "nb", "pg"):
+        channel.extend("below", net, width - RING - 0.8)
+        channel.port("below", net, end="right")
+    upper.extend("below", "iref", width - RING - 0.8)
+    upper.port("below", "iref", end="right")
+    lower.extend("below", "na", width - RING - 0.8)
+    lower.port("below", "na", end="right")
+    upper.port("below", "vdd", end="left")
+    block.label("Metal1", "vss", 0, 0, width, RING)
+    return block
+
+
+if __name__ == "__main__":
+    draw().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ib_core.gds")
