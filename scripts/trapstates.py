@@ -426,8 +426,18 @@ def enumerate_traps(corner, fixture, netlist_text=None, precision=PRECISION):
                              fixture, starts, precision)
     stdout += "\n" + run_ngspice(deck, corner.work)
     currents, null = parse_states(stdout, states, fixture.outputs)
+    write_states(corner.work / f"{fixture.name}_trap_states.csv", states, currents)
     return Enumeration(fixture, corner, groups, labels, shifts, states,
                        currents, null)
+
+
+def write_states(path, states, currents):
+    """Each trap state's output currents, for the datasheet's plot."""
+    rows = ["state,traps,output,current_a"]
+    for index, (state, values) in enumerate(zip(states, currents)):
+        traps = "".join(str(bit) for bit in state)
+        rows += [f"{index},{traps},{pin},{value:.9e}" for pin, value in values.items()]
+    path.write_text("\n".join(rows) + "\n")
 
 
 # ---------------------------------------------------------------------------
