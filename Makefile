@@ -11,7 +11,7 @@ CORNERS := tt_27 ss_m20 ff_85 ff_m20 ss_85
 # The kit's ngspice start-up file picks its models by PDK.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build typ corners crossings rtn baseline test ci layout
+.PHONY: all setup build typ corners crossings rtn baseline datasheet test ci layout
 
 all: build
 
@@ -51,6 +51,24 @@ rtn: setup
 
 baseline: setup
 	$(SIGNOFF) sim $(CONFIG) baseline --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Datasheet curves
+# ---------------------------------------------------------------------------
+
+DATASHEET    := build/datasheet
+TEMPERATURES := -20,0,27,50,85
+PLOTS        ?= wake supply temperature traps
+
+# Temperature and trap curves from their own runs, wake and supply from the
+# CI run's folder; PYTHON needs matplotlib, which requirements.txt leaves out.
+# Without a CI run here, PLOTS="temperature traps" plots the new two alone.
+datasheet:
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt_27 --at temp=$(TEMPERATURES) -j 2 \
+	    --out $(DATASHEET)/temperature
+	$(SIGNOFF) sim $(CONFIG) rtn baseline --corner ss_m20 -j 2 --out $(DATASHEET)/traps
+	$(PYTHON) scripts/plot_datasheet.py --spec build/signoff/ingotbias/spec \
+	    --datasheet $(DATASHEET) --folder doc --plots $(PLOTS)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
