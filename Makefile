@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS    := ib_core ib_ota
 
-.PHONY: all setup build typ corners crossings rtn baseline test ci layout layout-png
+.PHONY: all setup build typ corners crossings rtn baseline datasheet test ci layout layout-png
 
 all: build
 
@@ -55,6 +55,24 @@ rtn: setup
 
 baseline: setup
 	$(SIGNOFF) sim $(CONFIG) baseline --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Datasheet curves
+# ---------------------------------------------------------------------------
+
+DATASHEET    := build/datasheet
+TEMPERATURES := -20,0,27,50,85
+PLOTS        ?= wake supply temperature traps
+
+# Temperature and trap curves from their own runs, wake and supply from the
+# CI run's folder; PYTHON needs matplotlib, which requirements.txt leaves out.
+# Without a CI run here, PLOTS="temperature traps" plots the new two alone.
+datasheet: layout-png
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt_27 --at temp=$(TEMPERATURES) -j 2 \
+	    --out $(DATASHEET)/temperature
+	$(SIGNOFF) sim $(CONFIG) rtn baseline --corner ss_m20 -j 2 --out $(DATASHEET)/traps
+	$(PYTHON) scripts/plot_datasheet.py --spec build/signoff/ingotbias/spec \
+	    --datasheet $(DATASHEET) --folder doc --plots $(PLOTS)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
