@@ -16,18 +16,18 @@ from common import TRACK_PITCH, Block, Row, Tracks, join  # noqa: E402
 
 NMOS     = {"w": "2u", "l": "8u", "ng": 1}
 PMOS     = {"w": "3u", "l": "6u", "ng": 1}
-SEGMENT  = {"w": "0.5u", "l": "65.5u", "b": 0}
+SEGMENT  = 65.5
 PITCH    = 1.0
 RING     = 0.78
 MARGIN   = 1.6
 RISERS   = 6.0
 ROW_LENGTH = 66.0
 
-# resistor chains, left to right: (first net, last net, segments)
+# resistor chains, left to right: (first net, last net, segment lengths)
 CHAINS = [
-    ("nr", "vss", 4),
-    ("pg", "rd",  10),
-    ("nz", "nb",  36),
+    ("nr", "vss", (SEGMENT, SEGMENT, SEGMENT, SEGMENT)),
+    ("pg", "rd",  (SEGMENT,) * 10),
+    ("nz", "nb",  (SEGMENT,) * 36),
 ]
 DUMMIES = 2
 
@@ -46,26 +46,26 @@ CAPS = [
 def resistor_array(block, x, y):
     """Segments side by side, joined at alternate ends; returns the top
     head of each chain end and of each dummy, and the array's top."""
-    nets = ["vss"] * DUMMIES
-    for first, last, count in CHAINS:
-        nets += [(first, last, index, count) for index in range(count)]
-    nets += ["vss"] * DUMMIES
+    nets = [("vss", SEGMENT)] * DUMMIES
+    for first, last, lengths in CHAINS:
+        nets += [((first, last, index, len(lengths)), length) for index, length in enumerate(lengths)]
+    nets += [("vss", SEGMENT)] * DUMMIES
 
     heads = []
-    for column, _ in enumerate(nets):
-        placed = block.device("rppd", SEGMENT, x + column * PITCH, y)
+    for column, (_, length) in enumerate(nets):
+        left = x + column * PITCH
+        placed = block.device("rppd", {"w": "0.5u", "l": f"{length}u", "b": 0}, left, y)
         bottom, top = placed.boxes("Metal1")
         heads.append((bottom, top))
-    body_left = x + 0.2
-    body_right = x + (len(nets) - 1) * PITCH + 0.7
 
-    # common implant, salicide block and resistor block over the array
-    bottom, top = heads[0]
-    body_bottom = bottom.top + 0.13
-    body_top = top.bottom - 0.13
-    block.box("pSD", body_left - 0.18 - 0.02, body_bottom - 0.61, body_right + 0.18 + 0.02, body_top + 0.61)
-    block.box("SalBlock", body_left - 0.2, body_bottom, body_right + 0.2, body_top)
-    block.box("EXTBlock", body_left - 0.2, body_bottom - 0.61, body_right + 0.2, body_top + 0.61)
+        # implant, salicide block and resistor block, joined across the pitch
+        body_bottom = bottom.top + 0.13
+        body_top = top.bottom - 0.13
+        reach = PITCH if column < len(nets) - 1 else 0.9
+        block.box("pSD", left - 0.02, body_bottom - 0.61, left + reach + 0.02, body_top + 0.61)
+        block.box("SalBlock", left, body_bottom, left + reach, body_top)
+        block.box("EXTBlock", left, body_bottom - 0.61, left + reach, body_top + 0.61)
+    nets = [net for net, _ in nets]
 
     ends = []
     for column, net in enumerate(nets):
@@ -83,7 +83,7 @@ def resistor_array(block, x, y):
             other_bottom, other_top = heads[column + 1]
             head, other = (bottom, other_bottom) if index % 2 == 0 else (top, other_top)
             block.box("Metal1", head.left, head.bottom, other.right, head.top)
-    return ends, top.top
+    return ends, max(top.top for _, top in heads)
 
 
 def to_ring(block, x, y):
