@@ -102,5 +102,5 @@ layout:
 # Pictures of the drawn blocks for the datasheet
 layout-png: layout
 	for cell in $(LAYOUTS); do \
-	    $(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/$$cell.png 480 640 || exit 1; \
+	    $(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/$$cell.png 640 || exit 1; \
 	done

@@ -425,8 +425,9 @@ corner named, with its cause and the fix now in the netlists.
    convergence, gmin and source stepping, and came from ngspice's transient
    fallback. The output then moved by 3.3 % against the 0.58 % that MP3's
    gm/ID gives, and the vdd current by 3.5 uA between the two points. The
-   cause was not found. The test stays in as an expected failure and is
-   listed in signoff/pending.
+   cause was not found. The test stood as an expected failure, listed in
+   signoff/pending, until the layout change of section 6.6, after which
+   it passes.
 
 2.10 Rail bench's fc window (ss_m20)
    In the first CI run with the rail bench, rail_wakes read 4 of 5 at
@@ -640,3 +641,74 @@ point failed at fs_85; the wake bench now has 1 Tohm shunts on its nodes
    only through the transient fallback, which signoff notes. The loop
    bench at tt_27 gave 66.44 degrees both from the fallback and from the
    directly converged point.
+
+6. Layout and extraction
+========================
+
+ib_core and ib_ota are drawn by layout/ib_core.py and layout/ib_ota.py
+(``make layout``), which place the kit's PCells from SG13_dev one at a
+time and draw their own straps, ties and labels with layout/common.py.
+signoff's drc and lvs judge them in signoff/ib_core.toml and
+signoff/ib_ota.toml, and every locked row simulates their extraction.
+
+6.1 Area of the nulling resistor
+   Rz is 1.23 Mohm of rppd at its least width, 0.5 um. Drawn as 36
+   segments of the core resistor's length it fills 36 of the array's 54
+   columns, about 2,440 um2 of the core's 10,468 um2, the largest single
+   item. Three ways out were weighed before the layout. rhigh, at about
+   five times the sheet resistance, would cut it to about 500 um2, but its
+   temperature coefficient of -2300 ppm/K against rppd's +170 ppm/K and its
+   own process corners would move the zero against the core's gm by tens
+   of percent, whereas an rppd Rz keeps a fixed ratio to the core's own R
+   and so to 1/gm. A larger Cc with a smaller Rz was tried in section 2.2
+   and gave less margin and a slower wake. The capacitors could sit above
+   the array on Metal5 and TopMetal1, which would save about 1,000 um2,
+   at the price of the plates' coupling into the resistors, and is not
+   done. Rz therefore stays rppd, drawn beside the core resistor at the
+   same segment length.
+
+6.2 Segments redrawn to one length
+   The schematic held Rz as 8 segments of 300 um and the damper as one of
+   700 um. Both are now segments of 65.5 um, the core resistor's, so that
+   the array has one height and the chains' ends all lie at its top: Rz
+   36 segments (2,358 um, 1.7 % less), the damper 10 (655 um, 6.4 % less).
+   The OTA's input devices and mirror were split into two units a side
+   for the common centroid, 12 by 2.5 um and 1 by 4 um. The estimated
+   wire loads of both blocks left the schematics, since their extraction
+   now gives them.
+
+6.3 First drawings (drc and lvs)
+   The first core failed V3.b1 and V4.b1, because the capacitors' via
+   stacks were arrays of more than three by three at the plain spacing.
+   Such arrays now take the wider spacing. Its nc label was larger than
+   the Metal3 under it (Pin.f_M3). The first OTA placed the thick-oxide
+   tail cut in a row of its own, whose tracks came within 0.21 um of the
+   main row's (M2.b, V2.b), and left a one-point track for pdb (M2.d). The
+   cut now sits in the main row, 1.4 um from the thin devices. lvs matched
+   both blocks at the first run.
+
+6.4 Benches that named drawn devices
+   Extraction renumbers the devices of the drawn blocks. The headroom
+   bench judged the OTA's tail devices by name, and printed MP1 to MP3 and
+   the OTA's pair, so it stopped on the extracted netlist. The tail is now
+   judged from its nodes, its drain-source voltage less the Vdsat of the
+   sink's bias diode, which has the tail unit's size, Vgs and current. The
+   trap enumeration grouped the core's transistors by their connections
+   and now skips devices whose terminals are all on one net, the drawn
+   dummies.
+
+6.5 Fault on a view that is no longer simulated
+   The planted long core segment patched spice/ib_core.sp. Once the rows
+   simulate the layout, that patch no longer moves any figure, so it now
+   patches the drawing, where signoff's lvs does not compare resistor
+   bodies and only the rows can see it.
+
+6.6 Unit tests after the wire loads left the schematic
+   test_wake_start_product, which wakes the schematic in a deck of its
+   own, stopped with timestep too small at na once the 5 fF estimate left
+   that node. The tests' header lacked the sign-off's ``method=gear
+   reltol=1e-4``, which every bench has. With it the test passes.
+   test_one_millivolt_product, which section 2.9 recorded as an expected
+   failure (3.3 % against 0.58 %), passed on these schematics both before
+   and after the header change, and is no longer marked so. The cause of
+   the earlier miss was not isolated.

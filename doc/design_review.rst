@@ -143,9 +143,16 @@ shortest bench that shows it, and each that held is kept below.
    * - S2
      - LU.b and the wide-metal spacings rest on the kit's deck alone.
      - serious
-     - Not built yet. The layout script must measure both rules itself and
-       place tie rows inside blocks where a ring is too far.
-     - pending (layout of ib_core and ib_ota)
+     - Right about the tie rows, wrong about the deck. The core's middle
+       pair units lie more than 20 um from its ring, so layout/ib_core.py
+       draws an inner tie row under them, and wide lines are spaced by
+       construction. signoff's drc runs the kit's main deck and its
+       maximal deck with the recommended rules on, and these code LU.b,
+       M1.e, M1.f, Mn.e, Mn.f and TM2.bR at the specification's values, so
+       the project writes no second check of them.
+     - drc of signoff/ib_core.toml and signoff/ib_ota.toml; the planted
+       fault tie_row_dropped, a dropped inner tie row, which drc catches
+       by LU.b at three of the pair's units
    * - S3
      - dvdd at 1.08 V with vdd at 1.32 V leaves the local inverter's PMOS
        partly on in sleep at ff_85.

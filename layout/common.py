@@ -193,10 +193,6 @@ class Placed:
         return self.cell.dbbox_per_layer(index).transformed(self.transform)
 
 
-def ceil_to(value, step):
-    return math.ceil(value / step - 1e-9) * step
-
-
 # ---------------------------------------------------------------------------
 # Transistor rows
 # ---------------------------------------------------------------------------
@@ -240,6 +236,11 @@ class Tracks:
         x = left - 0.15 if end == "left" else right + 0.15 - length
         centre = self.tracks[(side, net)]
         self.block.label("Metal2", net, x, centre - TRACK_WIDTH / 2, x + length, centre + TRACK_WIDTH / 2)
+
+    def edge_port(self, side, net, x):
+        """Lengthen a track to x and label it there."""
+        self.extend(side, net, x)
+        self.port(side, net, end="right")
 
     def y(self, side, net):
         return self.tracks[(side, net)]
@@ -305,16 +306,6 @@ class Row(Tracks):
         block.cuts("Via1", mid - 0.145, centre - 0.145, mid + 0.145, centre + 0.145)
         self.reach(("above", gate), mid)
 
-    def riser(self, net, x, sides=("below", "above")):
-        """A Metal3 riser at x joining a net's tracks, with a Via2 on each."""
-        ends = []
-        for side in sides:
-            self.extend(side, net, x)
-            centre = self.tracks[(side, net)]
-            self.block.cuts("Via2", x - 0.145, centre - 0.145, x + 0.145, centre + 0.145)
-            ends.append(centre)
-        self.block.box("Metal3", x - 0.15, min(ends) - 0.15, x + 0.15, max(ends) + 0.15)
-
 
 def join(block, x, points, layer="Metal3", top=None):
     """A vertical Metal3 strap at x through tracks (row, side, net), and up
@@ -333,3 +324,22 @@ def to_metal1(block, row, side, net, x):
     row.extend(side, net, x)
     centre = row.y(side, net)
     block.cuts("Via1", x - 0.145, centre - 0.145, x + 0.145, centre + 0.145)
+
+
+def pmos_well(block, row, below, side):
+    """NWell and pSD over a PMOS row, an ntap row above its gate tracks, and
+    the row's upper vdd track joined to the ntap at its left end; returns
+    the well's top edge. `below` is the well's reach under the active,
+    `side` its reach past the row's ends."""
+    well_top = row.high + 2.2
+    block.box("NWell", row.left - side, row.active_bottom - 0.31 - below, row.right + side, well_top)
+    block.box("pSD", row.left - 0.18, row.active_bottom - 0.3, row.right + 0.18, row.active_top + 0.3)
+    ntap = block.device("ntap1", {"w": "1u", "l": f"{row.right - row.left:.3f}u"}, row.left,
+                        row.high + 0.6, rotation=90)
+
+    tap = ntap.bbox("Metal1").center().y
+    x = row.left + 0.4
+    row.extend("above", "vdd", x)
+    block.box("Metal2", x - 0.15, row.y("above", "vdd"), x + 0.15, tap + 0.15)
+    block.cuts("Via1", x - 0.145, tap - 0.145, x + 0.145, tap + 0.145)
+    return well_top

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import TRACK_PITCH, Block, Row, Tracks, join  # noqa: E402
+from common import TRACK_PITCH, Block, Row, Tracks, join, pmos_well, to_metal1  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Devices
@@ -86,10 +86,6 @@ def resistor_array(block, x, y):
     return ends, max(top.top for _, top in heads)
 
 
-def to_ring(block, x, y):
-    block.cuts("Via1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
 def top_plate(block, cap, offset):
     """Bring a MIM's top plate down to Metal3 below the capacitor; returns
     the Metal3 line's x."""
@@ -157,13 +153,7 @@ def draw():
     ]
     upper = Row(block, pmos, x0 + 10.0, lower.high + 2.8,
                 below=["vdd", "na", "nb", "iref"], above=["pg", "vdd"])
-    well_bottom = upper.active_bottom - 0.31 - 3.6
-    well_top = upper.high + 2.2
-    block.box("NWell", upper.left - 1.2, well_bottom, upper.right + 1.2, well_top)
-    block.box("pSD", upper.left - 0.18, upper.active_bottom - 0.3, upper.right + 0.18,
-              upper.active_top + 0.3)
-    ntap = block.device("ntap1", {"w": "1u", "l": f"{upper.right - upper.left:.3f}u"}, upper.left,
-                        upper.high + 0.6, rotation=90)
+    well_top = pmos_well(block, upper, below=3.6, side=1.2)
 
     # capacitors in one row above
     caps_bottom = well_top + 1.6
@@ -182,18 +172,12 @@ def draw():
     # vss tracks onto the ring
     slots = [RING + MARGIN + 0.6 + 0.8 * index for index in range(6)]
     for tracks, side in ((channel, "below"), (lower, "below"), (lower, "above")):
-        tracks.extend(side, "vss", RING / 2)
-        to_ring(block, RING / 2, tracks.y(side, "vss"))
+        to_metal1(block, tracks, side, "vss", RING / 2)
 
     # joins on the left
     join(block, slots[1], [(channel, "below", "nr"), (lower, "below", "nr")])
     join(block, slots[2], [(channel, "below", "nb"), (lower, "below", "nb"), (upper, "below", "nb")])
     join(block, upper.left - 0.6, [(upper, "below", "vdd"), (upper, "above", "vdd")])
-    tap = ntap.bbox("Metal1")
-    x = upper.left + 0.4
-    upper.extend("above", "vdd", x)
-    block.box("Metal2", x - 0.15, upper.y("above", "vdd"), x + 0.15, tap.center().y + 0.15)
-    block.cuts("Via1", x - 0.145, tap.center().y - 0.145, x + 0.145, tap.center().y + 0.145)
 
     # capacitor plates
     (cc, _, _), (cna, _, _), (cd, _, _) = placed_caps
@@ -214,13 +198,9 @@ def draw():
     block.label("Metal3", "nc", box.left + 1.8, box.top + 1.0, box.left + 2.2, box.top + 1.4)
 
     # ports
-    for net in ("nz", "nb", "pg"):
-        channel.extend("below", net, width - RING - 0.8)
-        channel.port("below", net, end="right")
-    upper.extend("below", "iref", width - RING - 0.8)
-    upper.port("below", "iref", end="right")
-    lower.extend("below", "na", width - RING - 0.8)
-    lower.port("below", "na", end="right")
+    edge = width - RING - 0.8
+    for tracks, net in ((channel, "nz"), (channel, "nb"), (channel, "pg"), (upper, "iref"), (lower, "na")):
+        tracks.edge_port("below", net, edge)
     upper.port("below", "vdd", end="left")
     block.label("Metal1", "vss", 0, 0, width, RING)
     return block

@@ -8,13 +8,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import Block, Row, join, to_metal1  # noqa: E402
+from common import Block, Row, join, pmos_well, to_metal1  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
 
-PAIR   = {"w": "12u", "l": "2.5u", "ng": 1}
+PAIR   = {"w": "14u", "l": "2.5u", "ng": 1}
 LOAD   = {"w": "1u",  "l": "4u",   "ng": 1}
 TAIL   = {"w": "4u",  "l": "2u",   "ng": 1}
 CUT    = {"w": "8u",  "l": "0.45u", "ng": 1}
@@ -51,12 +51,7 @@ def draw():
         ("pmos", LOAD, "vdd", "vdd", "vdd"),
     ]
     upper = Row(block, pmos, x0, lower.high + 2.5, below=["vdd", "da", "out"], above=["da", "vdd"])
-    well_bottom = upper.active_bottom - 0.31 - 2.5
-    well_top = upper.high + 2.2
-    block.box("NWell", upper.left - 1.0, well_bottom, upper.right + 1.0, well_top)
-    block.box("pSD", upper.left - 0.18, upper.active_bottom - 0.3, upper.right + 0.18, upper.active_top + 0.3)
-    ntap = block.device("ntap1", {"w": "1u", "l": f"{upper.right - upper.left:.3f}u"}, upper.left,
-                        upper.high + 0.6, rotation=90)
+    well_top = pmos_well(block, upper, below=2.5, side=1.0)
 
     width = max(lower.right, upper.right) + MARGIN + 2.4
     height = well_top + 1.0 + RING
@@ -71,18 +66,11 @@ def draw():
     join(block, x0 - 0.4, [(lower, "below", "vss"), (lower, "above", "vss")])
     to_metal1(block, lower, "below", "vss", RING / 2)
     join(block, upper.left - 0.4, [(upper, "below", "vdd"), (upper, "above", "vdd")])
-    tap = ntap.bbox("Metal1")
-    x = upper.left + 0.4
-    upper.extend("above", "vdd", x)
-    block.box("Metal2", x - 0.15, upper.y("above", "vdd"), x + 0.15, tap.center().y + 0.15)
-    block.cuts("Via1", x - 0.145, tap.center().y - 0.145, x + 0.145, tap.center().y + 0.145)
 
     # ports
-    for net in ("inp", "inn", "nbias", "pdb"):
-        lower.extend("above", net, width - RING - 0.8)
-        lower.port("above", net, end="right")
-    lower.extend("below", "out", width - RING - 0.8)
-    lower.port("below", "out", end="right")
+    edge = width - RING - 0.8
+    for side, net in (("above", "inp"), ("above", "inn"), ("above", "nbias"), ("above", "pdb"), ("below", "out")):
+        lower.edge_port(side, net, edge)
     upper.port("below", "vdd", end="left")
     block.label("Metal1", "vss", 0, 0, width, RING)
     return block

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # render.py   PNG picture of a drawn block
 # ---------------------------------------------------------------------------
-# Usage: $PYTHON_EXE layout/render.py GDS PNG [WIDTH HEIGHT]
+# Usage: $PYTHON_EXE layout/render.py GDS PNG [HEIGHT]
 
 import os
 import sys
@@ -12,15 +12,18 @@ LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "lib
                       "tech", "sg13g2.lyp")
 
 
-def render(gds, png, width=640, height=480):
+def render(gds, png, height=640):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
+
+    # width from the block's own aspect, with room for the scale bar
+    box = view.active_cellview().cell.dbbox()
+    width = int(height * box.width() / box.height() * 1.05) + 20
     view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    size = [int(value) for value in sys.argv[3:5]] or [640, 480]
-    render(sys.argv[1], sys.argv[2], *size)
+    render(sys.argv[1], sys.argv[2], *[int(value) for value in sys.argv[3:4]])

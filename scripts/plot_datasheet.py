@@ -21,6 +21,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from ibmeasure.bench import load_outputs, window_mean
+from ibmeasure.rawfile import read_raw
 
 # ---------------------------------------------------------------------------
 # Run folders
@@ -35,6 +36,8 @@ PLATEAU    = 1e-6
 
 # one corner each, as the Makefile's datasheet target runs them
 TEMPERATURE_CORNER = "tt_27"
+WAKE_CORNER        = "ss_m20"
+WAKE_EDGE          = 1.06e-6
 TRAP_CORNER        = "ss_m20"
 
 # ---------------------------------------------------------------------------
@@ -52,16 +55,29 @@ def finish(figure, axes, xlabel, title, output):
     figure.savefig(output)
 
 
-def wake_plot(spec, corners, output):
+def wake_plot(spec, corner, output):
+    """First wake cycle at one corner, outputs with fc and ready."""
+    path = os.path.join(spec, "wake", corner, "wake.raw")
+    t, currents = load_outputs(path)
+    plot = read_raw(path)
+    window = (t > 0.5e-6) & (t < 7.5e-6)
+    after = 1e6 * (t[window] - WAKE_EDGE)
+
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner in corners:
-        t, currents = load_outputs(os.path.join(spec, "wake", corner, "wake.raw"))
-        window = (t > 0.5e-6) & (t < 7.5e-6)
-        for name in ("vs0", "vo0"):
-            bank = "sink" if name.startswith("vs") else "source"
-            axes.plot(1e6 * (t[window] - 1.06e-6), 1e6 * currents[name][window], label=f"{corner} {bank} 0")
+    for name in ("vs0", "vo0"):
+        bank = "sink" if name.startswith("vs") else "source"
+        axes.plot(after, 1e6 * currents[name][window], label=f"{corner} {bank} 0")
     axes.axvline(5.0, color="grey", linestyle="--", linewidth=0.8)
-    finish(figure, axes, "time after wake (us)", "First wake cycle", output)
+
+    # logic levels on their own axis
+    levels = axes.twinx()
+    for name, style in (("fc", ":"), ("ready", "-.")):
+        levels.plot(after, np.asarray(plot.data(f"v({name})"))[window], color="black",
+                    linestyle=style, linewidth=0.9, label=name)
+    levels.set_ylabel("fc, ready (V)")
+    levels.set_ylim(-0.1, 1.6)
+    levels.legend(fontsize=7, loc="lower right")
+    finish(figure, axes, "time after wake (us)", f"First wake cycle at {corner}", output)
 
 
 def supply_plot(spec, corners, output):
@@ -179,7 +195,7 @@ def main():
         return os.path.join(arguments.folder, f"{name}.png")
 
     if "wake" in arguments.plots:
-        wake_plot(arguments.spec, arguments.corners, output("wake"))
+        wake_plot(arguments.spec, WAKE_CORNER, output("wake"))
     if "supply" in arguments.plots:
         supply_plot(arguments.spec, arguments.corners, output("supply"))
     if "temperature" in arguments.plots:

@@ -2,11 +2,16 @@
 # results_table.py   Results table of a sign-off report, as Markdown
 # ---------------------------------------------------------------------------
 
+import csv
 import json
+import os
 import re
 import sys
 
 REPORT = "build/signoff/ingotbias/report.json"
+
+# netlist column of spec/values.csv, in the words of the tables
+SOURCES = {"layout": "extracted", "schematic": "schematic", "model": "model"}
 
 # row, what it bounds, limit as the specification gives it
 ROWS = [
@@ -43,15 +48,29 @@ ROWS = [
 ]
 
 
-def rows(report):
+def sources(values_csv):
+    """Netlists that each row's figures came from, from spec/values.csv."""
+    found = {}
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            netlist = record["netlist"]
+            if netlist not in SOURCES:
+                raise SystemExit(f"{values_csv}: unknown netlist {netlist!r} for {record['row']}")
+            found.setdefault(record["row"], set()).add(SOURCES[netlist])
+    return {row: " and ".join(sorted(kinds)) for row, kinds in found.items()}
+
+
+def rows(report, source):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     for name, about, limit in ROWS:
         item = items.get(name)
+        if name not in source:
+            raise SystemExit(f"no netlist recorded for row {name}")
         if item is None:
             # stretch rows gate nothing and appear among the figures only
             value = report["figures"].get(f"spec.{name}")
             result = "not run" if value is None else f"{value:g}"
-            yield name, about, limit, result, "stretch, printed only"
+            yield name, about, limit, result, source[name], "stretch, printed only"
             continue
         text = item["text"]
         match = re.match(r"([-0-9.e]+ ?(?:%2|[a-zA-Z%]*)) \(.*?\) at ([a-z0-9_]+(?: dvdd=[0-9.]+| sample [0-9]+)?)", text)
@@ -63,22 +82,24 @@ def rows(report):
         else:
             result = "none, " + text.split(";")[0]
         status = {"pass": "met", "fail": "unmet", "error": "no figure"}.get(item["status"], item["status"])
-        yield name, about, limit, result, status
+        yield name, about, limit, result, source[name], status
 
 
 def main():
     arguments = [a for a in sys.argv[1:] if a != "--rst"]
-    report = json.load(open(arguments[0] if arguments else REPORT))
+    path = arguments[0] if arguments else REPORT
+    report = json.load(open(path))
+    source = sources(os.path.join(os.path.dirname(path), "spec", "values.csv"))
 
     # Markdown for the README, or the datasheet's list-table with --rst
     if "--rst" in sys.argv[1:]:
         print(".. list-table::\n   :header-rows: 1\n")
-        for cells in [("Row", "Figure", "Limit", "Result", "Status"), *rows(report)]:
+        for cells in [("Row", "Figure", "Limit", "Result", "Netlist", "Status"), *rows(report, source)]:
             print("\n".join(f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)))
         return
-    print("| Row | Figure | Limit | Result | Status |")
-    print("|---|---|---|---|---|")
-    for cells in rows(report):
+    print("| Row | Figure | Limit | Result | Netlist | Status |")
+    print("|---|---|---|---|---|---|")
+    for cells in rows(report, source):
         print("| " + " | ".join(cells) + " |")
 
 

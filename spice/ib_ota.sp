@@ -8,13 +8,14 @@
 * ---------------------------------------------------------------------------
 * Input pair
 * ---------------------------------------------------------------------------
-* weak inversion at 0.25 uA; 60 um2 each keeps the offset and its trap
-* shift below MN2's. W/L 9.6 lowers Vgs, so the tail keeps 50 mV of headroom.
-* Two units a side, drawn in common centroid.
-XMAa   da   inp  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
-XMAb   da   inp  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
-XMBa   out  inn  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
-XMBb   out  inn  tail vss  sg13_lv_nmos w=12u l=2.5u ng=1
+* weak inversion at 0.25 uA; 70 um2 a side keeps the offset and its trap
+* shift below MN2's. Two units a side, drawn in common centroid. The
+* kit's model gives two 12 um units 17 mV more Vgs than one of 24 um, so
+* the units are 14 um wide to keep the tail's 50 mV at ss_m20.
+XMAa   da   inp  tail vss  sg13_lv_nmos w=14u l=2.5u ng=1
+XMAb   da   inp  tail vss  sg13_lv_nmos w=14u l=2.5u ng=1
+XMBa   out  inn  tail vss  sg13_lv_nmos w=14u l=2.5u ng=1
+XMBb   out  inn  tail vss  sg13_lv_nmos w=14u l=2.5u ng=1
 
 * ---------------------------------------------------------------------------
 * Mirror load
