@@ -16,7 +16,8 @@ resistor sets the current, and a five-transistor OTA holds its two branch
 voltages equal. Four cascoded NMOS outputs sink and four cascoded PMOS
 outputs source the current. The core transistors are sized from gm/ID so
 that a single trapped charge moves the output by a bounded step, which the
-trap enumeration of section 5 shows.
+trap enumeration of section 6 shows. The core and the OTA are drawn, and
+every figure of the product is taken with their extracted netlists.
 
 2. Pins
 =======
@@ -59,7 +60,81 @@ switched rail vsw.
      - output
      - 1 uA sourcing outputs
 
-3. Operation
+The drawn blocks carry the ports below, labelled on metal in their top
+cells. The level above joins them as the top subcircuit does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Port
+     - Layer
+     - Net of the top subcircuit
+   * - ib_core
+     - vdd, vss
+     - Metal2, Metal1 (tie ring)
+     - vdd, vss
+   * - ib_core
+     - pg, na, nb, nz
+     - Metal2
+     - pg, na, nb, nz
+   * - ib_core
+     - iref
+     - Metal2
+     - ngate, the sink reference
+   * - ib_core
+     - nc
+     - Metal3
+     - nc, Cc's lower plate
+   * - ib_ota
+     - vdd, vss
+     - Metal2, Metal1 (tie ring)
+     - vdd, vss
+   * - ib_ota
+     - inp, inn, out
+     - Metal2
+     - nb, na, pg
+   * - ib_ota
+     - nbias, pdb
+     - Metal2
+     - nbias, pdb
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold under the conditions below, which are
+those of the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - vdd
+     - 1.08 V to 1.32 V
+     - 1.2 V typical
+   * - dvdd
+     - 1.08 V to 1.32 V
+     - independent of vdd (sleep_split_supply holds 1.32 V against 1.08 V)
+   * - temperature
+     - -20 C to 85 C
+     - 27 C typical
+   * - process
+     - tt, ss, ff
+     - with rppd and MIM at their worst or best case as each corner names
+   * - clk
+     - 4 MHz
+     - from a kit buffer, may run in sleep
+   * - load of each output
+     - a diode of the next stage and 0.2 pF of wire
+     - sinks into PMOS diodes on a load supply equal to vdd, sources into
+       NMOS diodes
+   * - sleep
+     - 250 ns or longer
+     - an aborted wake is allowed at any time
+
+4. Operation
 ============
 
 In sleep, pd is high. ib_start then pulls pg, psrc and pcas to vdd and na,
@@ -75,13 +150,13 @@ the next sleep.
 
 ib_rail switches the sequencer's rail on with pd and gives ib_seq its
 clock. It holds ib_seq in reset until the rail has been valid for some
-tens of nanoseconds, 50 to 185 ns after wake on the rail bench of the
-run of section 6. ib_seq then opens its clock gate, leaves its two-flop
+tens of nanoseconds, 48 to 184 ns after wake on the rail bench of the
+run of section 9. ib_seq then opens its clock gate, leaves its two-flop
 reset synchroniser after two clock edges, and raises fc for FC_CYCLES
 cycles (4). While fc is high, four legs on ngate and four on psrc charge
 the lines at the reference density. ready rises READY_CYCLES cycles (12)
-after fc falls, 4.69 us after a wake that arrives 60 ns after a clock edge
-(wake bench of the run of section 6). By the count, with run at most
+after fc falls, 4.70 us after a wake that arrives 60 ns after a clock edge
+(wake bench of the run of section 9). By the count, with run at most
 185 ns after wake, it rises 4.94 us after wake at most, and the clock
 gate closes. ib_rail stops the sequencer's clock once ready
 is high. A falling wake or rst_n raises pd and holds ib_seq in reset, which
@@ -96,17 +171,248 @@ source unit and a source cascode, both diode connected, at a quarter of
 the outputs' density. The sink reference is a plain diode, and the source
 reference carries the outputs' cascode.
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run of section 6, on the
-schematic with estimated wire loads and 25 fF on nb. Every output is
-loaded by a diode of its next stage and 0.2 pF of wire. Each figure is the
-worst over the corners that its row names. In the same run the mean
-within-bank pair sigma over the 30 mismatch samples was 0.46 % and the
-mean between-bank pair sigma 0.70 %. The power-down current at ff_85 is
-24.8 nA, 23.0 nA of it on vdd from the analog blocks, and the four off
-sinking outputs draw 22.1 nA from their load supply.
+The figures below come from ``signoff run signoff/ingotbias.toml`` in the
+CI run of commit 0cc6ae8 (section 9). The core and the OTA are their
+extracted netlists, with the wire capacitance that extraction gives, and
+ib_start, ib_sink, ib_source and ib_rail are their schematics. Every
+output is loaded by a diode of its next stage and 0.2 pF of wire. Each
+figure is the worst over the corners that its row names, and its corner
+is given beside it. The column Netlist names what the row's bench
+simulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+     - Netlist
+     - Status
+   * - main_typical
+     - mean output current, tt_27
+     - 0.95 to 1.05 uA
+     - 0.97539 uA at tt_27
+     - extracted core and OTA
+     - met
+   * - main_corners
+     - wake cycles that pass, of 3
+     - at least 3
+     - 3 at tt_27
+     - extracted core and OTA
+     - met
+   * - iout_low
+     - lowest output current
+     - at least 0.525 uA
+     - 0.6897 uA at ff_m20
+     - extracted core and OTA
+     - met
+   * - iout_high
+     - highest output current
+     - at most 1.9 uA
+     - 1.45313 uA at ss_85
+     - extracted core and OTA
+     - met
+   * - supply_change
+     - output change over 1.08 to 1.32 V
+     - at most 2 %
+     - 0.1952 % at ss_85
+     - extracted core and OTA
+     - met
+   * - wake_time
+     - wake to within 1 %
+     - at most 5 us
+     - 3.8192 us at ss_m20
+     - extracted core and OTA
+     - met
+   * - wake_time_stretch
+     - wake to within 1 %, stretch
+     - at most 2 us
+     - 3.8192
+     - extracted core and OTA
+     - stretch, printed only
+   * - trap_step
+     - worst step over 32 trap states
+     - at most 0.05 %
+     - 0.00333779 % at ss_m20
+     - extracted core and OTA
+     - met
+   * - baseline_ratio
+     - baseline step over this design's, stretch
+     - at least 5
+     - 551.768
+     - extracted core and OTA, schematic baseline
+     - stretch, printed only
+   * - mismatch
+     - mean square pair difference, 30 samples
+     - at most 1 %2
+     - 0.4705233 %2 at tt_27
+     - extracted core and OTA
+     - met
+   * - quiescent
+     - quiescent current, tt_27
+     - at most 6 uA
+     - 4.19122 uA at tt_27
+     - extracted core and OTA
+     - met
+   * - quiescent_corners
+     - quiescent current, every corner
+     - at most 6 uA
+     - 6.54045 uA at ff_85
+     - extracted core and OTA
+     - unmet
+   * - power_down
+     - power-down current, ff_85
+     - at most 100 nA
+     - 24.8162 nA at ff_85
+     - extracted core and OTA
+     - met
+   * - loop_phase_margin
+     - OTA loop phase margin
+     - at least 45 deg
+     - 59.9307 deg at ff_85
+     - extracted core and OTA
+     - met
+   * - startup
+     - lowest output after a supply ramp
+     - at least 0.525 uA
+     - 0.68958 uA at ff_m20
+     - extracted core and OTA
+     - met
+   * - model_agreement
+     - Verilog-A model against transistors
+     - at most 2 %
+     - 1.28817 % at ff_m20
+     - model, against the extracted core and OTA
+     - met
+   * - sequencer_bench
+     - sequencer bench failures
+     - 0
+     - 0 at tt_27
+     - RTL in Icarus
+     - met
+   * - flow_violations
+     - sequencer layout violations
+     - 0
+     - 0 at tt_27
+     - routed sequencer
+     - met
+   * - flow_setup_slack
+     - sequencer setup slack
+     - at least 0 ns
+     - 198.941 ns at tt_27
+     - routed sequencer
+     - met
+   * - flow_hold_slack
+     - sequencer hold slack
+     - at least 0 ns
+     - 0.124 ns at tt_27
+     - routed sequencer
+     - met
+   * - sleep_analog
+     - analog vdd current in power-down
+     - at most 100 nA
+     - 22.9129 nA at ff_85
+     - extracted core and OTA
+     - met
+   * - sleep_split_supply
+     - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
+     - at most 100 nA
+     - 26.6314 nA at ff_85 dvdd=1.08
+     - extracted core and OTA
+     - met
+   * - sleep_output
+     - largest off output current in power-down
+     - at most 10 nA
+     - 5.53174 nA at ff_85
+     - extracted core and OTA
+     - met
+   * - sleep_load_supply
+     - load supply current of the off sinks
+     - at most 40 nA
+     - 22.127 nA at ff_85
+     - extracted core and OTA
+     - met
+   * - rail_valid
+     - sequencer rail when its reset releases
+     - at least 90 %
+     - 95.475 % at ff_85
+     - schematic of ib_rail, sequencer cells
+     - met
+   * - rail_droop
+     - lowest sequencer rail while it runs
+     - at least 85 %
+     - 89.123 % at ff_85
+     - schematic of ib_rail, sequencer cells
+     - met
+   * - rail_wakes
+     - rail bench wakes that pass, of 5
+     - at least 5
+     - 5 at ss_m20
+     - schematic of ib_rail, sequencer cells
+     - met
+   * - output_headroom
+     - least Vds minus Vdsat, bank and bias devices
+     - at least 50 mV
+     - 51.4178 mV at ff_85
+     - extracted core and OTA
+     - met
+   * - wake_mismatch
+     - wake to within 1 %, 8 mismatch samples
+     - at most 5 us
+     - 4.3174 us at ff_m20 sample 2
+     - extracted core and OTA
+     - met
+   * - wake_mismatch_cycles
+     - wake cycles that pass, 8 mismatch samples
+     - at least 3
+     - 3 at ss_m20 sample 1
+     - extracted core and OTA
+     - met
+
+The same run gives the figures below, which no locked row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Corner
+     - Source
+   * - within-bank pair sigma, mean of 30 samples
+     - 0.54 %
+     - tt_27
+     - mismatch bench, extracted core and OTA
+   * - between-bank pair sigma, mean of 30 samples
+     - 0.73 %
+     - tt_27
+     - mismatch bench, extracted core and OTA
+   * - power-down current on dvdd
+     - 1.07 nA of the 24.8 nA
+     - ff_85
+     - idle bench, extracted core and OTA
+   * - quiescent current at the other corners
+     - 2.98 uA at ss_m20 and ff_m20, 6.23 uA at ss_85
+     - each
+     - idle bench, extracted core and OTA
+   * - ready after wake, wake 60 ns after a clock edge
+     - 4.70 us
+     - ss_m20
+     - wake bench, extracted core and OTA, sequencer in d_cosim
+   * - sequencer reset release after wake
+     - 48 to 184 ns
+     - ff_85, ss_m20
+     - rail bench, schematic of ib_rail, sequencer cells
+   * - loop unity-gain frequency, normal mode
+     - 1.02 MHz
+     - ff_85
+     - loop bench, extracted core and OTA
+
+The drawn blocks are held by rows of their own in signoff/ib_core.toml and
+signoff/ib_ota.toml, from the same CI run, on their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -116,189 +422,124 @@ sinking outputs draw 22.1 nA from their load supply.
      - Limit
      - Result
      - Status
-   * - main_typical
-     - mean output current, tt_27
-     - 0.95 to 1.05 uA
-     - 0.97533 uA at tt_27
+   * - core_current
+     - reference current of the core with its OTA
+     - 0.525 to 1.9 uA
+     - 0.698 uA at ff_m20, 1.460 uA at most
      - met
-   * - main_corners
-     - wake cycles that pass, of 3
-     - at least 3
-     - 3 at tt_27
+   * - area
+     - drawn area of ib_core
+     - at most 11,000 um2
+     - 10,468 um2
      - met
-   * - iout_low
-     - lowest output current
-     - at least 0.525 uA
-     - 0.68966 uA at ff_m20
-     - met
-   * - iout_high
-     - highest output current
-     - at most 1.9 uA
-     - 1.45314 uA at ss_85
-     - met
-   * - supply_change
-     - output change over 1.08 to 1.32 V
-     - at most 2 %
-     - 0.1923 % at ss_85
-     - met
-   * - wake_time
-     - wake to within 1 %
-     - at most 5 us
-     - 3.7862 us at ss_m20
-     - met
-   * - wake_time_stretch
-     - wake to within 1 %, stretch
-     - at most 2 us
-     - 3.7862
-     - stretch, printed only
-   * - trap_step
-     - worst step over 32 trap states
-     - at most 0.05 %
-     - 0.00333681 % at ss_m20
-     - met
-   * - baseline_ratio
-     - baseline step over this design's, stretch
-     - at least 5
-     - 550.125
-     - stretch, printed only
-   * - mismatch
-     - mean square pair difference, 30 samples
-     - at most 1 %2
-     - 0.4418693 %2 at tt_27
-     - met
-   * - quiescent
-     - quiescent current, tt_27
-     - at most 6 uA
-     - 4.20242 uA at tt_27
-     - met
-   * - quiescent_corners
-     - quiescent current, every corner
-     - at most 6 uA
-     - 6.5447 uA at ff_85
-     - unmet
-   * - power_down
-     - power-down current, ff_85
-     - at most 100 nA
-     - 24.8245 nA at ff_85
-     - met
-   * - loop_phase_margin
-     - OTA loop phase margin
-     - at least 45 deg
-     - 63.0884 deg at ff_85
-     - met
-   * - startup
-     - lowest output after a supply ramp
-     - at least 0.525 uA
-     - 0.68963 uA at ff_m20
-     - met
-   * - model_agreement
-     - Verilog-A model against transistors
-     - at most 2 %
-     - 1.45693 % at ff_m20
-     - met
-   * - sequencer_bench
-     - sequencer bench failures
-     - 0
-     - 0 at tt_27
-     - met
-   * - flow_violations
-     - sequencer layout violations
-     - 0
-     - 0 at tt_27
-     - met
-   * - flow_setup_slack
-     - sequencer setup slack
-     - at least 0 ns
-     - 198.941 ns at tt_27
-     - met
-   * - flow_hold_slack
-     - sequencer hold slack
-     - at least 0 ns
-     - 0.124 ns at tt_27
-     - met
-   * - sleep_analog
-     - analog vdd current in power-down
-     - at most 100 nA
-     - 23.0275 nA at ff_85
-     - met
-   * - sleep_split_supply
-     - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
-     - at most 100 nA
-     - 26.7458 nA at ff_85 dvdd=1.08
-     - met
-   * - sleep_output
-     - largest off output current in power-down
-     - at most 10 nA
-     - 5.53174 nA at ff_85
-     - met
-   * - sleep_load_supply
-     - load supply current of the off sinks
-     - at most 40 nA
-     - 22.127 nA at ff_85
-     - met
-   * - rail_valid
-     - sequencer rail when its reset releases
-     - at least 90 %
-     - 95.475 % at ff_85
-     - met
-   * - rail_droop
-     - lowest sequencer rail while it runs
-     - at least 85 %
-     - 89.123 % at ff_85
-     - met
-   * - rail_wakes
-     - rail bench wakes that pass, of 5
-     - at least 5
-     - 5 at ss_m20
-     - met
-   * - output_headroom
-     - least Vds minus Vdsat, bank and bias devices
-     - at least 50 mV
-     - 51.4178 mV at ff_85
-     - met
-   * - wake_mismatch
-     - wake to within 1 %, 8 mismatch samples
-     - at most 5 us
-     - 4.21 us at ff_m20 sample 7
-     - met
-   * - wake_mismatch_cycles
-     - wake cycles that pass, 8 mismatch samples
-     - at least 3
-     - 3 at ss_m20 sample 1
+   * - ota_gain
+     - open-loop gain on the core's pg load, out at pg's level
+     - at least 26 dB
+     - 28.8 dB at ss_85
      - met
 
-The wake transient of the first cycle is shown below for three corners
-(wake bench of the CI run of section 6, plotted by
-scripts/plot_datasheet.py). The dashed line marks the 5 us limit.
+6. Curves
+=========
+
+The wake of the first cycle at ss_m20, the corner of the slowest nominal
+wake, is shown below with fc and ready (wake bench of the CI run of
+section 9, extracted core and OTA). The dashed line marks the 5 us limit.
 
 .. image:: wake.png
 
-The output current over the supply range is shown below (supply bench of
-the same run).
+The output current over the supply range is shown below at tt_27, ss_m20
+and ss_85 (supply bench of the same run, extracted core and OTA).
 
 .. image:: supply.png
 
-5. Single-trap step
+The output current against temperature at the typical process and 1.2 V
+is shown below. It comes from the supply bench at tt_27 with the
+temperature set to -20, 0, 27, 50 and 85 C, each averaged over the
+corner's own plateau (``make datasheet`` on commit 0cc6ae8, extracted core
+and OTA). The output rises from 0.794 uA at -20 C through
+0.975 uA at 27 C to 1.230 uA at 85 C, about 4.1 nA per degree.
+
+.. image:: temperature.png
+
+The worst output's step in each of the 32 trap states of the five core
+transistors is shown below beside the baseline's, at ss_m20 (rtn and
+baseline benches from ``make datasheet`` on commit 0cc6ae8, extracted core
+and OTA, schematic baseline). State 0, with every trap empty, is the
+reference. The dashed line is the numerical floor of the null
+enumeration. The worst step is 0.0033 % for this design and
+2.97 % for the baseline, both in state 18 (MN1 and MP2 trapped). State 15
+lies near the floor of 1.0e-5 % and is not resolved.
+
+.. image:: traps.png
+
+7. Single-trap step
 ===================
 
 Each of the 32 states of the five core transistors is solved as an
 operating point at reltol 1e-7, with a gate-series source of q/(Cox W L)
-in the trapped devices. The numerical floor is the largest spread of the
-same circuit with every source at zero, each state started from a
-different point. The baseline is the usual minimum-size subthreshold
-beta-multiplier, enumerated the same way.
+in the trapped devices. The rtn bench finds the five transistors in the
+extracted core by their connections and groups the units that share drain,
+gate and source. The drawn dummies, whose terminals are all on one net,
+carry no current and are left out. The numerical floor is the largest
+spread of the same circuit with every source at zero, each state started
+from a different point. The baseline is the usual minimum-size
+subthreshold beta-multiplier, enumerated the same way.
 
-6. Verification
+8. Layout
+=========
+
+ib_core and ib_ota are drawn by layout/ib_core.py and layout/ib_ota.py
+with the kit's PCells, and ``make layout`` writes their GDS into
+build/gds/. Both pass signoff's drc with no marker and match their
+schematics in its lvs, and every row of section 5 simulates their
+extracted netlists. The other blocks are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Arrangement
+   * - ib_core
+     - 82.8 by 126.4 um, 10,468 um2
+     - MN1 and the four MN2 units in one common-centroid row with a dummy
+       at each end. MP3a, MP1, MP2 and MP3b interdigitated with a dummy at
+       each end, in one well with its own tie row. 54 rppd segments of
+       65.5 um side by side, core resistor, damper and Rz, with two dummies
+       at each end. Cc, the na capacitor and the damper's capacitor as
+       cap_cmim in a row above. A substrate tie ring, and an inner tie row
+       under the core pair, whose middle units lie more than 20 um from
+       the ring.
+   * - ib_ota
+     - 39.4 by 41.2 um, 1,621 um2
+     - the input pair in common centroid (A B B A) with a dummy at each
+       end, the two tail units and the thick-oxide tail cut in the same
+       row, and the mirror in common centroid in one well with its tie
+       row. A substrate tie ring.
+
+The pictures below are drawn from the GDS by layout/render.py
+(``make layout-png``).
+
+.. image:: ib_core.png
+
+.. image:: ib_ota.png
+
+Rz fills 36 of the array's 54 columns, the largest single item of the
+core. Its choice is recorded in the design notes, section 6.1.
+
+9. Verification
 ===============
 
-The figures of section 4 were made by ``signoff run signoff/ingotbias.toml``
-in ``.ci/run``, run in a fresh clone of commit 14adf1e, at the five
-corners tt_27, ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed
-mismatch samples at tt_27 and 8 fixed-seed samples of the wake bench at
-ss_m20 and ff_m20. Every figure comes from the schematic, since no block
-is drawn yet, except model_agreement, which compares the Verilog-A model
-with the transistors at each corner, and the three flow rows, which come
-from the sequencer's routed layout. The sequencer's bench and reset test
-run in Icarus. The rail bench holds ib_rail and the sequencer's kit cells
-at ss_m20 and ff_85. quiescent_corners is missed at ff_85 (6.54 uA) and
-ss_85 and stays in signoff/pending.
+The figures of sections 5 and 6 were made by ``.ci/run`` in a fresh clone
+of commit 0cc6ae8, which ran ``signoff run`` on signoff/ib_core.toml,
+signoff/ib_ota.toml and signoff/ingotbias.toml at the five corners tt_27,
+ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed mismatch samples at
+tt_27 and 8 fixed-seed samples of the wake bench at ss_m20 and ff_m20. The
+two drawn blocks were signed off (SIGNOFF PASS). The product's
+configuration ended SIGNOFF OPEN, with quiescent_corners missed at ff_85
+(6.54 uA) and ss_85 (6.23 uA) and listed in signoff/pending. The
+temperature and trap curves come from ``make datasheet`` run in that clone
+after CI. model_agreement compares the Verilog-A model with the
+transistors at each corner. The three flow rows come from the sequencer's
+routed layout, and its bench and reset test run in Icarus. The rail bench
+holds ib_rail and the sequencer's kit cells at ss_m20 and ff_85.

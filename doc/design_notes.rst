@@ -450,7 +450,8 @@ corner named, with its cause and the fix now in the netlists.
 
 3.1 Quiescent current at the hot corners (ff_85, ss_85)
    The kept circuit reads 6.54 uA at ff_85 and 6.23 uA at ss_85 on the
-   idle bench (CI run of commit 14adf1e), against the 6 uA that the
+   idle bench (CI runs of commit 14adf1e and, with the extracted core and
+   OTA, of commit 0cc6ae8), against the 6 uA that the
    project row quiescent_corners holds at every corner. The outputs carry
    about 1.4 uA each there, and the analog blocks draw about 4.4 times
    the output current, as at tt_27. The row stays in signoff/pending.
@@ -527,7 +528,9 @@ corner named, with its cause and the fix now in the netlists.
    change; the nominal wake is 3.79 us at ss_m20. The row wake_mismatch,
    5 us, is met. Lowering the copies' gate load on pg while fc is low,
    for example with their gates switched, is the next step and is not
-   built.
+   built. With the extracted core and OTA the worst sample reads 4.32 us
+   (ff_m20 sample 2, CI run of commit 0cc6ae8), inside the 1 us that the
+   plan leaves for extraction.
 
 4. Crossing runs
 ================
@@ -537,11 +540,11 @@ the passives against the transistors (ff_m20, ss_85). ``make crossings``
 runs the loop, start-up, headroom and sleep benches and the wake bench at
 eight more corners, from crossings/ingotbias_crossings.toml, with the
 limits of the sign-off rows. CI does not run it. The table below holds the
-figures of one such run on the netlists of this change. ss_m20_hv is ss at
-1.32 V and -20 C, ff_85_lv is ff at 1.08 V and 85 C, the skewed corners
-are at 1.08 V with typical passives, ss_m20_bcs is ss at 1.08 V and -20 C
-with res and cap bcs, and ff_85_wcs is ff at 1.32 V and 85 C with res and
-cap wcs.
+figures of one such run on the netlists of commit 0cc6ae8, with the core
+and the OTA extracted. ss_m20_hv is ss at 1.32 V and -20 C, ff_85_lv is ff
+at 1.08 V and 85 C, the skewed corners are at 1.08 V with typical
+passives, ss_m20_bcs is ss at 1.08 V and -20 C with res and cap bcs, and
+ff_85_wcs is ff at 1.32 V and 85 C with res and cap wcs.
 
 .. list-table::
    :header-rows: 1
@@ -554,73 +557,77 @@ cap wcs.
      - Wake (us)
      - Cycles
    * - ss_m20_hv
-     - 69.1
+     - 63.2
      - 0.702
-     - 60.5
-     - 0.17
-     - 4.08
+     - 59.5
+     - 0.39
+     - 4.35
      - 3
    * - ff_85_lv
-     - 60.6
-     - 1.394
-     - 49.4
-     - 46.8
-     - 3.30
+     - 61.0
+     - 1.410
+     - 49.5
+     - 20.9
+     - 3.42
      - 3
    * - sf_m20
-     - 65.7
+     - 59.3
      - 0.798
-     - 61.3
-     - 0.35
-     - 2.89
+     - 59.2
+     - 0.32
+     - 3.41
      - 3
    * - sf_85
-     - 62.8
-     - 1.235
+     - 64.1
+     - 1.236
      - 67.6
-     - 8.3
-     - 3.09
+     - 5.1
+     - 2.96
      - 3
    * - fs_m20
-     - 65.7
+     - 59.4
      - 0.789
      - 54.6
-     - 0.35
-     - 3.05
+     - 0.24
+     - 3.31
      - 3
    * - fs_85
-     - 63.1
-     - 1.207
-     - 65.5
-     - 23.7
-     - 3.45
+     - 63.9
+     - 1.219
+     - 65.9
+     - 10.7
+     - 3.03
      - 3
    * - ss_m20_bcs
-     - 62.9
+     - 55.6
      - 0.930
      - 43.4
-     - 0.08
-     - 2.87
+     - 0.07
+     - 3.32
      - 3
    * - ff_85_wcs
-     - 59.5
-     - 1.039
-     - 43.4
-     - 49.3
-     - 3.28
+     - 62.2
+     - 1.057
+     - 44.2
+     - 22.8
+     - 3.59
      - 3
 
 Every block works at every crossing, and every row of the specification
-that these benches hold is met. The wake at ss_m20_hv takes 4.08 us, which
+that these benches hold is met. The wake at ss_m20_hv takes 4.35 us, which
 is within the specification's 5 us but over the 4.0 us that the schematic
 aims at. The headroom of 50 mV, a row of this project, is missed at three
 crossings and stands in signoff/pending: the quarter copy that feeds the
-pcas replica (43.4 mV at ss_m20_bcs), the sink reference diode (43.4 mV at
-ff_85_wcs) and the source reference unit (49.4 mV at ff_85_lv). Mending
+pcas replica (43.4 mV at ss_m20_bcs), the sink reference diode (44.2 mV at
+ff_85_wcs) and the source reference unit (49.5 mV at ff_85_lv). Mending
 the first two moves margin away from the sink cascode at ss_85, which holds
-57.5 mV. In the first run of this configuration the wake bench's operating
-point failed at fs_85; the wake bench now has 1 Tohm shunts on its nodes
-(section 5.2), and the table holds the run after that change.
+57.2 mV in the CI run. On the schematic before the layout this configuration read
+43.4, 43.4 and 49.4 mV there. The first run of this configuration on the
+drawn blocks ran beside a CI run, and its wake runs passed signoff's
+time-out of 10 minutes unfinished; the table holds the run made alone
+after it. In the first run of this configuration on the schematic, the
+wake bench's operating point failed at fs_85; the wake bench now has
+1 Tohm shunts on its nodes (section 5.2).
 
 5. Tools
 ========
@@ -665,7 +672,9 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    the array on Metal5 and TopMetal1, which would save about 1,000 um2,
    at the price of the plates' coupling into the resistors, and is not
    done. Rz therefore stays rppd, drawn beside the core resistor at the
-   same segment length.
+   same segment length. The sink's ncas replica stands on 0.94 Mohm of
+   rppd as well, about 1,800 um of segments, and will weigh the same way
+   when ib_sink is drawn, which this change does not do.
 
 6.2 Segments redrawn to one length
    The schematic held Rz as 8 segments of 300 um and the damper as one of
@@ -712,3 +721,55 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    failure (3.3 % against 0.58 %), passed on these schematics both before
    and after the header change, and is no longer marked so. The cause of
    the earlier miss was not isolated.
+
+6.7 OTA tail headroom after the pair was split (ss_m20)
+   The first CI run with the drawn blocks (commit ae8f08a) missed
+   output_headroom at ss_m20 with 48.5 mV on the OTA's tail, against
+   64.3 mV on the schematic before (headroom bench, signoff sim). The
+   extraction was not the cause. The same bench on the new schematic gave
+   48.5 mV too, and the old OTA with the new core gave 64.3 mV. The kit's
+   model gives two 12 um units 188.7 mV of Vgs at 0.25 uA and ss_m20
+   against 171.2 mV for one 24 um device (a diode deck of each), and a
+   finger count of 2 gives the same as two units. The pair's units are
+   now 14 um wide (180.7 mV), which leaves 55.6 mV on the tail at ss_m20
+   and 57.2 mV at ff_m20 (headroom bench on the extracted blocks). With
+   the wider pair the loop keeps 59.9 degrees at worst (ff_85, fast-charge
+   mode) against 61.4 degrees before, and the worst mismatch wake is
+   4.32 us (ff_m20 sample 2, wake bench), both from signoff sim runs on
+   the extracted blocks.
+
+6.8 Loop, wake and headroom before and after extraction
+   The table below sets the schematic with estimated wire loads (CI run of
+   commit 14adf1e) beside the extracted core and OTA (CI run of commit
+   0cc6ae8, with the 14 um pair units of section 6.7). Each figure is the
+   worst over the five corners. The plan keeps 55 degrees and 4 us on the
+   schematic so that the extracted core holds 45 degrees and 5 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Schematic
+        - Extracted
+      * - loop phase margin
+        - 63.1 deg at ff_85
+        - 59.9 deg at ff_85
+      * - wake, nominal
+        - 3.79 us at ss_m20
+        - 3.82 us at ss_m20
+      * - wake, 8 mismatch samples
+        - 4.21 us at ff_m20 sample 7
+        - 4.32 us at ff_m20 sample 2
+      * - least headroom of the judged devices
+        - 51.4 mV at ff_85
+        - 51.4 mV at ff_85
+      * - OTA tail headroom at ss_m20
+        - 64.3 mV
+        - 55.6 mV
+
+   The schematic's OTA tail figure comes from the headroom bench run with
+   signoff sim on the netlists of commit 4f135d6, since that CI run judged
+   the tail devices by name and kept no separate figure. The drop is the
+   pair's width (section 6.7), not the extraction. The judged minimum, the
+   sink's output cascode at ff_85, lies outside the drawn blocks and did
+   not move.

@@ -48,10 +48,10 @@ pass yet is named as such, and its row stands in signoff/pending.
      - ipd is vdd plus dvdd from the idle bench, with ib_seq as its
        synthesised netlist of kit cells and clk running. ib_seq gates its
        own clock with sg13g2_lgcp_1.
-     - idle bench, rows quiescent (tt_27, met at 4.20 uA) and power_down
+     - idle bench, rows quiescent (tt_27, met at 4.19 uA) and power_down
        (ff_85, met at 24.8 nA), and the project's row quiescent_corners,
        which runs the bench at every corner (6.54 uA at ff_85, pending),
-       in the CI run of commit 14adf1e
+       in the CI run of commit 0cc6ae8
    * - 4
      - A core that never starts passes relative figures.
      - serious
@@ -150,7 +150,7 @@ shortest bench that shows it, and each that held is kept below.
        maximal deck with the recommended rules on, and these code LU.b,
        M1.e, M1.f, Mn.e, Mn.f and TM2.bR at the specification's values, so
        the project writes no second check of them.
-     - drc of signoff/ib_core.toml and signoff/ib_ota.toml; the planted
+     - drc of signoff/ib_core.toml and signoff/ib_ota.toml, and the planted
        fault tie_row_dropped, a dropped inner tie row, which drc catches
        by LU.b at three of the pair's units
    * - S3
@@ -160,7 +160,7 @@ shortest bench that shows it, and each that held is kept below.
      - Held at 101.4 nA on vdd alone (sleep bench, ff_85, dvdd 1.08 V). The
        inverter's PMOS is now 0.15 um by 8 um, which gave 95.0 nA on the
        same bench then. With the thick-oxide switches the row reads
-       26.7 nA (CI run of commit 14adf1e).
+       26.6 nA (CI run of commit 0cc6ae8).
      - sleep bench, row sleep_split_supply at ff_85 with dvdd 1.08 V
    * - S4
      - Mismatch in the short fast-charge legs sets the line levels at fc
@@ -249,9 +249,12 @@ the rebuilt model bench, and the others by the power-down work.
    * - R5
      - Loop margin at ff_m20 fell to 43.5 degrees with 20 fF more on nb.
      - serious
-     - nb carries 25 fF of estimated wire. Cc is 0.38 pF, na carries
-       0.29 pF of cmim, and pg a damper of 0.36 Mohm and 0.38 pF.
-     - loop bench, both modes, row loop_phase_margin
+     - The loop was designed with 25 fF of estimated wire on nb. Cc is
+       0.38 pF, na carries 0.29 pF of cmim, and pg a damper of 0.34 Mohm
+       and 0.38 pF. On the extracted core and OTA the loop keeps 59.9
+       degrees at worst (ff_85, CI run of commit 0cc6ae8).
+     - loop bench, both modes, row loop_phase_margin, on the extracted
+       core and OTA
    * - V1
      - model_agreement compares a fit with its own data.
      - serious
