@@ -5,13 +5,22 @@
 # draws its own straps, vias, ties and labels with the helpers below. All
 # figures are in um.
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KLAYOUT, "python"),
              os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names and deletes them, so two scripts at once collide.
+# Each run takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ib_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db   # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
@@ -343,3 +352,52 @@ def pmos_well(block, row, below, side):
     block.box("Metal2", x - 0.15, row.y("above", "vdd"), x + 0.15, tap + 0.15)
     block.cuts("Via1", x - 0.145, tap - 0.145, x + 0.145, tap + 0.145)
     return well_top
+
+
+# ---------------------------------------------------------------------------
+# Placement checks
+# ---------------------------------------------------------------------------
+# make layout stops when matched units lose their common centroid, lack a
+# dummy on either side, or lie under Metal3, none of which drc or lvs sees.
+
+def is_dummy(drain, gate, source):
+    return drain == gate == source
+
+
+def gate_box(placed):
+    poly = max(placed.boxes("GatPoly"), key=lambda box: box.height())
+    return poly & placed.bbox("Activ")
+
+
+def check_centroid(name, row, groups, tolerance=0.01):
+    """Each group, a list of (drain, gate, source), has its units' centroid
+    where every other group has, with a dummy beyond the outermost unit."""
+    terminals = [(drain, gate, source) for _, drain, gate, source in row.placed]
+    centres = []
+    for group in groups:
+        found = [index for index, key in enumerate(terminals) if key in group]
+        if not found:
+            raise SystemExit(f"{name}: no unit of {group} in its row")
+        centres.append(sum(gate_box(row.placed[index][0]).center().x for index in found) / len(found))
+    matched = [index for index, key in enumerate(terminals) if any(key in group for group in groups)]
+    for index in (min(matched) - 1, max(matched) + 1):
+        if index < 0 or index >= len(terminals) or not is_dummy(*terminals[index]):
+            raise SystemExit(f"{name}: matched units {terminals[min(matched)]} to "
+                             f"{terminals[max(matched)]} lack a dummy at position {index}")
+    if max(centres) - min(centres) > tolerance:
+        listing = ", ".join(f"{group[0]} at {centre:.3f}" for group, centre in zip(groups, centres))
+        raise SystemExit(f"{name}: centroids differ: {listing}")
+
+
+def check_metal3(name, block, rows):
+    """No Metal3 over the gate of any unit that is not a dummy."""
+    gates = db.Region()
+    for row in rows:
+        for placed, drain, gate, source in row.placed:
+            if not is_dummy(drain, gate, source):
+                gates.insert(gate_box(placed).to_itype(block.layout.dbu))
+    metal3 = db.Region(block.top.begin_shapes_rec(block.index["Metal3"]))
+    over = metal3 & gates
+    if not over.is_empty():
+        where = ", ".join(str(shape.bbox().to_dtype(block.layout.dbu).center()) for shape in over.each())
+        raise SystemExit(f"{name}: Metal3 over matched gates at {where}")

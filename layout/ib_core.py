@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import TRACK_PITCH, Block, Row, Tracks, join, pmos_well, to_metal1  # noqa: E402
+from common import (TRACK_PITCH, Block, Row, Tracks, check_centroid, check_metal3,  # noqa: E402
+                    join, pmos_well, to_metal1)
 
 # ---------------------------------------------------------------------------
 # Devices
@@ -29,14 +30,11 @@ CHAINS = [
     ("pg", "rd",  (SEGMENT,) * 10),
     ("nz", "nb",  (SEGMENT,) * 36),
 ]
+# two dummies at each end, one between chains
 DUMMIES = 2
 
-# capacitors: (top plate, bottom plate, side)
-CAPS = [
-    ("pg", "nc",  "16u"),
-    ("na", "vss", "14u"),
-    ("rd", "vss", "16u"),
-]
+# capacitors left to right, Cc (pg over nc), na's and the damper's (over vss)
+CAPS = ["16u", "14u", "16u"]
 
 
 # ---------------------------------------------------------------------------
@@ -46,8 +44,9 @@ CAPS = [
 def resistor_array(block, x, y):
     """Segments side by side, joined at alternate ends; returns the top
     head of each chain end and of each dummy, and the array's top."""
-    nets = [("vss", SEGMENT)] * DUMMIES
+    nets = [("vss", SEGMENT)] * (DUMMIES - 1)
     for first, last, lengths in CHAINS:
+        nets += [("vss", SEGMENT)]
         nets += [((first, last, index, len(lengths)), length) for index, length in enumerate(lengths)]
     nets += [("vss", SEGMENT)] * DUMMIES
 
@@ -86,16 +85,24 @@ def resistor_array(block, x, y):
     return ends, max(top.top for _, top in heads)
 
 
-def top_plate(block, cap, offset):
-    """Bring a MIM's top plate down to Metal3 below the capacitor; returns
-    the Metal3 line's x."""
+def top_plate(block, cap, offset, low=-3.2, lane=None):
+    """Bring a MIM's top plate down below the capacitor, through a pad
+    from `low` to `low` + 1.4 um under its edge. With a lane, a Metal4 jog
+    carries it sideways to that x. Returns the x of the Metal3 line."""
     box = cap.bbox()
     x = box.left + offset
-    block.box("TopMetal1", x - 1.0, box.bottom - 3.2, x + 1.0, box.bottom + 3.0)
-    block.box("Metal5", x - 0.6, box.bottom - 3.2, x + 0.6, box.bottom - 1.6)
-    block.cuts("TopVia1", x - 1.0, box.bottom - 3.2, x + 1.0, box.bottom - 1.6)
-    block.via("Metal3", "Metal5", x - 0.6, box.bottom - 3.2, x + 0.6, box.bottom - 1.6)
-    return x
+    bottom, top = box.bottom + low, box.bottom + low + 1.4
+    block.box("TopMetal1", x - 1.0, bottom, x + 1.0, box.bottom + 3.0)
+    block.box("Metal5", x - 0.6, bottom, x + 0.6, top)
+    block.cuts("TopVia1", x - 1.0, bottom, x + 1.0, top)
+    if lane is None:
+        block.via("Metal3", "Metal5", x - 0.6, bottom, x + 0.6, top)
+        return x
+    block.via("Metal4", "Metal5", x - 0.6, bottom, x + 0.6, top)
+    middle = (bottom + top) / 2
+    block.box("Metal4", x - 0.3, middle - 0.3, lane + 0.3, middle + 0.3)
+    block.via("Metal3", "Metal4", lane - 0.3, middle - 0.3, lane + 0.3, middle + 0.3)
+    return lane
 
 
 # ---------------------------------------------------------------------------
@@ -152,18 +159,18 @@ def draw():
         ("pmos", PMOS, "vdd",  "vdd", "vdd"),
     ]
     upper = Row(block, pmos, x0 + 10.0, lower.high + 2.8,
-                below=["vdd", "na", "nb", "iref"], above=["pg", "vdd"])
+                below=["na", "nb", "vdd", "iref"], above=["pg", "vdd"])
     well_top = pmos_well(block, upper, below=3.6, side=1.2)
 
     # capacitors in one row above
     caps_bottom = well_top + 1.6
     placed_caps = []
     cursor = x0
-    for top_net, bottom_net, side in CAPS:
+    for side in CAPS:
         cap = block.device("cmim", {"w": side, "l": side}, cursor, caps_bottom)
-        placed_caps.append((cap, top_net, bottom_net))
+        placed_caps.append(cap)
         cursor = cap.bbox().right + 4.0
-    caps_top = max(cap.bbox().top for cap, *_ in placed_caps)
+    caps_top = max(cap.bbox().top for cap in placed_caps)
 
     width = x0 + ROW_LENGTH + RISERS + MARGIN + RING
     height = caps_top + 4.0 + MARGIN + RING
@@ -180,14 +187,18 @@ def draw():
     join(block, upper.left - 0.6, [(upper, "below", "vdd"), (upper, "above", "vdd")])
 
     # capacitor plates
-    (cc, _, _), (cna, _, _), (cd, _, _) = placed_caps
+    cc, cna, cd = placed_caps
     x = top_plate(block, cc, 4.0)
     join(block, x, [(upper, "above", "pg"), (channel, "below", "pg")], top=cc.bbox().bottom - 2.0)
-    x = top_plate(block, cna, 4.0)
+
+    # na and rd come down the right lane, so that no Metal3 crosses a
+    # matched gate; pg's line crosses the left dummies only
+    lane = x0 + ROW_LENGTH + 1.0
+    x = top_plate(block, cna, 4.0, low=-4.1, lane=lane)
     join(block, x, [(upper, "below", "na"), (lower, "above", "na"), (lower, "below", "na")],
-         top=cna.bbox().bottom - 2.0)
-    x = top_plate(block, cd, 4.0)
-    join(block, x, [(channel, "below", "rd")], top=cd.bbox().bottom - 2.0)
+         top=cna.bbox().bottom - 3.4)
+    x = top_plate(block, cd, 4.0, low=-2.3, lane=lane + 1.0)
+    join(block, x, [(channel, "below", "rd")], top=cd.bbox().bottom - 1.6)
     for cap in (cna, cd):
         box = cap.bbox()
         block.box("Metal5", box.right - 3.0, box.top - 0.5, box.right - 1.0, height - 0.1)
@@ -203,6 +214,12 @@ def draw():
         tracks.edge_port("below", net, edge)
     upper.port("below", "vdd", end="left")
     block.label("Metal1", "vss", 0, 0, width, RING)
+
+    # placement checks
+    check_centroid("ib_core MN1 and MN2", lower, [[("na", "na", "vss")], [("nb", "na", "nr")]])
+    check_centroid("ib_core MP1 to MP3", upper,
+                   [[("iref", "pg", "vdd")], [("na", "pg", "vdd"), ("nb", "pg", "vdd")]])
+    check_metal3("ib_core", block, [lower, upper])
     return block
 
 

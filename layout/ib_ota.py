@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import Block, Row, join, pmos_well, to_metal1  # noqa: E402
+from common import Block, Row, check_centroid, check_metal3, join, pmos_well, to_metal1  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Devices
@@ -73,6 +73,11 @@ def draw():
         lower.edge_port(side, net, edge)
     upper.port("below", "vdd", end="left")
     block.label("Metal1", "vss", 0, 0, width, RING)
+
+    # placement checks
+    check_centroid("ib_ota pair", lower, [[("da", "inp", "tail")], [("out", "inn", "tail")]])
+    check_centroid("ib_ota mirror", upper, [[("da", "da", "vdd")], [("out", "da", "vdd")]])
+    check_metal3("ib_ota", block, [lower, upper])
     return block
 
 

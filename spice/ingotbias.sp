@@ -26,4 +26,16 @@ Xsink   vdd vss ngate psrc pcas ncas nbias ngate ncas nbias
 Xsource vdd vss psrc pcas psrc pcas
 +       isrc0 isrc1 isrc2 isrc3                        ib_source
 
+* ---------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ---------------------------------------------------------------------------
+* The drawn core and OTA bring their own wiring from extraction. These are
+* the routes that join them to each other and to ib_start, about 50 um
+* each at 0.1 to 0.2 fF/um, with nb taken high for the loop's margin.
+XWPG    pg  vss  cparasitic c=10f
+XWNA    na  vss  cparasitic c=5f
+XWNB    nb  vss  cparasitic c=10f
+XWNC    nc  vss  cparasitic c=5f
+XWNZ    nz  vss  cparasitic c=5f
+
 .ends ingotbias
