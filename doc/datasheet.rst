@@ -175,7 +175,7 @@ reference carries the outputs' cascode.
 =============================
 
 The figures below come from ``signoff run signoff/ingotbias.toml`` in the
-CI run of commit 0cc6ae8 (section 9). The core and the OTA are their
+CI run of commit 43d6986 (section 9). The core and the OTA are their
 extracted netlists, with the wire capacitance that extraction gives, and
 ib_start, ib_sink, ib_source and ib_rail are their schematics. Every
 output is loaded by a diode of its next stage and 0.2 pF of wire. Each
@@ -207,13 +207,13 @@ simulates.
    * - iout_low
      - lowest output current
      - at least 0.525 uA
-     - 0.6897 uA at ff_m20
+     - 0.68968 uA at ff_m20
      - extracted core and OTA
      - met
    * - iout_high
      - highest output current
      - at most 1.9 uA
-     - 1.45313 uA at ss_85
+     - 1.45312 uA at ss_85
      - extracted core and OTA
      - met
    * - supply_change
@@ -225,67 +225,67 @@ simulates.
    * - wake_time
      - wake to within 1 %
      - at most 5 us
-     - 3.8192 us at ss_m20
+     - 3.8641 us at ss_m20
      - extracted core and OTA
      - met
    * - wake_time_stretch
      - wake to within 1 %, stretch
      - at most 2 us
-     - 3.8192
+     - 3.8641
      - extracted core and OTA
      - stretch, printed only
    * - trap_step
      - worst step over 32 trap states
      - at most 0.05 %
-     - 0.00333779 % at ss_m20
+     - 0.00333915 % at ss_m20
      - extracted core and OTA
      - met
    * - baseline_ratio
      - baseline step over this design's, stretch
      - at least 5
-     - 551.768
+     - 550.701
      - extracted core and OTA, schematic baseline
      - stretch, printed only
    * - mismatch
      - mean square pair difference, 30 samples
      - at most 1 %2
-     - 0.4705233 %2 at tt_27
+     - 0.4351804 %2 at tt_27
      - extracted core and OTA
      - met
    * - quiescent
      - quiescent current, tt_27
      - at most 6 uA
-     - 4.19122 uA at tt_27
+     - 4.19118 uA at tt_27
      - extracted core and OTA
      - met
    * - quiescent_corners
      - quiescent current, every corner
      - at most 6 uA
-     - 6.54045 uA at ff_85
+     - 6.54011 uA at ff_85
      - extracted core and OTA
      - unmet
    * - power_down
      - power-down current, ff_85
      - at most 100 nA
-     - 24.8162 nA at ff_85
+     - 24.8158 nA at ff_85
      - extracted core and OTA
      - met
    * - loop_phase_margin
      - OTA loop phase margin
      - at least 45 deg
-     - 59.9307 deg at ff_85
+     - 59.8586 deg at ff_85
      - extracted core and OTA
      - met
    * - startup
      - lowest output after a supply ramp
      - at least 0.525 uA
-     - 0.68958 uA at ff_m20
+     - 0.68957 uA at ff_m20
      - extracted core and OTA
      - met
    * - model_agreement
      - Verilog-A model against transistors
      - at most 2 %
-     - 1.28817 % at ff_m20
+     - 1.21663 % at ff_m20
      - model, against the extracted core and OTA
      - met
    * - sequencer_bench
@@ -315,13 +315,13 @@ simulates.
    * - sleep_analog
      - analog vdd current in power-down
      - at most 100 nA
-     - 22.9129 nA at ff_85
+     - 22.9132 nA at ff_85
      - extracted core and OTA
      - met
    * - sleep_split_supply
      - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
      - at most 100 nA
-     - 26.6314 nA at ff_85 dvdd=1.08
+     - 26.6317 nA at ff_85 dvdd=1.08
      - extracted core and OTA
      - met
    * - sleep_output
@@ -363,7 +363,7 @@ simulates.
    * - wake_mismatch
      - wake to within 1 %, 8 mismatch samples
      - at most 5 us
-     - 4.3174 us at ff_m20 sample 2
+     - 4.3016 us at ff_m20 sample 7
      - extracted core and OTA
      - met
    * - wake_mismatch_cycles
@@ -383,11 +383,11 @@ The same run gives the figures below, which no locked row holds.
      - Corner
      - Source
    * - within-bank pair sigma, mean of 30 samples
-     - 0.54 %
+     - 0.53 %
      - tt_27
      - mismatch bench, extracted core and OTA
    * - between-bank pair sigma, mean of 30 samples
-     - 0.73 %
+     - 0.69 %
      - tt_27
      - mismatch bench, extracted core and OTA
    * - power-down current on dvdd
@@ -407,7 +407,7 @@ The same run gives the figures below, which no locked row holds.
      - ff_85, ss_m20
      - rail bench, schematic of ib_rail, sequencer cells
    * - loop unity-gain frequency, normal mode
-     - 1.02 MHz
+     - 1.03 MHz
      - ff_85
      - loop bench, extracted core and OTA
 
@@ -455,7 +455,7 @@ and ss_85 (supply bench of the same run, extracted core and OTA).
 The output current against temperature at the typical process and 1.2 V
 is shown below. It comes from the supply bench at tt_27 with the
 temperature set to -20, 0, 27, 50 and 85 C, each averaged over the
-corner's own plateau (``make datasheet`` on commit 0cc6ae8, extracted core
+corner's own plateau (``make datasheet`` on commit 43d6986, extracted core
 and OTA). The output rises from 0.794 uA at -20 C through
 0.975 uA at 27 C to 1.230 uA at 85 C, about 4.1 nA per degree.
 
@@ -463,12 +463,12 @@ and OTA). The output rises from 0.794 uA at -20 C through
 
 The worst output's step in each of the 32 trap states of the five core
 transistors is shown below beside the baseline's, at ss_m20 (rtn and
-baseline benches from ``make datasheet`` on commit 0cc6ae8, extracted core
+baseline benches from ``make datasheet`` on commit 43d6986, extracted core
 and OTA, schematic baseline). State 0, with every trap empty, is the
 reference. The dashed line is the numerical floor of the null
 enumeration. The worst step is 0.0033 % for this design and
 2.97 % for the baseline, both in state 18 (MN1 and MP2 trapped). State 15
-lies near the floor of 1.0e-5 % and is not resolved.
+lies near the floor of 1.4e-5 % and is not resolved.
 
 .. image:: traps.png
 
@@ -504,9 +504,9 @@ extracted netlists. The other blocks are simulated from their schematics.
      - 82.8 by 126.4 um, 10,468 um2
      - MN1 and the four MN2 units in one common-centroid row with a dummy
        at each end. MP3a, MP1, MP2 and MP3b interdigitated with a dummy at
-       each end, in one well with its own tie row. 54 rppd segments of
+       each end, in one well with its own tie row. 56 rppd segments of
        65.5 um side by side, core resistor, damper and Rz, with two dummies
-       at each end. Cc, the na capacitor and the damper's capacitor as
+       at each end and one between chains. Cc, the na capacitor and the damper's capacitor as
        cap_cmim in a row above. A substrate tie ring, and an inner tie row
        under the core pair, whose middle units lie more than 20 um from
        the ring.
@@ -524,14 +524,18 @@ The pictures below are drawn from the GDS by layout/render.py
 
 .. image:: ib_ota.png
 
-Rz fills 36 of the array's 54 columns, the largest single item of the
-core. Its choice is recorded in the design notes, section 6.1.
+Rz fills 36 of the array's 56 columns, the largest single item of the
+core. Its choice is recorded in the design notes, section 6.1. No Metal3
+line crosses the gate of a matched unit, and the lines of na and rd come
+down a lane right of the rows. ``make layout`` stops when a matched group
+loses its common centroid, the dummy beside its outermost unit, or that
+clearance, which neither drc nor lvs would see.
 
 9. Verification
 ===============
 
 The figures of sections 5 and 6 were made by ``.ci/run`` in a fresh clone
-of commit 0cc6ae8, which ran ``signoff run`` on signoff/ib_core.toml,
+of commit 43d6986, which ran ``signoff run`` on signoff/ib_core.toml,
 signoff/ib_ota.toml and signoff/ingotbias.toml at the five corners tt_27,
 ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed mismatch samples at
 tt_27 and 8 fixed-seed samples of the wake bench at ss_m20 and ff_m20. The

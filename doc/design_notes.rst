@@ -451,7 +451,7 @@ corner named, with its cause and the fix now in the netlists.
 3.1 Quiescent current at the hot corners (ff_85, ss_85)
    The kept circuit reads 6.54 uA at ff_85 and 6.23 uA at ss_85 on the
    idle bench (CI runs of commit 14adf1e and, with the extracted core and
-   OTA, of commit 0cc6ae8), against the 6 uA that the
+   OTA, of commit 43d6986), against the 6 uA that the
    project row quiescent_corners holds at every corner. The outputs carry
    about 1.4 uA each there, and the analog blocks draw about 4.4 times
    the output current, as at tt_27. The row stays in signoff/pending.
@@ -528,8 +528,8 @@ corner named, with its cause and the fix now in the netlists.
    change; the nominal wake is 3.79 us at ss_m20. The row wake_mismatch,
    5 us, is met. Lowering the copies' gate load on pg while fc is low,
    for example with their gates switched, is the next step and is not
-   built. With the extracted core and OTA the worst sample reads 4.32 us
-   (ff_m20 sample 2, CI run of commit 0cc6ae8), inside the 1 us that the
+   built. With the extracted core and OTA the worst sample reads 4.30 us
+   (ff_m20 sample 7, CI run of commit 43d6986), inside the 1 us that the
    plan leaves for extraction.
 
 4. Crossing runs
@@ -625,7 +625,9 @@ the first two moves margin away from the sink cascode at ss_85, which holds
 43.4, 43.4 and 49.4 mV there. The first run of this configuration on the
 drawn blocks ran beside a CI run, and its wake runs passed signoff's
 time-out of 10 minutes unfinished; the table holds the run made alone
-after it. In the first run of this configuration on the schematic, the
+after it. The changes of section 6.9 came after this run and were not
+run at the crossings. In the first run of this configuration on the
+schematic, the
 wake bench's operating point failed at fs_85; the wake bench now has
 1 Tohm shunts on its nodes (section 5.2).
 
@@ -660,7 +662,7 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
 
 6.1 Area of the nulling resistor
    Rz is 1.23 Mohm of rppd at its least width, 0.5 um. Drawn as 36
-   segments of the core resistor's length it fills 36 of the array's 54
+   segments of the core resistor's length it fills 36 of the array's 56
    columns, about 2,440 um2 of the core's 10,468 um2, the largest single
    item. Three ways out were weighed before the layout. rhigh, at about
    five times the sheet resistance, would cut it to about 500 um2, but its
@@ -679,12 +681,13 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
 6.2 Segments redrawn to one length
    The schematic held Rz as 8 segments of 300 um and the damper as one of
    700 um. Both are now segments of 65.5 um, the core resistor's, so that
-   the array has one height and the chains' ends all lie at its top: Rz
-   36 segments (2,358 um, 1.7 % less), the damper 10 (655 um, 6.4 % less).
-   The OTA's input devices and mirror were split into two units a side
-   for the common centroid, 12 by 2.5 um and 1 by 4 um. The estimated
-   wire loads of both blocks left the schematics, since their extraction
-   now gives them.
+   the array has one height and the chains' ends all lie at its top. Rz
+   has 36 segments (2,358 um, 1.7 % less) and the damper 10 (655 um,
+   6.4 % less). The OTA's input devices and mirror were split into two
+   units a side for the common centroid, 12 by 2.5 um (14 um since
+   section 6.7) and 1 by 4 um. The estimated wire loads of both blocks
+   left the schematics, since their extraction now gives them. The routes
+   between the blocks carry estimates in the top level (section 6.9).
 
 6.3 First drawings (drc and lvs)
    The first core failed V3.b1 and V4.b1, because the capacitors' via
@@ -693,7 +696,8 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    the Metal3 under it (Pin.f_M3). The first OTA placed the thick-oxide
    tail cut in a row of its own, whose tracks came within 0.21 um of the
    main row's (M2.b, V2.b), and left a one-point track for pdb (M2.d). The
-   cut now sits in the main row, 1.4 um from the thin devices. lvs matched
+   cut now sits in the main row, its thick-oxide edge 2.0 um from the
+   nearest thin active. lvs matched
    both blocks at the first run.
 
 6.4 Benches that named drawn devices
@@ -709,8 +713,11 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
 6.5 Fault on a view that is no longer simulated
    The planted long core segment patched spice/ib_core.sp. Once the rows
    simulate the layout, that patch no longer moves any figure, so it now
-   patches the drawing, where signoff's lvs does not compare resistor
-   bodies and only the rows can see it.
+   patches the drawing. The review of section 6.9 found that signoff's lvs
+   of ib_core sees the slip as well, since it compares the length of a
+   merged series chain (262 um against 282 um), and so does the area row
+   (12,124 um2). An earlier text here said that lvs compares no resistor
+   body, which was wrong.
 
 6.6 Unit tests after the wire loads left the schematic
    test_wake_start_product, which wakes the schematic in a deck of its
@@ -741,9 +748,10 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
 6.8 Loop, wake and headroom before and after extraction
    The table below sets the schematic with estimated wire loads (CI run of
    commit 14adf1e) beside the extracted core and OTA (CI run of commit
-   0cc6ae8, with the 14 um pair units of section 6.7). Each figure is the
-   worst over the five corners. The plan keeps 55 degrees and 4 us on the
-   schematic so that the extracted core holds 45 degrees and 5 us.
+   43d6986, with the 14 um pair units of section 6.7 and the changes of
+   section 6.9). Each figure is the worst over the five corners. The plan
+   keeps 55 degrees and 4 us on the schematic so that the extracted core
+   holds 45 degrees and 5 us.
 
    .. list-table::
       :header-rows: 1
@@ -756,16 +764,16 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
         - 59.9 deg at ff_85
       * - wake, nominal
         - 3.79 us at ss_m20
-        - 3.82 us at ss_m20
+        - 3.86 us at ss_m20
       * - wake, 8 mismatch samples
         - 4.21 us at ff_m20 sample 7
-        - 4.32 us at ff_m20 sample 2
+        - 4.30 us at ff_m20 sample 7
       * - least headroom of the judged devices
         - 51.4 mV at ff_85
         - 51.4 mV at ff_85
       * - OTA tail headroom at ss_m20
         - 64.3 mV
-        - 55.6 mV
+        - 55.5 mV
 
    The schematic's OTA tail figure comes from the headroom bench run with
    signoff sim on the netlists of commit 4f135d6, since that CI run judged
@@ -773,3 +781,41 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    pair's width (section 6.7), not the extraction. The judged minimum, the
    sink's output cascode at ff_85, lies outside the drawn blocks and did
    not move.
+
+6.9 Changes after the review of the drawn blocks
+   One fresh reviewer read the layout scripts, the extracted netlists and
+   the pictures (design review, section 6). Its findings changed the
+   drawing as follows, and none moved a drc or lvs result.
+
+   a. The Metal3 lines of na and rd ran over MN2b, MN2c and MP3b alone,
+      0.6 to 0.9 um2 of gate each, which broke the symmetry of the metal
+      over the matched units. They now come down a lane right of the
+      rows, reached by Metal4 jogs under the capacitors. pg's line crosses
+      the left dummies only.
+   b. A vss dummy segment now stands between the resistor chains, so that
+      no chain's end lies beside another chain (1.6 fF body to body in the
+      extraction). The array has 56 segments, and the core's width is
+      unchanged.
+   c. The vdd track now runs between nb and iref under the PMOS row.
+      iref is ngate, which swings during fast charge, and lay 1.39 fF
+      from nb.
+   d. drc and lvs both passed with MN1 moved to the end of its row. make
+      layout now stops when matched units lose their common centroid,
+      lack a dummy beside the outermost unit, or lie under Metal3, and a
+      planted fault (core_unit_moved) shows it.
+   e. The routes between the core, the OTA and ib_start were modelled
+      nowhere once the blocks' own estimates left. The top level now
+      carries 10 fF on pg and nb and 5 fF on na, nc and nz. With them the
+      loop keeps 59.9 degrees at worst (ff_85, loop bench at every corner
+      with signoff sim, against 59.9 degrees without).
+   f. The kit's PCell library writes its preprocessed modules into the
+      temporary folder under fixed names and deletes them. Two fault runs
+      of make layout at once collided there (FileNotFoundError on
+      /tmp/via_stack_code_pre.py), so each run of a layout script now
+      takes a temporary folder of its own.
+
+   Extraction gives each rppd body a floating net of its own, with its
+   capacitance to vss and to its neighbours, and the kit's rppd model
+   carries its own capacitance to the substrate. The side coupling between
+   bodies therefore does not reach the simulated chains. With the dummies
+   of b between the chains this is left as it is.

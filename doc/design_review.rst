@@ -51,7 +51,7 @@ pass yet is named as such, and its row stands in signoff/pending.
      - idle bench, rows quiescent (tt_27, met at 4.19 uA) and power_down
        (ff_85, met at 24.8 nA), and the project's row quiescent_corners,
        which runs the bench at every corner (6.54 uA at ff_85, pending),
-       in the CI run of commit 0cc6ae8
+       in the CI run of commit 43d6986
    * - 4
      - A core that never starts passes relative figures.
      - serious
@@ -160,7 +160,7 @@ shortest bench that shows it, and each that held is kept below.
      - Held at 101.4 nA on vdd alone (sleep bench, ff_85, dvdd 1.08 V). The
        inverter's PMOS is now 0.15 um by 8 um, which gave 95.0 nA on the
        same bench then. With the thick-oxide switches the row reads
-       26.6 nA (CI run of commit 0cc6ae8).
+       26.6 nA (CI run of commit 43d6986).
      - sleep bench, row sleep_split_supply at ff_85 with dvdd 1.08 V
    * - S4
      - Mismatch in the short fast-charge legs sets the line levels at fc
@@ -252,7 +252,7 @@ the rebuilt model bench, and the others by the power-down work.
      - The loop was designed with 25 fF of estimated wire on nb. Cc is
        0.38 pF, na carries 0.29 pF of cmim, and pg a damper of 0.34 Mohm
        and 0.38 pF. On the extracted core and OTA the loop keeps 59.9
-       degrees at worst (ff_85, CI run of commit 0cc6ae8).
+       degrees at worst (ff_85, CI run of commit 43d6986).
      - loop bench, both modes, row loop_phase_margin, on the extracted
        core and OTA
    * - V1
@@ -448,3 +448,71 @@ clock clamp and the sleep current of the gates sound in its sketch.
      - rail bench, rows rail_valid, rail_droop and rail_wakes at ss_m20
        and ff_85
 
+
+6. Review of the drawn core and OTA
+===================================
+
+The layout of ib_core and ib_ota went to one reviewer who had no part in
+it. The reviewer read the layout scripts, the pictures and the extracted
+netlists, ran drc and lvs on the blocks and on variants of its own, read
+the geometry of the GDS, and ran the loop bench at ff_85. It reported six
+minor findings and no serious one. It found the common-centroid rows, the
+plates of the capacitors, the inner tie row, the rppd array and the
+extracted device sizes as the documents describe them, and MP1 and MP2
+symmetric about the row's centre but, as single units, not a common
+centroid with each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The design notes and the long-segment fault said that lvs compares
+       no resistor body. lvs failed on the patched core (262 um against
+       282 um of merged chain), as did the area row.
+     - minor
+     - Both texts corrected (design notes 6.5).
+     - fault core_segment_long, row main_typical
+   * - L2
+     - The Metal3 lines of na and rd crossed MN2b, MN2c and MP3b, one side
+       of each matched group only.
+     - minor
+     - Both lines come down a lane right of the rows (design notes 6.9 a).
+     - make layout stops on Metal3 over any matched gate
+   * - L3
+     - Nothing checked the placement: MN1 at the end of its row, or both
+       NMOS dummies removed, passed lvs.
+     - minor
+     - make layout checks each matched group's centroid, a dummy beside
+       its outermost unit and no Metal3 over its gates.
+     - fault core_unit_moved in signoff/ib_core.toml
+   * - L4
+     - The routes between the blocks were modelled nowhere after the
+       blocks' estimates left. The old estimates on top of the extraction
+       gave 57.8 degrees at ff_85.
+     - minor
+     - Estimated wire loads for pg, na, nb, nc and nz in the top level.
+     - loop bench, row loop_phase_margin
+   * - L5
+     - Texts wrong on the tail cut's spacing and the pair's width, and
+       the capacitor table's net names unused by the script.
+     - minor
+     - Texts corrected, names dropped from the table.
+     - design notes 6.2 and 6.3
+   * - L6
+     - Extraction drops the coupling between rppd chains, and iref ran
+       beside nb (1.39 fF).
+     - minor
+     - A vss dummy between chains, vdd between nb and iref. The floating
+       body nets of the extraction are left as they are.
+     - design notes 6.9 b and c
+
+The reviewer also recalled that the specification asks for a project
+script that measures LU.b and the wide-metal spacings. That request stays
+answered by case S2: the kit's decks that signoff's drc runs code both at
+the specification's values.
