@@ -651,6 +651,16 @@ wake bench's operating point failed at fs_85; the wake bench now has
    bench at tt_27 gave 66.44 degrees both from the fallback and from the
    directly converged point.
 
+5.3 Vectors across plots in ngspice's control language
+   A vector made with let after an op is gone once a dc sweep opens a new
+   plot, so a meas that names it fails. The OTA gain bench keeps its
+   target level in a string variable (set), which outlives the plot.
+
+5.4 A block configuration needs a bench row
+   signoff refuses a configuration of kind analog whose only row is the
+   block's area ("no binding row is measured by a bench"). signoff/ib_core.toml
+   therefore holds the core's reference current as well.
+
 6. Layout and extraction
 ========================
 
@@ -819,3 +829,13 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    carries its own capacitance to the substrate. The side coupling between
    bodies therefore does not reach the simulated chains. With the dummies
    of b between the chains this is left as it is.
+
+6.10 Rows of the drawn blocks against broken circuits
+   Each new row of signoff/ib_core.toml and signoff/ib_ota.toml was run
+   once on a broken copy at tt_27 (signoff sim, outside CI). With the
+   mirror's PMOS at 0.15 by 0.13 um the OTA's gain fell from 31.7 to
+   25.5 dB and ota_gain failed. With the mirror's output side wired as a
+   diode the bench found no trim point and the row failed with no value.
+   With the long-segment fault in the layout the core's reference current
+   fell from 0.983 to 0.886 uA, inside core_current's band, and that
+   slip fails the same configuration's lvs and area row instead.

@@ -15,6 +15,7 @@ from common import (TRACK_PITCH, Block, Row, Tracks, check_centroid, check_metal
 # Devices
 # ---------------------------------------------------------------------------
 
+# sizes of spice/ib_core.sp, whose comments give their reasons
 NMOS     = {"w": "2u", "l": "8u", "ng": 1}
 PMOS     = {"w": "3u", "l": "6u", "ng": 1}
 SEGMENT  = 65.5

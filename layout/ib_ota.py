@@ -14,6 +14,7 @@ from common import Block, Row, check_centroid, check_metal3, join, pmos_well, to
 # Devices
 # ---------------------------------------------------------------------------
 
+# sizes of spice/ib_ota.sp, whose comments give their reasons
 PAIR   = {"w": "14u", "l": "2.5u", "ng": 1}
 LOAD   = {"w": "1u",  "l": "4u",   "ng": 1}
 TAIL   = {"w": "4u",  "l": "2u",   "ng": 1}
