@@ -30,12 +30,13 @@ Xsource vdd vss psrc pcas psrc pcas
 * Estimated wire loads between blocks
 * ---------------------------------------------------------------------------
 * The drawn core and OTA bring their own wiring from extraction. These are
-* the routes that join them to each other and to ib_start, about 50 um
-* each at 0.1 to 0.2 fF/um, with nb taken high for the loop's margin.
-XWPG    pg  vss  cparasitic c=10f
-XWNA    na  vss  cparasitic c=5f
-XWNB    nb  vss  cparasitic c=10f
-XWNC    nc  vss  cparasitic c=5f
-XWNZ    nz  vss  cparasitic c=5f
+* the routes that join them to each other and to ib_start, 100 to 120 um
+* each at the 0.14 to 0.24 fF/um of the drawn blocks' own wiring, with pg
+* and nb taken at the top of that range for the loop's margin.
+XWPG    pg  vss  cparasitic c=25f
+XWNA    na  vss  cparasitic c=20f
+XWNB    nb  vss  cparasitic c=25f
+XWNC    nc  vss  cparasitic c=15f
+XWNZ    nz  vss  cparasitic c=15f
 
 .ends ingotbias
