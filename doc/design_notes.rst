@@ -36,9 +36,10 @@ corner named, with its cause and the fix now in the netlists.
    degrees. A larger Cc made it worse, because Cc feeds pg forward into
    the OTA's non-inverting input. Rz near 1.2 Mohm, about eight times 1/gm
    of MP2, with Cc of 0.73 pF gave 56 to 65 degrees at the five corners in
-   both modes (loop bench, signoff sim at each corner). Cc is now 0.49 pF
-   for the wake, which leaves 47.9 to 51.1 degrees (sign-off run in
-   .ci/run).
+   both modes (loop bench, signoff sim at each corner). Cc was then cut to
+   0.49 pF for the wake, which left 47.9 to 51.1 degrees in the sign-off
+   run of that netlist. Section 2.2 gives the compensation that followed,
+   Cc of 0.38 pF with a load on na and a damper on pg.
 
 1.5 Bank offset of 7 % (tt_27)
    The uncascoded copy into psrc saw 0.75 V of drain voltage against the
@@ -789,8 +790,8 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    signoff sim on the netlists of commit 4f135d6, since that CI run judged
    the tail devices by name and kept no separate figure. The drop is the
    pair's width (section 6.7), not the extraction. The judged minimum, the
-   sink's output cascode at ff_85, lies outside the drawn blocks and did
-   not move.
+   source reference unit (xsource.xmr) at ff_85, lies outside the drawn
+   blocks and did not move.
 
 6.9 Changes after the review of the drawn blocks
    One fresh reviewer read the layout scripts, the extracted netlists and
@@ -815,9 +816,12 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
       planted fault (core_unit_moved) shows it.
    e. The routes between the core, the OTA and ib_start were modelled
       nowhere once the blocks' own estimates left. The top level now
-      carries 10 fF on pg and nb and 5 fF on na, nc and nz. With them the
-      loop keeps 59.9 degrees at worst (ff_85, loop bench at every corner
-      with signoff sim, against 59.9 degrees without).
+      carries 10 fF on pg and nb and 5 fF on na, nc and nz. The loop
+      bench of that commit built its own top level without them, so its
+      59.9 degrees at ff_85 did not include them. A rerun with them read
+      59.06 degrees at ff_85 and 60.89 at ff_m20 (design review, T6).
+      Section 7 raises the estimates and takes the loop bench through
+      the top level.
    f. The kit's PCell library writes its preprocessed modules into the
       temporary folder under fixed names and deletes them. Two fault runs
       of make layout at once collided there (FileNotFoundError on

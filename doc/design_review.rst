@@ -27,8 +27,9 @@ pass yet is named as such, and its row stands in signoff/pending.
      - Two high-impedance nodes, pg and nb, in the OTA loop. A capacitor
        from pg to a rail gives 2 to 20 degrees at tt_27.
      - serious
-     - Miller capacitor Cc of 0.49 pF with Rz of 1.2 Mohm from pg to nb in
-       ib_core. The sourcing bank takes its own reference psrc, so pg
+     - Miller capacitor Cc with Rz of 1.2 Mohm from pg to nb in ib_core,
+       0.49 pF at first and 0.38 pF with a load on na and a damper on pg
+       since (case R5). The sourcing bank takes its own reference psrc, so pg
        carries the core's gates, the fast-charge copies and the two bias
        feeds only.
      - loop bench, Tian's method at pg with both paths closed, normal and
