@@ -51,7 +51,7 @@ $(SEQ_GATE): $(SEQ_CELLS_V) mk/seq.mk
 # ivlng maps the ports of the top module in declaration order, inputs
 # first, then outputs, so a deck reads
 #   .model seqmodel d_cosim simulation="ivlng" sim_args=["build/seq/ib_seq.vvp"]
-#   aseq [clk rst_n] [fc ready] seqmodel
+#   aseq [clk rst_n] [ready] seqmodel
 # ngspice lowercases sim_args, so the path must hold no capitals, and a
 # missing file is only a warning, after which every output stays low.
 # An adc_bridge with in_low below in_high hands the flops an unknown state

@@ -5,12 +5,10 @@
 `timescale 1ns/1ps
 
 module ib_seq #(
-    parameter int FC_CYCLES    = 4,
-    parameter int READY_CYCLES = 12
+    parameter int READY_CYCLES = 7
 ) (
     input  logic clk,
     input  logic rst_n,
-    output logic fc,
     output logic ready
 );
 
@@ -18,14 +16,12 @@ module ib_seq #(
     // Counter sizing
     // -----------------------------------------------------------------------
 
-    localparam int LONGEST     = (FC_CYCLES > READY_CYCLES) ? FC_CYCLES : READY_CYCLES;
-    localparam int COUNT_WIDTH = (LONGEST > 1) ? $clog2(LONGEST) : 1;
+    localparam int COUNT_WIDTH = (READY_CYCLES > 1) ? $clog2(READY_CYCLES) : 1;
 
-    localparam logic [COUNT_WIDTH-1:0] FC_LOAD    = COUNT_WIDTH'(FC_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] READY_LOAD = COUNT_WIDTH'(READY_CYCLES - 1);
 
-    if (FC_CYCLES < 1 || READY_CYCLES < 1) begin : bad_cycles
-        $error("ib_seq: FC_CYCLES and READY_CYCLES must be at least 1");
+    if (READY_CYCLES < 1) begin : bad_cycles
+        $error("ib_seq: READY_CYCLES must be at least 1");
     end
 
     // -----------------------------------------------------------------------
@@ -67,40 +63,21 @@ module ib_seq #(
     assign run = sync[1];
 
     // -----------------------------------------------------------------------
-    // Fast charge and ready
+    // Ready
     // -----------------------------------------------------------------------
 
-    // Phases are separate flops so that fc and ready come straight from a
-    // flop output and never glitch.
-    logic                   settle;
+    // ib_rail times the fast charge from pd's fall. The sequencer counts
+    // READY_CYCLES gated edges from run and raises ready on the last, straight
+    // from a flop. ib_rail latches it and then switches this rail off.
     logic [COUNT_WIDTH-1:0] count;
 
     always_ff @(posedge gclk or posedge reset) begin
         if (reset) begin
-            fc     <= 1'b0;
-            settle <= 1'b0;
-            ready  <= 1'b0;
-            count  <= '0;
+            ready <= 1'b0;
+            count <= '0;
         end else if (run && !ready) begin
-            if (!fc && !settle) begin
-                fc    <= 1'b1;
-                count <= FC_LOAD;
-            end else if (fc) begin
-                if (count == '0) begin
-                    fc     <= 1'b0;
-                    settle <= 1'b1;
-                    count  <= READY_LOAD;
-                end else begin
-                    count <= count - 1'b1;
-                end
-            end else begin
-                if (count == '0) begin
-                    settle <= 1'b0;
-                    ready  <= 1'b1;
-                end else begin
-                    count <= count - 1'b1;
-                end
-            end
+            if (count == READY_LOAD) ready <= 1'b1;
+            else                     count <= count + 1'b1;
         end
     end
 

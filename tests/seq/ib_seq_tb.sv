@@ -9,8 +9,7 @@
 // ---------------------------------------------------------------------------
 
 module ib_seq_check #(
-    parameter int FC_CYCLES    = 4,
-    parameter int READY_CYCLES = 12
+    parameter int READY_CYCLES = 7
 ) (
     input logic clk,
     input logic rst_n,
@@ -24,8 +23,9 @@ module ib_seq_check #(
     // -----------------------------------------------------------------------
 
     // ib_rail in behaviour: pd from the pins, the rail valid some time after
-    // pd falls and gone some time after it rises, run once the rail is valid.
-    // The transistor runs give rail delays of tens of nanoseconds.
+    // pd falls and gone some time after it rises or after ready is latched,
+    // run once the rail is valid. The transistor runs give rail delays of
+    // tens of nanoseconds.
     localparam realtime RAIL_RISE = 30.0;
     localparam realtime RAIL_OK   = 60.0;
     localparam realtime RAIL_FALL = 100.0;
@@ -34,75 +34,71 @@ module ib_seq_check #(
     logic rail = 1'b0;
     logic valid = 1'b0;
     logic run;
+    logic ready = 1'b0;
+    logic rail_on;
 
-    assign pd  = ~(wake & rst_n);
-    assign run = ~pd & valid;
+    assign pd      = ~(wake & rst_n);
+    assign rail_on = ~pd & ~ready;
+    assign run     = rail_on & valid;
 
-    always @(pd) begin
-        if (pd === 1'b1) begin
+    always @(rail_on) begin
+        if (rail_on !== 1'b1) begin
             valid = 1'b0;
-            #(RAIL_FALL) if (pd === 1'b1) rail = 1'b0;
+            #(RAIL_FALL) if (rail_on !== 1'b1) rail = 1'b0;
         end else begin
-            #(RAIL_RISE) if (pd === 1'b0) rail = 1'b1;
-            #(RAIL_OK)   if (pd === 1'b0) valid = 1'b1;
+            #(RAIL_RISE) if (rail_on === 1'b1) rail = 1'b1;
+            #(RAIL_OK)   if (rail_on === 1'b1) valid = 1'b1;
         end
     end
 
     // The clock runs from pd's fall until ready, so that run, which follows
-    // the rail, reaches the clock gate as an asynchronous enable, as wake
-    // did before the rail was switched. An unpowered sequencer sees nothing defined at
-    // its inputs, and its flops come back unknown with the rail.
+    // the rail, reaches the clock gate as an asynchronous enable. An
+    // unpowered sequencer sees nothing defined at its inputs, and its flops
+    // come back unknown with the rail.
     logic seq_clk;
     logic seq_rst_n;
-    logic fc;
-    logic ready;
-    logic seq_fc;
     logic seq_ready;
 
     assign seq_clk   = rail ? (clk & ~pd & ~ready) : 1'bx;
-    assign seq_rst_n = rail ? run         : 1'bx;
+    assign seq_rst_n = rail ? run                   : 1'bx;
 
     always @(rail) begin
         if (rail === 1'b0) begin
-            force dut.sync   = 'x;
-            force dut.fc     = 1'bx;
-            force dut.settle = 1'bx;
-            force dut.ready  = 1'bx;
-            force dut.count  = 'x;
+            force dut.sync  = 'x;
+            force dut.ready = 1'bx;
+            force dut.count = 'x;
             #0.001;
             release dut.sync;
-            release dut.fc;
-            release dut.settle;
             release dut.ready;
             release dut.count;
         end
     end
 
     ib_seq #(
-        .FC_CYCLES    (FC_CYCLES),
         .READY_CYCLES (READY_CYCLES)
     ) dut (
         .clk   (seq_clk),
         .rst_n (seq_rst_n),
-        .fc    (seq_fc),
         .ready (seq_ready)
     );
 
-    // output clamps
-    assign fc    = seq_fc & run;
-    assign ready = seq_ready & run;
+    // ready latch: set by the sequencer's ready while it runs, cleared by pd
+    always @(pd or seq_ready or run) begin
+        if (pd === 1'b1)                              ready = 1'b0;
+        else if (run === 1'b1 && seq_ready === 1'b1)  ready = 1'b1;
+    end
 
     // -----------------------------------------------------------------------
     // Reference model
     // -----------------------------------------------------------------------
 
     // Rising clock edges are counted from run; the first two belong to the
-    // synchroniser, fc rises on the third.
-    localparam int FC_EDGE    = 3;
-    localparam int FALL_EDGE  = FC_EDGE + FC_CYCLES;
-    localparam int READY_EDGE = FALL_EDGE + READY_CYCLES;
+    // synchroniser, and ready rises on the last of READY_CYCLES more. It
+    // then holds until pd, whatever the rail does.
+    localparam int READY_EDGE = 2 + READY_CYCLES;
 
     int edges = 0;
+    logic held = 1'b0;
 
     always @(posedge clk) begin
         if (run === 1'b1 && edges < READY_EDGE) edges <= edges + 1;
@@ -112,11 +108,17 @@ module ib_seq_check #(
         if (run !== 1'b1) edges = 0;
     end
 
-    logic fc_expected;
+    always @(posedge clk) begin
+        if (run === 1'b1 && edges == READY_EDGE - 1) held <= 1'b1;
+    end
+
+    always @(pd) begin
+        if (pd !== 1'b0) held = 1'b0;
+    end
+
     logic ready_expected;
 
-    assign fc_expected    = (run === 1'b1) && edges >= FC_EDGE && edges < FALL_EDGE;
-    assign ready_expected = (run === 1'b1) && edges >= READY_EDGE;
+    assign ready_expected = held;
 
     // -----------------------------------------------------------------------
     // Checks
@@ -124,19 +126,18 @@ module ib_seq_check #(
 
     function automatic void fail(string what);
         failures++;
-        $display("FAIL  %0.3f ns  FC_CYCLES=%0d READY_CYCLES=%0d  %s  pd=%b fc=%b ready=%b expected %b%b",
-                 $realtime, FC_CYCLES, READY_CYCLES, what, pd, fc, ready,
-                 fc_expected, ready_expected);
+        $display("FAIL  %0.3f ns  READY_CYCLES=%0d  %s  pd=%b ready=%b expected %b",
+                 $realtime, READY_CYCLES, what, pd, ready, ready_expected);
     endfunction
 
     // $isunknown of Icarus 13 can report a known concatenation as unknown,
     // hence the reduction idiom, which yields x for any x or z bit.
     function automatic void compare(string where);
-        if ((^{pd, fc, ready}) === 1'bx)
+        if ((^{pd, ready}) === 1'bx)
             fail({"unknown output at ", where});
-        else if ({fc, ready} !== {fc_expected, ready_expected})
+        else if (ready !== ready_expected)
             fail({"mismatch at ", where});
-        else if (run === 1'b1 && (^{seq_fc, seq_ready}) === 1'bx)
+        else if (run === 1'b1 && seq_ready === 1'bx)
             fail({"unknown sequencer output while running at ", where});
     endfunction
 
@@ -151,8 +152,8 @@ module ib_seq_check #(
 
     // The outputs are known at every moment, the rail's comings and goings
     // included.
-    always @(fc or ready or pd) begin
-        if ((^{pd, fc, ready}) === 1'bx) fail("unknown output");
+    always @(ready or pd) begin
+        if ((^{pd, ready}) === 1'bx) fail("unknown output");
     end
 
     // The gated clock must stay low in sleep and once ready has settled.
@@ -186,9 +187,9 @@ module ib_seq_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    ib_seq_check #(.FC_CYCLES(4),  .READY_CYCLES(12)) nominal (.clk(clk), .rst_n(rst_n), .wake(wake));
-    ib_seq_check #(.FC_CYCLES(1),  .READY_CYCLES(1)) shortest (.clk(clk), .rst_n(rst_n), .wake(wake));
-    ib_seq_check #(.FC_CYCLES(16), .READY_CYCLES(3)) longest  (.clk(clk), .rst_n(rst_n), .wake(wake));
+    ib_seq_check #(.READY_CYCLES(7))  nominal  (.clk(clk), .rst_n(rst_n), .wake(wake));
+    ib_seq_check #(.READY_CYCLES(1))  shortest (.clk(clk), .rst_n(rst_n), .wake(wake));
+    ib_seq_check #(.READY_CYCLES(20)) longest  (.clk(clk), .rst_n(rst_n), .wake(wake));
 
     // Offsets after a rising clock edge; zero is left out because the order
     // of two simultaneous events is not defined in zero-delay RTL.
@@ -221,9 +222,8 @@ module ib_seq_tb;
         rst_n = 1'b0;
         wake  = 1'b0;
         #1;
-        if ((^{nominal.pd, nominal.fc, nominal.ready,
-               shortest.pd, shortest.fc, shortest.ready,
-               longest.pd, longest.fc, longest.ready}) === 1'bx) begin
+        if ((^{nominal.pd, nominal.ready, shortest.pd, shortest.ready,
+               longest.pd, longest.ready}) === 1'bx) begin
             nominal.fail("unknown output after reset");
         end
         clocks(SLEEP);
@@ -244,7 +244,7 @@ module ib_seq_tb;
             clocks(SLEEP);
         end
 
-        $display("case  wake falling during fc");
+        $display("case  wake falling before ready");
         wake_after_edge(60.0);
         clocks(4);
         sleep_after_edge(30.0);
