@@ -2,10 +2,11 @@ ingotbias rail
 * ---------------------------------------------------------------------------
 * rail.sp   Sequencer rail through wakes, short sleeps and an abort
 * ---------------------------------------------------------------------------
-* ib_rail with the synthesised sequencer in kit cells on vsw. Wakes fall at
-* four phases of the clock, one after a wake that falls while the rail
-* rises and a 250 ns sleep. pd and fc carry the analog blocks' gate loads
-* as estimates, not the blocks themselves.
+* ib_rail with the synthesised sequencer in kit cells on vsw. Full wakes
+* fall at four phases of the clock, two of them after a 250 ns sleep that
+* follows a wake falling while the rail rises or during the fast charge.
+* pd, fc and ready carry the analog blocks' gate loads as estimates, not
+* the blocks themselves.
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -20,11 +21,12 @@ Vdin   dvddin 0     {dvdd}
 * multiple of 250 ns
 Vclk   clks  0     sin({0.5*dvdd} {0.5*dvdd} 4meg)
 Vrst   rsts  0     pwl(0 0 0.3u 0 0.302u {dvdd})
-Vwake  wakes 0     pwl(0 0  0.51u 0  0.512u {dvdd}  1.71u {dvdd}  1.712u 0
-+                  1.96u 0  1.962u {dvdd}  3.16u {dvdd}  3.162u 0
-+                  3.31u 0  3.312u {dvdd}  3.33u {dvdd}  3.332u 0
-+                  3.58u 0  3.582u {dvdd}  4.78u {dvdd}  4.782u 0
-+                  5.235u 0 5.237u {dvdd}  6.435u {dvdd} 6.437u 0)
+Vwake  wakes 0     pwl(0 0  0.51u 0  0.512u {dvdd}  3.71u {dvdd}  3.712u 0
++                  3.96u 0  3.962u {dvdd}  7.16u {dvdd}  7.162u 0
++                  7.31u 0  7.312u {dvdd}  7.33u {dvdd}  7.332u 0
++                  7.58u 0  7.582u {dvdd}  10.78u {dvdd}  10.782u 0
++                  11.235u 0 11.237u {dvdd}  11.535u {dvdd} 11.537u 0
++                  11.785u 0 11.787u {dvdd}  14.985u {dvdd} 14.987u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -36,13 +38,14 @@ XBwake wakep waker dvddin 0  sg13g2_buf_1
 * Always-on gates and sequencer
 * ---------------------------------------------------------------------------
 .include $ROOT/build/seq/ib_seq.spice
-Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sfc sready pd fc ready  ib_rail
-Xseq   vsw 0 sclk srst sfc sready  ib_seq
+Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sready pd fc ready  ib_rail
+Xseq   vsw 0 sclk srst sready  ib_seq
 
-* gate loads of ib_start on pd and fc, and the ready pin
+* gate loads of ib_start on pd and fc, and the ready pin with the tail
+* cut's inverter
 XWPD   pd    0  cparasitic c=200f
 XWFC   fc    0  cparasitic c=30f
-XWRD   ready 0  cparasitic c=50f
+XWRD   ready 0  cparasitic c=55f
 
 * As in the idle bench: without 10 fF on every node the transient stopped
 * at a clock edge.
@@ -51,7 +54,7 @@ XWRD   ready 0  cparasitic c=50f
 .control
 set num_threads=1
 save v(wakep) v(pd) v(vsw) v(srst) v(fc) v(ready) v(sclk) i(vdvdd)
-tran 0.2n 6.6u
+tran 0.2n 15.2u
 write rail.raw
 .endc
 .end
