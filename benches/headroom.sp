@@ -21,7 +21,7 @@ XBfc   fc    fcr   dvdd 0  sg13g2_buf_1
 
 .include $ROOT/spice/ingotbias.sp
 .include $ROOT/benches/loads.sp
-Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+Xdut   vdd 0 pd fc 0 s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .control
 set num_threads=1
@@ -37,17 +37,17 @@ end
 * ---------------------------------------------------------------------------
 let output_margin = 1e6
 set judged_nmos = ( xsink.xmc0 xsink.xmc1 xsink.xmc2 xsink.xmc3 xsink.xmo0a xsink.xmo1a xsink.xmo2a xsink.xmo3a xsink.xmra xsink.xmcs xsink.xmsa xsink.xmpa )
-set judged_pmos = ( xsource.xmc0 xsource.xmc1 xsource.xmc2 xsource.xmc3 xsource.xmo0 xsource.xmo1 xsource.xmo2 xsource.xmo3 xsource.xmr xstart.xbnc xstart.xbnt )
+set judged_pmos = ( xsource.xmc0 xsource.xmc1 xsource.xmc2 xsource.xmc3 xsource.xmo0 xsource.xmo1 xsource.xmo2 xsource.xmo3 xsource.xmr xstart.xbnc xstart.xbnt xstart.xbnh )
 
 foreach device $judged_nmos
-  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
+  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vdss]))
   echo "headroom_$device = $&margin"
   if margin lt output_margin
     let output_margin = margin
   end
 end
 foreach device $judged_pmos
-  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
+  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vdss]))
   echo "headroom_$device = $&margin"
   if margin lt output_margin
     let output_margin = margin
@@ -60,7 +60,7 @@ end
 * Extraction renumbers the devices of the drawn blocks, so the tail is
 * judged from its nodes. Each tail unit copies the sink's bias diode XMNB
 * at the same size, Vgs and current, so that diode's Vdsat stands in.
-let margin = 1e3*(v(xdut.xota.tail) - v(xdut.xota.ts) - abs(@n.xdut.xsink.xmnb.nsg13_lv_nmos[vdss]))
+let margin = 1e3*(v(xdut.xopen.xota.tail) - v(xdut.xopen.xota.ts) - abs(@n.xdut.xopen.xsink.xmnb.nsg13_lv_nmos[vdss]))
 echo "headroom_ota_tail = $&margin"
 if margin lt output_margin
   let output_margin = margin
@@ -72,11 +72,11 @@ end
 set printed_nmos = ( xsink.xmnc xsink.xmnb )
 set printed_pmos = ( xsource.xmrc xsource.xmpu xsource.xmpc )
 foreach device $printed_nmos
-  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
+  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vdss]))
   echo "headroom_$device = $&margin"
 end
 foreach device $printed_pmos
-  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
+  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vdss]))
   echo "headroom_$device = $&margin"
 end
 echo "output_margin_mv = $&output_margin"

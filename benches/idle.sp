@@ -33,14 +33,14 @@ XBwake wakep waker dvddin 0  sg13g2_buf_1
 * Always-on gates, sequencer in kit cells on the switched rail
 * ---------------------------------------------------------------------------
 .include $ROOT/build/seq/ib_seq.spice
-Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sfc sready pd fc ready  ib_rail
-Xseq   vsw 0 sclk srst sfc sready  ib_seq
+Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sready pd fc ready  ib_rail
+Xseq   vsw 0 sclk srst sready  ib_seq
 * ready pin load
 XWRD   ready 0 cparasitic c=50f
 
 .include $ROOT/spice/ingotbias.sp
 .include $ROOT/benches/loads.sp
-Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+Xdut   vdd 0 pd fc ready s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 * The transistor flops stall the step control at clock edges unless the
 * step stays at 0.2 ns or less. reltol 1e-3, a 1 Tohm shunt and 10 fF on

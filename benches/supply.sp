@@ -20,7 +20,7 @@ XBfc   fc    fcr   dvdd 0  sg13g2_buf_1
 
 .include $ROOT/spice/ingotbias.sp
 .include $ROOT/benches/loads.sp
-Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+Xdut   vdd 0 pd fc 0 s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@ XBwake wakep waker dvdd 0  sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * d_cosim draws no supply, so the switched rail carries only its own
 * decoupling here; the idle bench holds the sequencer's cells on it.
-Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sfc sready pd fc ready  ib_rail
+Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sready pd fc ready  ib_rail
 XWRD   ready 0 cparasitic c=50f
 
 * One threshold, so that an edge never hands the flops an unknown level
@@ -41,14 +41,14 @@ XWRD   ready 0 cparasitic c=50f
 .model tovolts  dac_bridge out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=1n t_fall=1n
 .model seqmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ib_seq.vvp"]
 Abits  [sclk srst] [dclk drst] tobits
-Aseq   [dclk drst] [dfc dready] seqmodel
-Avolts [dfc dready] [sfc sready] tovolts
+Aseq   [dclk drst] [dready] seqmodel
+Avolts [dready] [sready] tovolts
 
 * ---------------------------------------------------------------------------
 * Circuit
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/ingotbias.sp
-Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+Xdut   vdd 0 pd fc ready s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .include $ROOT/benches/loads.sp
 
@@ -61,7 +61,7 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
-+ v(wakep) v(fc) v(ready) v(pd) v(vsw) v(xdut.pg) v(xdut.ngate) v(xdut.psrc)
++ v(wakep) v(fc) v(ready) v(pd) v(vsw) v(xdut.pg) v(xdut.xopen.ngate) v(xdut.xopen.psrc)
 tran 5n 38.31u
 write wake.raw
 .endc

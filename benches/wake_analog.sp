@@ -30,14 +30,14 @@ XBfc   fc    fcr   dvdd 0  sg13g2_buf_1
 * Circuit
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/ingotbias.sp
-Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
+Xdut   vdd 0 pd fc 0 s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .include $ROOT/benches/loads.sp
 
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
-+ v(pd) v(fc) v(xdut.pg) v(xdut.na) v(xdut.nb) v(xdut.ngate) v(xdut.psrc)
++ v(pd) v(fc) v(xdut.pg) v(xdut.xopen.na) v(xdut.xopen.nb) v(xdut.xopen.ngate) v(xdut.xopen.psrc)
 tran 5n 17.25u
 write wake_analog.raw
 .endc

@@ -44,7 +44,9 @@ def main():
         # line levels at fc release against their settled values
         final = (t > sleep - WINDOW) & (t <= sleep)
         for line in LINES:
-            trace = plot.data(f"v(xdut.{line})")
+            # pg is the top level's own net, the other lines ingotbias_open's
+            level = "xdut" if line == "pg" else "xdut.xopen"
+            trace = plot.data(f"v({level}.{line})")
             error = np.interp(release, t, trace) - np.mean(trace[final])
             print(f"{line}_at_fc_release_mv_{number} = {1e3 * error:.3f}")
 

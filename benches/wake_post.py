@@ -83,7 +83,9 @@ def main():
         during = (t >= fc_up[0]) & (t <= fc_down[0])
         fc_peak = max(fc_peak, max(float(np.max(c[during])) for c in currents.values()))
         for line in level_error:
-            trace = plot.data(f"v(xdut.{line})")
+            # pg is the top level's own net, the other lines ingotbias_open's
+            level = "xdut" if line == "pg" else "xdut.xopen"
+            trace = plot.data(f"v({level}.{line})")
             at_release = float(np.interp(fc_down[0], t, trace))
             settled = float(np.mean(trace[window]))
             if abs(at_release - settled) > abs(level_error[line]):

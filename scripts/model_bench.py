@@ -144,7 +144,7 @@ def transistor_lines(supply, pd_wave, top_file=trapstates.TOP_FILE):
     return stimulus_lines(supply, pd_wave) + [
         "Vfc    fc    0     0",
         f".include {Path(top_file).resolve()}",
-        "Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias",
+        "Xdut   vdd 0 pd fc 0 s0 s1 s2 s3 o0 o1 o2 o3  ingotbias",
     ]
 
 

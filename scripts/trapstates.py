@@ -144,7 +144,7 @@ def design_fixture(corner, top_file=TOP_FILE):
         "Vvss  vss   0 dc 0",
         "Vpd   pd    0 dc 0",
         "Vfc   fc    0 dc 0",
-        f"Xdut  vdd vss pd fc {pins} ingotbias",
+        f"Xdut  vdd vss pd fc vss {pins} ingotbias",
     ]
     outputs = {}
     for pin in SINKS:

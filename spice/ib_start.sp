@@ -6,7 +6,7 @@
 * gate is a weak high. The NMOS switches that pd holds on through sleep are
 * thick oxide, so that their gates draw no tunnelling current from dvdd.
 
-.subckt ib_start vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb
+.subckt ib_start vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb ready
 
 * ---------------------------------------------------------------------------
 * Local inverters on vdd
@@ -51,11 +51,26 @@ XSNT   nbias pd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 * ---------------------------------------------------------------------------
 * Cascode and tail bias feeds
 * ---------------------------------------------------------------------------
-* Copies of MP3 at half its density feed the ncas and nbias diodes straight
-* from pg, so that neither line waits for the banks during start-up and the
-* cascoded references cannot hold each other off.
-XBNC   ncas  pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
-XBNT   nbias pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
+* Copies of MP3 feed the ncas and nbias diodes straight from pg, so that
+* neither line waits for the banks during start-up and the cascoded
+* references cannot hold each other off. ncas's is at half MP3's density.
+XBNC   ncas  pg    vdd   vdd  sg13_lv_pmos w=1.5u l=6u ng=1
+
+* nbias's feed is two halves at a quarter of MP3's density. Once ready is
+* latched, the second half is cut, and the OTA's tail units, copies of
+* the nbias diode, carry half their current until pd restores it.
+XBNT   nbias pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
+XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
+* The cut sits at the drain, so the half's gate loads pg alike in both
+* modes. Thick oxide, since full holds it on through sleep; 4 by 0.45 um
+* passes the half's 0.125 uA at ss_m20 with its gate at vdd.
+XBNS   bnh   full  nbias vss  sg13_hv_nmos w=4u l=0.45u ng=1
+
+* full = NOT ready, on vdd. ready comes from dvdd, which may sit 0.24 V
+* below vdd, and its low level holds the PMOS on through sleep, so both
+* are thick oxide; minimum widths, since full drives one gate.
+XBFP   full  ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
+XBFN   full  ready vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Start-up latch

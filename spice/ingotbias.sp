@@ -2,18 +2,30 @@
 * ingotbias.sp   Top level of the 1 uA bias generator
 * ---------------------------------------------------------------------------
 
-.subckt ingotbias vdd vss pd fc isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
+* ---------------------------------------------------------------------------
+* Top level
+* ---------------------------------------------------------------------------
+* The OTA's output and pg are one net. ingotbias_open keeps them apart as
+* ports, so that the loop bench can break the loop between them with every
+* block and wire load in place.
+.subckt ingotbias vdd vss pd fc ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
+Xopen   vdd vss pd fc ready pg pg isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
++                                                      ingotbias_open
+.ends ingotbias
+
+.subckt ingotbias_open vdd vss pd fc ready ota pg isnk0 isnk1 isnk2 isnk3
++                      isrc0 isrc1 isrc2 isrc3
 
 * ---------------------------------------------------------------------------
 * Core and loop
 * ---------------------------------------------------------------------------
 Xcore   vdd vss pg na nb ngate nc nz                   ib_core
-Xota    vdd vss nb na pg nbias pdb                     ib_ota
+Xota    vdd vss nb na ota nbias pdb                    ib_ota
 
 * ---------------------------------------------------------------------------
 * Start-up and power-down
 * ---------------------------------------------------------------------------
-Xstart  vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb
+Xstart  vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb ready
 +                                                      ib_start
 
 * ---------------------------------------------------------------------------
@@ -39,4 +51,4 @@ XWNB    nb  vss  cparasitic c=25f
 XWNC    nc  vss  cparasitic c=15f
 XWNZ    nz  vss  cparasitic c=15f
 
-.ends ingotbias
+.ends ingotbias_open

@@ -376,7 +376,8 @@ def test_wake_start_product(tmp_path):
     fixture.band = (1.0, 1.0)
     woken = trapstates.started_point(corner, netlist, fixture)
     assert (tmp_path / "design_start_wake.raw").is_file()
-    for node in ("xdut.na", "xdut.nb", "xdut.pg", "xdut.ngate", "xdut.psrc"):
+    for node in ("xdut.xopen.na", "xdut.xopen.nb", "xdut.pg", "xdut.xopen.ngate",
+                 "xdut.xopen.psrc"):
         assert woken[node] == pytest.approx(direct[node], abs=2e-3), node
 
 
