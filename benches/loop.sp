@@ -1,27 +1,33 @@
 ingotbias loop gain
 * ---------------------------------------------------------------------------
-* loop.sp   OTA loop gain at pg by Tian's method
+* loop.sp   OTA loop gain at pg by Tian's method, three modes
 * ---------------------------------------------------------------------------
+* The top level's own blocks and wire loads, broken between the OTA output
+* and pg. For each mode, normal, fast charge held on and after ready, a
+* transient wakes the circuit from sleep and settles it, and its last point
+* seeds the mode's operating point as .nodeset, which then converges
+* directly. loop_seed.sh writes the three seeded decks from this one.
 
 * ---------------------------------------------------------------------------
 * Supplies and controls
 * ---------------------------------------------------------------------------
+* The controls start asleep, so that the transient's first point has one
+* solution. They carry no dc value, which the seeded decks set with alter.
 Vdd    vdd   0     {vdd}
+Vdvdd  dvdd  0     {dvdd}
 Vld    vld   0     {vdd}
-Vpd    pd    0     0
-Vfc    fc    0     0
+Vpd    pd    0     pwl(0 {dvdd} 0.1u {dvdd} 0.102u 0)
+Vfc    fc    0     pwl(0 0 0.1u 0 0.102u {dvdd} 0.7u {dvdd} 0.702u 0)
+Vready ready 0     pwl(0 0 4u 0 4.002u 0)
 
 * ---------------------------------------------------------------------------
 * Circuit, broken between the OTA output and pg
 * ---------------------------------------------------------------------------
-* Vbrk and Ibrk form the probe. Every load of pg, the core's gates, Cc and
-* the start-up block, sits on the far side, so both the nb and na paths
-* stay closed through it.
-Xcore   vdd 0 pg na nb ngate nc nz                       ib_core
-Xota    vdd 0 nb na pgo nbias pdb                        ib_ota
-Xstart  vdd 0 pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb  ib_start
-Xsink   vdd 0 ngate psrc pcas ncas nbias ngate ncas nbias s0 s1 s2 s3  ib_sink
-Xsource vdd 0 psrc pcas psrc pcas o0 o1 o2 o3              ib_source
+* Vbrk and Ibrk form the probe. Every load of pg, the core's gates, Cc, the
+* start-up block and the wire load, sits on the far side, so both the nb
+* and na paths stay closed through it.
+.include $ROOT/spice/ingotbias.sp
+Xdut   vdd 0 pd fc ready pgo pg s0 s1 s2 s3 o0 o1 o2 o3  ingotbias_open
 Vbrk   pg    pgo   dc 0 ac 0
 Ibrk   0     pg    dc 0 ac 0
 
@@ -45,59 +51,32 @@ XW5    o1    0     cparasitic c=200f
 XW6    o2    0     cparasitic c=200f
 XW7    o3    0     cparasitic c=200f
 
-* The start-up latch is bistable at DC. It starts cleared, as after every
-* wake, so that the first operating point converges without ngspice's
-* transient fallback.
-.nodeset v(xstart.arm)=0 v(xstart.armb)=1
-
 .options method=gear
 .control
 set num_threads=1
-let vdd_now = @vdd[dc]
-set vdd_value = "$&vdd_now"
+* wake at 0.1 us, fast charge to 0.7 us, settled by 8 us
+save v(pg)
+tran 5n 8u
+wrnodev loop_seed_normal.ic
 
-* Band check, then the probe's two runs in each mode. The plots are
-* named in order, ac1 and ac2 normal, ac3 and ac4 fast charge.
-op
-let i_normal = @n.xsink.xmo0b.nsg13_lv_nmos[ids]
-if i_normal lt 0.525e-6 or i_normal gt 1.9e-6
-  echo "loop: output not in band, $&i_normal A"
-  quit 1
-end
-  alter vbrk ac=1
-  alter ibrk ac=0
-  ac dec 40 1k 100meg
-  alter vbrk ac=0
-  alter ibrk ac=1
-  ac dec 40 1k 100meg
-  let loopgain = -1/(1-1/(2*(ac1.i(vbrk)*v(pg) - ac1.v(pg)*i(vbrk)) + ac1.v(pg) + i(vbrk)))
-  let gain_db = db(loopgain)
-  let phase_deg = 180/pi*cph(loopgain)
-  meas ac ugf_normal when gain_db=0 fall=1
-  meas ac phase_normal find phase_deg when gain_db=0 fall=1
-  let pm_now = 180 + phase_normal
-  let ugf_now = ugf_normal/1e3
-  set pm_normal = "$&pm_now"
-  set ugf_normal = "$&ugf_now"
+* the same wake with the fast charge held on
+let dvdd_now = @vdvdd[dc]
+set dvdd_value = "$&dvdd_now"
+alter @vfc[pwl] = [ 0 0 0.1u 0 0.102u $dvdd_value 0.7u $dvdd_value 0.702u $dvdd_value ]
+tran 5n 8u
+wrnodev loop_seed_fc.ic
 
-* fast-charge mode
-alter vfc dc = $vdd_value
-op
-  alter vbrk ac=1
-  alter ibrk ac=0
-  ac dec 40 1k 100meg
-  alter vbrk ac=0
-  alter ibrk ac=1
-  ac dec 40 1k 100meg
-  let loopgain = -1/(1-1/(2*(ac3.i(vbrk)*v(pg) - ac3.v(pg)*i(vbrk)) + ac3.v(pg) + i(vbrk)))
-  let gain_db = db(loopgain)
-  let phase_deg = 180/pi*cph(loopgain)
-  meas ac ugf_fc when gain_db=0 fall=1
-  meas ac phase_fc find phase_deg when gain_db=0 fall=1
-  let pm_now = 180 + phase_fc
-  let ugf_now = ugf_fc/1e3
-  set pm_fc = "$&pm_now"
-  set ugf_fc = "$&ugf_now"
+* the normal wake with ready from 4 us
+alter @vfc[pwl] = [ 0 0 0.1u 0 0.102u $dvdd_value 0.7u $dvdd_value 0.702u 0 ]
+alter @vready[pwl] = [ 0 0 4u 0 4.002u $dvdd_value ]
+tran 5n 8u
+wrnodev loop_seed_after.ic
+
+* the three seeded decks; each sets pm_MODE and ugf_MODE
+shell sh $ROOT/benches/loop_seed.sh
+source loop_normal.sp
+source loop_fc.sp
+source loop_after.sp
 
 let pm_worst = $pm_normal
 if $pm_fc lt $pm_normal
@@ -105,8 +84,10 @@ if $pm_fc lt $pm_normal
 end
 echo "pm_normal_deg = $pm_normal"
 echo "pm_fc_deg = $pm_fc"
+echo "pm_after_deg = $pm_after"
 echo "ugf_normal_khz = $ugf_normal"
 echo "ugf_fc_khz = $ugf_fc"
+echo "ugf_after_khz = $ugf_after"
 echo "pm_deg = $&pm_worst"
 .endc
 .end
