@@ -157,5 +157,6 @@ XWRN   seq_rst_n vss cparasitic c=5f
 XWOK   okb    vss   cparasitic c=3f
 XWRO   railoff vss  cparasitic c=10f
 XWTM   timer  vss   cparasitic c=5f
+XWDN   done   vss   cparasitic c=5f
 
 .ends ib_rail
