@@ -448,13 +448,14 @@ corner named, with its cause and the fix now in the netlists.
 3. Open failures
 ================
 
-3.1 Quiescent current at the hot corners (ff_85, ss_85)
-   The kept circuit reads 6.54 uA at ff_85 and 6.23 uA at ss_85 on the
-   idle bench (CI runs of commit 14adf1e and, with the extracted core and
-   OTA, of commit 43d6986), against the 6 uA that the
-   project row quiescent_corners holds at every corner. The outputs carry
-   about 1.4 uA each there, and the analog blocks draw about 4.4 times
-   the output current, as at tt_27. The row stays in signoff/pending.
+3.1 Quiescent current at the hot corners (ff_85, ss_85, met since 7.3)
+   The after-ready mode of section 7.3 brought the row under its limit.
+   Before it, the circuit read 6.54 uA at ff_85 and 6.23 uA at ss_85 on
+   the idle bench (CI runs of commit 14adf1e and, with the extracted core
+   and OTA, of commit 43d6986), against the 6 uA that the project row
+   quiescent_corners holds at every corner. The outputs carry about
+   1.4 uA each there, and the analog blocks draw about 4.4 times the
+   output current, as at tt_27. The attempts below came before that mode.
 
    Three attempts were made on the netlists before the switched rail, where
    the idle bench read 6.70 uA at ff_85 and 6.28 uA at ss_85. The core
@@ -839,3 +840,180 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    With the long-segment fault in the layout the core's reference current
    fell from 0.983 to 0.886 uA, inside core_current's band, and that
    slip fails the same configuration's lvs and area row instead.
+
+7. Fast-charge timer and after-ready mode
+=========================================
+
+The fast charge now starts at pd's fall and ends on a timer in ib_rail's
+always-on gates, so that its end no longer moves with the sequencer's
+clock. The sequencer only counts READY_CYCLES gated edges from run to
+ready. ib_rail latches ready, switches the sequencer's rail off and holds
+ready high and fc low until pd clears the latch. The latched ready also
+cuts one half of the nbias feed, so that the OTA's tail and its feed run
+at half current until the next wake.
+
+7.1 Fast-charge timer
+   A node precharged to dvdd in sleep discharges through 600 um of rppd
+   into pd once pd falls, onto 1.86 pF of cmim, and fc = NOR(pd, done)
+   ends when a detector trips. rppd and cmim sit at their wcs corner at
+   both cold corners and at bcs at both hot ones, so RC alone spreads by
+   1.49 times over the five corners, more than the 0.5 to 0.7 us window
+   allows (1.4 times). The detector must therefore offset part of that
+   spread, and it does so through its temperature coefficient: it trips
+   in the thick NMOS's subthreshold region against a thin PMOS, where the
+   trip falls by about 50 mV from -20 to 85 C.
+
+   The attempts below were run on decks of the timer alone or of ib_rail
+   alone with the rail bench's loads on pd, fc and ready, at the five
+   corners (not kept in the tree). Each figure is the end of fc after
+   pd's fall or after wake, shortest and longest over the corners.
+
+   a. Node charged from pdb, balanced thick-oxide inverter as detector
+      (2 by 0.45 um each). 0.26 to 0.57 us: the thick PMOS is weakest at
+      ss_m20, which raises the trip there as RC rises, so the spread grew
+      to 2.2 times.
+   b. Node discharged from dvdd, balanced thick-oxide inverter. 0.32 to
+      0.58 us, 1.9 times, for the same reason.
+   c. Node discharged from dvdd, thick NMOS against a weak thin PMOS.
+      With 1 by 0.45 um against 0.3 by 2 um, 0.28 to 0.39 us (1.40
+      times); with 4 by 0.45 um against 0.15 by 10 um, 0.46 to 0.58 us
+      (1.27 times); with 8 by 0.45 um against 0.15 by 20 um, the trip fell
+      to 0.24 V at ss_85 and ss_m20 became the outlier (1.26 times).
+   d. The 4 by 0.45 um and 0.15 by 10 um detector in ib_rail, with 1.76 pF.
+      The rail bench read 0.77 us at ss_m20, where the deck of ib_rail
+      alone read 0.66 us. The bench's 10 fF on every node loaded done,
+      which the 0.15 um PMOS charges with a few tens of nA. Dropped.
+   e. The same detector ten times wider, 40 by 0.45 um against 1.5 by
+      10 um, kept. With 1.86 pF the deck of ib_rail alone read 0.52 to
+      0.66 us without the 10 fF and 0.54 to 0.68 us with it.
+
+   The kept timer gave the figures below, end of fc after wake, from the
+   timer bench (ib_rail alone, a long and a 250 ns sleep before its two
+   wakes, signoff sim on commit 88b7082) and the rail bench (the sequencer
+   in kit cells, 10 fF on every node, four clock phases, signoff sim on
+   commit 5b1bcc4, before the 5 fF estimate on done).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Timer bench (us)
+        - Rail bench (us)
+      * - tt_27
+        - 0.594
+        - not run
+      * - ss_m20
+        - 0.652 to 0.658
+        - 0.665 to 0.676
+      * - ff_85
+        - 0.639
+        - 0.651
+      * - ff_m20
+        - 0.665
+        - not run
+      * - ss_85
+        - 0.524
+        - not run
+
+   fc rose 12 to 13 ns after wake at ss_m20 and 3.6 ns at ff_85 (rail
+   bench). The end leaves 5 % to the window at ss_85 and ff_m20. The
+   spread comes from the passives' corners, which the trip's temperature
+   coefficient offsets only at these corners: at a crossing corner that
+   pairs the passives against the temperature the end of fc leaves the
+   window: scaled by RC from the figures above, about 0.95 us at
+   ff_85_wcs and 0.44 us at ss_m20_bcs of make crossings. This was
+   estimated, not simulated.
+
+7.2 Ready latch and switched rail
+   ready = latched, where latched = NAND(setn, readyn), readyn =
+   NAND(pdb, latched) and setn = NAND(seq_ready, run). run holds setn high
+   once the rail falls, so only pd clears the latch. readyn stops the
+   sequencer's clock and, with pdb, switches the rail's header off and its
+   pull-down on. With READY_CYCLES = 7 the rail bench read ready 2.17 to
+   2.30 us after wake at ff_85 and 2.23 to 2.44 us at ss_m20, the rail below
+   a tenth of dvdd within 0.5 us of ready, ready held and fc low until
+   wake fell, and both aborted wakes (20 ns, during the rail's rise, and
+   0.3 us, during fc) left ready low and took fc down within 20 ns of
+   wake's fall (6 of 6 at both corners, signoff sim, commit 5b1bcc4). The
+   sequencer in kit cells has 20 cells in place of 41.
+
+7.3 Half tail after ready
+   The nbias feed is two 0.75 by 6 um copies of MP3, XBNT and XBNH. A
+   thick NMOS switch at XBNH's drain, driven by a thick inverter of ready
+   on vdd, cuts XBNH once ready is latched. At the drain the cut leaves
+   XBNH's gate load on pg the same in both modes. The tail units copy the
+   nbias diode, so the tail follows at half. The loop bench (schematic,
+   signoff sim, commit 88b7082) read the margins below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Normal (deg)
+        - Fast charge (deg)
+        - After ready (deg)
+        - Unity gain after ready (kHz)
+      * - tt_27
+        - 64.5
+        - 64.8
+        - 55.4
+        - 457
+      * - ss_m20
+        - 65.1
+        - 66.4
+        - 54.8
+        - 368
+      * - ff_85
+        - 61.3
+        - 60.2
+        - 58.9
+        - 605
+      * - ff_m20
+        - 63.9
+        - 64.1
+        - 56.6
+        - 411
+      * - ss_85
+        - 65.2
+        - 65.2
+        - 56.3
+        - 533
+
+   The mode bench wakes the circuit, lets it settle for 10 us and raises
+   ready. The largest move of an output's 2 us time average was 0.040 %
+   at tt_27, 0.067 % at ss_m20, 0.062 % at ff_85, 0.051 % at ff_m20 and
+   0.067 % at ss_85 (schematic, signoff sim, commit 88b7082). Every output
+   falls, since the OTA's systematic offset changes with its tail. The
+   drift between the halves of the first window, printed beside it, was
+   at most 0.0009 %. With the whole nbias feed cut by ready (XBNT's drain
+   moved onto the switch) the figure read 2.67 % at tt_27 and the row
+   failed.
+
+   The idle bench with the extracted core and OTA read 5.656 uA at ff_85
+   and 5.696 uA at ss_85 (signoff sim, commit 8fe15cc), against 6.54 and
+   6.23 uA before, and the row quiescent_corners is met. Power-down read
+   24.97 nA at ff_85 in the same run. The sleep bench at ff_85 read
+   23.12 nA on vdd and 26.84 nA with dvdd at 1.08 V (schematic, commit
+   88b7082).
+
+7.4 Loop bench through the top level
+   The top level is now two subcircuits. ingotbias_open holds every block
+   and wire load, with the OTA's output and pg as two ports, and
+   ingotbias joins them. The loop bench places its probe between the two.
+   Its operating points come from settled transients: each mode's
+   transient wakes the circuit from sleep, whose first point has one
+   solution, and ngspice's wrnodev writes its last point as .ic lines.
+   benches/loop_seed.sh turns these into .nodeset lines in a copy of the
+   deck for each mode, and the loop bench sources the three copies. Each
+   operating point then converged directly at all five corners, and
+   signoff noted no transient fallback. Three traps were met on the way.
+
+   a. The fast-charge operating point seeded from the normal mode's
+      transient failed direct convergence, and the fallback found the
+      core at zero current. Each mode now has its own transient.
+   b. alter of a PWL source with a vector longer than its first one
+      altered the waveform wrongly (ready ended at 4 uV). Every PWL in
+      the deck is altered to one of its own length.
+   c. ngspice numbers the ac plots across the sourced decks, so a fixed
+      plot name (ac1) read the wrong run. The deck keeps the first run's
+      name from curplot.

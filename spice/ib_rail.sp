@@ -94,8 +94,8 @@ XCKIN  seq_clk clkn  vss   vss   sg13_hv_nmos w=1u l=0.45u ng=1
 * wcs corner at the cold corners and at bcs at the hot ones, which spreads
 * RC by 1.49 times, more than the 0.5 to 0.7 us window. The detector
 * therefore trips in the hv NMOS's subthreshold region against a weak thin
-* PMOS, where its trip falls by about 0.1 V from -20 to 85 C and so offsets
-* most of RC's spread.
+* PMOS, where its trip falls by about 50 mV from -20 to 85 C and so offsets
+* part of RC's spread at these corners.
 
 * precharge in sleep; 2 um fills 1.8 pF well within the 250 ns sleep
 XTP    timer  pdb    dvdd  dvdd  sg13_hv_pmos w=2u l=0.45u ng=1
