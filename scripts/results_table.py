@@ -16,6 +16,7 @@ MODEL = "model, against the extracted core and OTA"
 RTL   = "RTL in Icarus"
 FLOW  = "routed sequencer"
 RAIL  = "schematic of ib_rail, sequencer cells"
+TIMER = "schematic of ib_rail"
 BASE  = "extracted core and OTA, schematic baseline"
 
 # row, what it bounds, limit as the specification gives it, netlist
@@ -46,7 +47,11 @@ ROWS = [
     ("sleep_load_supply",   "load supply current of the off sinks",     "at most 40 nA", CORE),
     ("rail_valid",          "sequencer rail when its reset releases",   "at least 90 %", RAIL),
     ("rail_droop",          "lowest sequencer rail while it runs",      "at least 85 %", RAIL),
-    ("rail_wakes",          "rail bench wakes that pass, of 5",         "at least 5", RAIL),
+    ("rail_wakes",          "rail bench wakes that pass, of 6",         "at least 6", RAIL),
+    ("fast_charge_early",   "earliest end of fc after wake",            "at least 0.5 us", TIMER),
+    ("fast_charge_late",    "latest end of fc after wake",              "at most 0.7 us", TIMER),
+    ("loop_after_ready",    "OTA loop phase margin after ready",        "at least 45 deg", CORE),
+    ("ready_step",          "largest output move at the mode switch",   "at most 0.1 %", CORE),
     ("output_headroom",     "least Vds minus Vdsat, bank and bias devices", "at least 50 mV", CORE),
     ("wake_mismatch",       "wake to within 1 %, 8 mismatch samples",   "at most 5 us", CORE),
     ("wake_mismatch_cycles", "wake cycles that pass, 8 mismatch samples", "at least 3", CORE),
