@@ -916,7 +916,11 @@ at half current until the next wake.
         - not run
 
    fc rose 12 to 13 ns after wake at ss_m20 and 3.6 ns at ff_85 (rail
-   bench). The end leaves 5 % to the window at ss_85 and ff_m20. The
+   bench). With dvdd at 1.08 V at ff_85, as in the split-supply row, the
+   timer bench's deck read 0.588 us (run with ngspice outside signoff,
+   commit 88b7082). A planted fault that drops one of the two 300 um
+   segments ends fc at 0.38 us at ss_m20, the slowest corner, and fails
+   the row fast_charge_early (signoff sim, timer bench). The end leaves 5 % to the window at ss_85 and ff_m20. The
    spread comes from the passives' corners, which the trip's temperature
    coefficient offsets only at these corners: at a crossing corner that
    pairs the passives against the temperature the end of fc leaves the
@@ -979,15 +983,23 @@ at half current until the next wake.
         - 56.3
         - 533
 
+   With the extracted core and OTA (signoff sim, commit 88b7082) the
+   margin after ready was 51.4, 51.0, 54.4, 52.6 and 52.3 degrees at
+   tt_27, ss_m20, ff_85, ff_m20 and ss_85, and the worst of the normal
+   and fast-charge modes 56.0 degrees at ff_85, where the first landing's
+   own loop bench, without the wire loads, read 59.9 degrees.
+
    The mode bench wakes the circuit, lets it settle for 10 us and raises
    ready. The largest move of an output's 2 us time average was 0.040 %
    at tt_27, 0.067 % at ss_m20, 0.062 % at ff_85, 0.051 % at ff_m20 and
    0.067 % at ss_85 (schematic, signoff sim, commit 88b7082). Every output
    falls, since the OTA's systematic offset changes with its tail. The
    drift between the halves of the first window, printed beside it, was
-   at most 0.0009 %. With the whole nbias feed cut by ready (XBNT's drain
-   moved onto the switch) the figure read 2.67 % at tt_27 and the row
-   failed.
+   at most 0.0009 %. With the extracted core and OTA the moves were
+   0.039, 0.076, 0.061, 0.055 and 0.066 % at tt_27, ss_m20, ff_85, ff_m20
+   and ss_85 (signoff sim, commit 88b7082). With the whole nbias feed
+   cut by ready (XBNT's drain moved onto the switch, schematic, outside
+   the tree) the figure read 2.67 % at tt_27 and the row failed.
 
    The idle bench with the extracted core and OTA read 5.656 uA at ff_85
    and 5.696 uA at ss_85 (signoff sim, commit 8fe15cc), against 6.54 and
