@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * ib_rail.sp   Always-on gates and switched rail of the sequencer
 * ---------------------------------------------------------------------------
-* Every device here is thick-oxide sg13_hv, which draws no gate current and
-* leaks about 0.01 nA per um at ff_85, against 2 to 13 nA for sg13_lv.
+* Every device here but the timer detector's PMOS, which is off in sleep,
+* is thick-oxide sg13_hv, which draws no gate current and leaks about
+* 0.01 nA per um at ff_85, against 2 to 13 nA for sg13_lv.
 * In sleep the rail vsw sits at vss and every input of the sequencer is
 * low, so nothing drives an unpowered gate.
 
@@ -13,7 +14,8 @@
 * Power-down
 * ---------------------------------------------------------------------------
 * pd = NAND(wake, rst_n). 3 um devices drive the pd line, about 0.2 pF
-* with the header's gate, within a few nanoseconds at ss_m20.
+* with ib_start's gates, within a few nanoseconds at ss_m20, and sink the
+* timer's few uA.
 XPDPW  pd     wake   dvdd  dvdd  sg13_hv_pmos w=3u l=0.45u ng=1
 XPDPR  pd     rst_n  dvdd  dvdd  sg13_hv_pmos w=3u l=0.45u ng=1
 XPDNW  pd     wake   pdn   vss   sg13_hv_nmos w=3u l=0.45u ng=1
@@ -97,7 +99,7 @@ XCKIN  seq_clk clkn  vss   vss   sg13_hv_nmos w=1u l=0.45u ng=1
 * PMOS, where its trip falls by about 50 mV from -20 to 85 C and so offsets
 * part of RC's spread at these corners.
 
-* precharge in sleep; 2 um fills 1.8 pF well within the 250 ns sleep
+* precharge in sleep; 2 um fills 1.86 pF well within the 250 ns sleep
 XTP    timer  pdb    dvdd  dvdd  sg13_hv_pmos w=2u l=0.45u ng=1
 * 600 um of rppd, 312 kohm at typical, a few uA into pd while it runs
 XTR1   timer  tr1    vss   rppd w=0.5u l=300u b=0
