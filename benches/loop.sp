@@ -78,6 +78,23 @@ source loop_normal.sp
 source loop_fc.sp
 source loop_after.sp
 
+* a mode whose margin was not found stops the bench
+if $?pm_normal
+else
+  echo "loop: no margin in the normal mode"
+  quit 1
+end
+if $?pm_fc
+else
+  echo "loop: no margin in the fast-charge mode"
+  quit 1
+end
+if $?pm_after
+else
+  echo "loop: no margin in the after-ready mode"
+  quit 1
+end
+
 let pm_worst = $pm_normal
 if $pm_fc lt $pm_normal
   let pm_worst = $pm_fc
