@@ -1029,3 +1029,21 @@ at half current until the next wake.
    c. ngspice numbers the ac plots across the sourced decks, so a fixed
       plot name (ac1) read the wrong run. The deck keeps the first run's
       name from curplot.
+
+7.5 Open after this change
+   ready now rises 2.17 to 2.44 us after wake, timed for the 1.8 us
+   settle that plan section 9.1 sets. The start-up in this tree still
+   settles in 3.30 us at tt_27 (wake bench, schematic, signoff sim, commit
+   88b7082), so no wake cycle passes there, and main_corners and
+   wake_mismatch_cycles stand in signoff/pending until ready is retimed
+   from the new start-up's runs. The analog wake deck still drives fc
+   from 0.79 to 1.79 us, as the sequencer did before.
+
+   With the nbias feed split, the mismatch bench's sample 16 at tt_27
+   stopped with timestep too small at its pd driver's input 0.24 us after
+   wake (schematic, signoff sim, commit 88b7082). Added devices shift
+   every later device's mismatch draw, so this sample is a new one, and
+   the same sample on the netlists before the change ran through. With
+   1 Tohm from every node to ground (rshunt, as the wake bench has) that
+   sample and the other 29 ran, 0.530 %2 at tt_27. The bench is left as
+   it was.
