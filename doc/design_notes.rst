@@ -1044,6 +1044,6 @@ at half current until the next wake.
    wake (schematic, signoff sim, commit 88b7082). Added devices shift
    every later device's mismatch draw, so this sample is a new one, and
    the same sample on the netlists before the change ran through. With
-   1 Tohm from every node to ground (rshunt, as the wake bench has) that
-   sample and the other 29 ran, 0.530 %2 at tt_27. The bench is left as
-   it was.
+   1 Tohm from every node to ground (rshunt, as the wake bench has) added
+   to the bench for one run, that sample and the other 29 ran, 0.530 %2
+   at tt_27 (schematic, signoff sim). The bench is left as it was.
