@@ -1003,7 +1003,10 @@ at half current until the next wake.
 
    The idle bench with the extracted core and OTA read 5.656 uA at ff_85
    and 5.696 uA at ss_85 (signoff sim, commit 8fe15cc), against 6.54 and
-   6.23 uA before, and the row quiescent_corners is met. Power-down read
+   6.23 uA before, and the row quiescent_corners is met. The other three
+   corners read 3.827 uA at tt_27, 2.726 uA at ss_m20 and 2.758 uA at
+   ff_m20 (signoff sim, commit cf11555, whose netlists differ from
+   8fe15cc's by the 5 fF on the timer's done node). Power-down read
    24.97 nA at ff_85 in the same run. The sleep bench at ff_85 read
    23.12 nA on vdd and 26.84 nA with dvdd at 1.08 V (schematic, commit
    88b7082).
