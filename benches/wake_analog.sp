@@ -1,12 +1,13 @@
 ingotbias analog wake
 * ---------------------------------------------------------------------------
-* wake_analog.sp   Analog blocks over three wakes, no sequencer
+* wake_analog.sp   Analog blocks over four wakes, no sequencer
 * ---------------------------------------------------------------------------
-* pd and fc come from sources through kit buffers, timed as ib_seq times
-* them for a wake 60 ns after a clock edge, so the deck runs in seconds and
-* serves while designing. The second wake falls during fc and is followed
-* by a 250 ns sleep. The wake bench with the sequencer is the one that
-* judges the wake time.
+* pd and fc come from sources through kit buffers. fc rises with pd's fall
+* and falls 0.5 or 0.7 us after it, the two ends of the fast-charge window
+* that ib_rail times. The first wake follows the operating point's sleep.
+* The second falls during fc and is followed by a 250 ns sleep, the third
+* wake follows it, and the fourth follows a sleep of 200 us. The wake
+* bench with the sequencer is the one that judges the wake time.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
@@ -15,12 +16,15 @@ Vld    vld   0     {vdd}
 * ---------------------------------------------------------------------------
 * Control drivers, 2 ns edges through 1 kohm
 * ---------------------------------------------------------------------------
+* wakes at 0.1, 9.0 (aborted), 9.65 and 217 us
 Vpdin  pds   0     pwl(0 {dvdd}  0.1u {dvdd}  0.102u 0  8u 0  8.002u {dvdd}
-+                  9u {dvdd}  9.002u 0  10u 0  10.002u {dvdd}
-+                  10.25u {dvdd}  10.252u 0)
-Vfcin  fcs   0     pwl(0 0  0.79u 0  0.792u {dvdd}  1.79u {dvdd}  1.792u 0
-+                  9.69u 0  9.692u {dvdd}  10u {dvdd}  10.002u 0
-+                  10.94u 0  10.942u {dvdd}  11.94u {dvdd}  11.942u 0)
++                  9u {dvdd}  9.002u 0  9.4u 0  9.402u {dvdd}
++                  9.65u {dvdd}  9.652u 0  17u 0  17.002u {dvdd}
++                  217u {dvdd}  217.002u 0)
+Vfcin  fcs   0     pwl(0 0  0.1u 0  0.102u {dvdd}  0.6u {dvdd}  0.602u 0
++                  9u 0  9.002u {dvdd}  9.4u {dvdd}  9.402u 0
++                  9.65u 0  9.652u {dvdd}  10.35u {dvdd}  10.352u 0
++                  217u 0  217.002u {dvdd}  217.7u {dvdd}  217.702u 0)
 Rpdin  pds   pdr   1k
 Rfcin  fcs   fcr   1k
 XBpd   pd    pdr   dvdd 0  sg13g2_buf_1
@@ -34,11 +38,17 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .include $ROOT/benches/loads.sp
 
+* ---------------------------------------------------------------------------
+* Transient
+* ---------------------------------------------------------------------------
+* A 20 ns step bound keeps the 200 us sleep to a few thousand points; the
+* step control still crowds the points at every edge.
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
 + v(pd) v(fc) v(xdut.pg) v(xdut.na) v(xdut.nb) v(xdut.ngate) v(xdut.psrc)
-tran 5n 17.25u
++ v(xdut.nbias)
+tran 5n 224u 0 20n
 write wake_analog.raw
 .endc
 .end
