@@ -21,6 +21,7 @@ from ibmeasure.worst import pick_worst
 WAKES        = 3
 MIN_AWAKE    = 5e-6
 FINAL_WINDOW = 0.3e-6
+GUARD        = 0.1e-6
 AFTER_FC     = 0.2e-6
 LOOP_BAND    = 10e-3
 LINES        = ["ngate", "psrc", "pg"]
@@ -63,11 +64,15 @@ def main():
 
     worst = {"settle": [], "loop": [], **{line: [] for line in LINES}}
     for number, (wake, sleep) in enumerate(windows, 1):
-        # outputs to 1 % of their value at the sleep edge
+        # The switches start to act before pd crosses half its swing, so
+        # the settled window ends a little before the sleep edge.
+        end = sleep - GUARD
+
+        # outputs to 1 % of their value at the window's end
         cycle = {}
         for name, current in currents.items():
             try:
-                cycle[name] = settle_time(t, current, wake, sleep)
+                cycle[name] = settle_time(t, current, wake, end)
             except SettlingError as error:
                 raise SystemExit(f"wake_analog: wake {number} output {name}: {error}")
         _, settle = pick_worst(cycle, "max")
@@ -84,13 +89,13 @@ def main():
         finals = {}
         for line in LINES:
             trace = plot.data(f"v(xdut.{line})")
-            finals[line] = window_mean(t, trace, sleep - FINAL_WINDOW, sleep)
+            finals[line] = window_mean(t, trace, end - FINAL_WINDOW, end)
             error = np.interp(release[0] + AFTER_FC, t, trace) - finals[line]
             worst[line].append(error)
             print(f"{line}_err_mv_{number} = {1e3 * error:.3f}")
 
         # loop closed once pg stays within its band for good
-        closed = last_outside(t, plot.data("v(xdut.pg)"), wake, sleep,
+        closed = last_outside(t, plot.data("v(xdut.pg)"), wake, end,
                               finals["pg"], LOOP_BAND)
         worst["loop"].append(closed)
         print(f"loop_close_us_{number} = {1e6 * closed:.4f}")
