@@ -38,6 +38,11 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 .include $ROOT/benches/loads.sp
 
+* 1 Tohm from every node to ground, as in the wake bench; without it a
+* start-up with the tail feed stopped at 0.5 us at ss_m20 (timestep too
+* small at pd)
+.options rshunt=1e12
+
 * ---------------------------------------------------------------------------
 * Transient
 * ---------------------------------------------------------------------------

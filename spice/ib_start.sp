@@ -58,6 +58,16 @@ XBNC   ncas  pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 XBNT   nbias pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 
 * ---------------------------------------------------------------------------
+* Tail feed while armed
+* ---------------------------------------------------------------------------
+* pg sits above its final level until the loop closes, so the feed from
+* pg leaves the OTA's tail starved at the hand-off. While the kick is armed
+* a long PMOS adds a feed of its own into nbias. It is off once the latch
+* clears, and the thick-oxide switch cuts it in sleep, where arm is high.
+XTS    ts1   pd    vdd   vdd  sg13_hv_pmos w=1u l=0.45u ng=1
+XTL    nbias armb  ts1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
+
+* ---------------------------------------------------------------------------
 * Start-up latch
 * ---------------------------------------------------------------------------
 * arm is set by every sleep and cleared once per wake, so the kick cannot
