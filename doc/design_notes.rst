@@ -839,3 +839,243 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    With the long-segment fault in the layout the core's reference current
    fell from 0.983 to 0.886 uA, inside core_current's band, and that
    slip fails the same configuration's lvs and area row instead.
+
+7. Wake from pd's fall
+======================
+
+The fast charge is being moved so that fc rises with pd's fall and ends
+0.5 to 0.7 us after it. This section holds the analog side of that move:
+the analog wake deck, a feed for the OTA's tail while the kick is armed,
+and the fast-charge circuits tried for that window. Every figure below
+comes from ``signoff sim`` of benches/wake_analog.sp on the schematics,
+one corner a run.
+
+7.1 Analog wake deck
+   pd and fc come from sources through kit buffers. fc rises with pd's
+   fall and falls 0.5 us after it in the first wake and 0.7 us after it
+   in the third and fourth. The second wake falls during fc and is
+   followed by a 250 ns sleep, and the fourth follows a sleep of 200 us.
+   The post script prints, for each full wake, the settling time of the
+   worst output to 1 % counted from pd's fall, the errors of ngate, psrc
+   and pg 0.2 us after fc falls against their levels over the last 0.3 us
+   of the wake, and the time from pd's fall after which pg stays within
+   10 mV of that level (the loop's closing time). The settled window ends
+   0.1 us before pd's rise, because the power-down switches start to act
+   before pd crosses half its swing. Without that margin the first wake
+   at ff_85 read 7.9 us from outputs that had settled at 2.6 us. The deck
+   carries the wake bench's 1 Tohm shunts, without which the deck with
+   the tail feed of 7.2 stopped at 0.5 us at ss_m20 (timestep too small).
+
+   The table below gives the netlists of commit 9a2dd64 on this deck,
+   with the worst of the three full wakes in each column.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Settling (us)
+        - Loop closed (us)
+        - ngate (mV)
+        - psrc (mV)
+        - pg (mV)
+      * - tt_27
+        - 3.09
+        - 0.99
+        - -27.6
+        - 61.6
+        - -32.7
+      * - ss_m20
+        - 3.61
+        - 2.08
+        - -106.3
+        - 479.4
+        - 50.6
+      * - ss_85
+        - 3.20
+        - 1.79
+        - -157.8
+        - 393.0
+        - 60.5
+      * - ff_m20
+        - 3.36
+        - 1.00
+        - -20.8
+        - 55.7
+        - -18.7
+      * - ff_85
+        - 2.64
+        - 0.90
+        - -10.8
+        - -13.2
+        - 9.8
+
+   The runs at ss_m20 and tt_27 to ff_85 were made without the shunts.
+   The fast-charge legs cannot charge ngate within 0.5 us of pd's fall,
+   because they are copies from pg and pg is still 50 to 90 mV above its
+   level for the first 0.3 us at ss_m20. psrc's legs are copies from
+   ngate, so psrc waits for ngate, and at ss_m20 psrc had not left vdd
+   0.2 us after a fast charge of 0.5 us.
+
+7.2 Tail feed while armed (kept)
+   A 0.15 by 10 um PMOS gated by armb feeds nbias while the kick is
+   armed, behind a thick-oxide switch that pd opens in sleep. Before it,
+   nbias stood 270 to 290 mV below its level at ss_m20 for the first
+   0.1 us after pd's fall. With it nbias stands 10 to 33 mV above its
+   level while armed at ss_m20 and 34 to 44 mV above at ff_m20. A first feed of 0.3 um width put it 44 to 61 mV
+   above and gave 3.40 us at ss_m20 and 3.84 us at ff_m20. The table
+   below gives the kept feed on the deck at commit 940b0f8.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Settling (us)
+        - Loop closed (us)
+        - ngate (mV)
+        - psrc (mV)
+        - pg (mV)
+      * - tt_27
+        - 2.92
+        - 0.96
+        - 2.0
+        - -9.7
+        - 11.7
+      * - ss_m20
+        - 3.47
+        - 1.21
+        - -42.7
+        - 360.7
+        - -18.7
+      * - ss_85
+        - 3.23
+        - 1.58
+        - -110.5
+        - 266.1
+        - -49.7
+      * - ff_m20
+        - 3.45
+        - 1.66
+        - -4.0
+        - -15.2
+        - 17.2
+      * - ff_85
+        - 2.74
+        - 1.32
+        - -20.0
+        - -12.5
+        - 18.3
+
+   The worst wake moved from 3.61 to 3.47 us. The loop closes 0.96 to
+   1.66 us after pd's fall against the 0.3 us of the budget, so the first
+   item of the budget is not met. At ss_m20 pg still stands 17 mV above
+   its level 0.3 us after pd's fall, when the latch clears, nb then falls
+   to 72 mV below its level, and the OTA takes pg to 21 mV below its
+   level before the loop recovers. At ff_m20 na stands 53 to 61 mV above
+   its level during the kick, and pg swings from -15 to +11 mV over the
+   next 1.5 us. The feed
+   is off once the latch clears. The PMOS then passes 7 pA at ff_85 (an
+   operating point of the device alone at 1.32 V with its gate at vdd).
+
+7.3 Fast charge for the new window
+   Each attempt below was run on the deck with the tail feed of 7.2, at
+   ss_m20 and ff_m20, and at the five corners where noted. Trials a to e
+   were netlists made for the run and are not in the tree.
+
+   a. Legs of exact unit copies, each leg two 3 by 6 um PMOS copies of
+      MP3 into a stack of three 6 by 8 um NMOS units on ngate, and on psrc
+      a cascoded 3-stack NMOS copy into a cascoded 10 by 6 um PMOS unit,
+      four legs a line. 7.43 us at ss_m20 and 7.28 us at ff_m20, with
+      ngate 232 and 102 mV low 0.2 us after fc. The copies' 144 um2 of
+      gate slowed pg, and the units' gates doubled ngate's capacitance
+      while the legs add only 1 uA each. Dropped.
+   b. A replica of the reference, a copy of MP3 of its own size into a
+      sink unit whose gate is ngate, whose drain drives an NMOS follower
+      onto ngate, with the short leg diodes as the follower's load. psrc
+      had the same with a cascoded copy of the source-bank copy and a
+      cascoded source unit driving a PMOS follower. ngate then stood
+      within 14 mV of its level 0.2 us after pd's fall, but psrc stayed
+      at vdd until ncas and pcas came up, about 0.5 us. 4.04 and 3.52 us.
+   c. As b, with the psrc replica's cascodes left out, so that psrc no
+      longer waits for ncas and pcas. psrc came within 9 mV of its level
+      0.2 us after pd's fall at ss_m20. With a 4 by 0.5 um NMOS and an
+      8 by 0.5 um PMOS follower, 4.21 and 3.60 us. With 1 and 2 um, 2.71
+      and 4.19 us. With 0.5 and 1 um, 3.45 and 3.30 us, and 3.21, 3.66
+      and 3.21 us at tt_27, ff_85 and ss_85, worst 3.66 us against the
+      kept circuit's 3.47 us. The follower overshoots, by 62 mV at ff_m20
+      with the 4 um follower, because the replica's drain moves on the
+      replica's 1 uA while the line moves on the follower's tens of uA.
+      Between pd's fall and fc's end the line follows the level that pg
+      asks for at the time, so its error after fc is pg's error at fc's
+      end, 11 to 33 mV here. The loop margin stayed at 60.3 and 64.2
+      degrees at ff_85 and 69.5 and 69.4 degrees at ff_m20 (normal and
+      fast-charge mode, loop bench). Not kept while the loop closes late,
+      and the first to retake once it closes within 0.3 us.
+   d. As c, with the replica's gates joined to pg by a transmission gate
+      during fc and pulled to vdd otherwise, so that pg carries no copy
+      gate when fc is low. The pull-up and the gate's PMOS overlapped at
+      fc's fall, pg jumped 76 mV, and the wakes took 4.20 and 4.56 us.
+      Dropped.
+   e. As d, with an NMOS pass device and a weak pull-up. The replica's
+      gate did not follow pg, the lines charged only from the leg diodes'
+      side, and the wakes took 4.88 and 4.07 us. The cause was not found.
+      Dropped.
+   f. The short legs of section 2.1 (kept). On this deck at commit 940b0f8
+      the fast charge of 0.7 us leaves ngate within 7 mV of its level at
+      ss_m20, but the one of 0.5 us leaves it 43 mV low at ss_m20 and
+      111 mV low at ss_85, with psrc 266 to 361 mV high.
+
+   The hand estimate of 3 sigma in the line level from the charging
+   devices, with A_VT 3.9 mV um for NMOS and 2.2 mV um for PMOS, is given
+   below. A leg's level moves by its diode's threshold and by its copy's
+   current over gm/ID (15 for the NMOS units, 14 for the PMOS units),
+   and the line stands at the mean of its legs and its reference.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit
+        - ngate, 3 sigma (mV)
+        - psrc, 3 sigma (mV)
+      * - short legs (f), diodes 6.4 um2, copies 9 um2 a leg
+        - 2.2
+        - 2.4
+      * - exact unit legs (a), four a line
+        - 1.2
+        - 1.2
+      * - replica and follower (b, c), replica of one unit
+        - 1.9
+        - 1.9
+
+   The short legs' systematic error, 20 to 22 mV at fc release (design
+   review, T1), comes on top of their figure. The replica's figure holds
+   only once pg is at its level, since the replica copies pg.
+
+   The kept circuit was run with 8 fixed-seed mismatch samples (scratch
+   configuration adding rows on this deck, ``--samples 8``). At ss_m20 the
+   wakes took 3.38 to 3.68 us. After the fast charge of 0.7 us ngate stood
+   -0.6 to 10.8 mV off (sigma 3.9 mV), psrc -2.4 to 21.1 mV and pg -18.9
+   to -14.6 mV. At ff_m20 the wakes took 3.11 to 4.30 us, with ngate -6.6
+   to 0.6 mV, psrc -4.8 to 1.6 mV and pg 12.1 to 21.0 mV off. The spread
+   of ngate is about twice the legs' own 3 sigma, because pg's own error,
+   which every sample shares, sets the copies' current.
+
+7.4 Other rows with the tail feed
+   The loop bench kept 65.6 and 64.5 degrees at ff_85 and 68.6 and 69.5
+   degrees at ff_m20 in the normal and fast-charge modes. The headroom
+   bench read 51.4 mV at ff_85 (OTA tail 96.4 mV), the sleep bench at
+   ff_85 23.1 nA on vdd, 28.7 nA with dvdd at 1.08 V, 5.53 nA on the
+   off outputs and 22.1 nA on the load supply, the supply bench 0.195 %
+   at ss_85, and the rtn bench 0.00335 % at ss_m20 with a floor of
+   1.0e-5 %. All are schematic runs at commit 940b0f8. The split-supply
+   sleep figure rose by about 2 nA, through the thick-oxide switch, whose
+   gate then sits 0.24 V below its source.
+
+7.5 Open
+   No wake meets 1.8 us. The worst is 3.47 us at ss_m20 and the loop
+   closes 0.96 to 1.66 us after pd's fall. The line errors 0.2 us after
+   fc are 4 to 111 mV on ngate and 10 to 361 mV on psrc against 2 and
+   3 mV. Until pg is within a few millivolts of its level by fc's end, no
+   charging circuit that copies pg can leave the lines at their levels,
+   so the kick's level and the hand-off come first. The replica and
+   follower of 7.3 c, with a damped follower and ncas and pcas charged
+   within the window, is the candidate for the lines after that.
