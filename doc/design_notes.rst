@@ -967,12 +967,12 @@ one corner a run.
 
    The worst wake moved from 3.61 to 3.47 us. The loop closes 0.96 to
    1.66 us after pd's fall against the 0.3 us of the budget, so the first
-   item of the budget is not met. At ss_m20 pg still stands 17 mV above
-   its level 0.3 us after pd's fall, when the latch clears, nb then falls
-   to 72 mV below its level, and the OTA takes pg to 21 mV below its
-   level before the loop recovers. At ff_m20 na stands 53 to 61 mV above
-   its level during the kick, and pg swings from -15 to +11 mV over the
-   next 1.5 us. The feed
+   item of the budget is not met. At ss_m20 the latch clears about
+   0.37 us after pd's fall with pg still 17 to 25 mV above its level. nb
+   then falls to 72 mV below its level, and the OTA takes pg to 21 mV
+   below its level before the loop recovers. At ff_m20 na stands 53 to
+   61 mV above its level during the kick, and pg swings from -15 to
+   +11 mV over the next 1.5 us. The feed
    is off once the latch clears. The PMOS then passes 7 pA at ff_85 (an
    operating point of the device alone at 1.32 V with its gate at vdd).
 
@@ -993,11 +993,12 @@ one corner a run.
       onto ngate, with the short leg diodes as the follower's load. psrc
       had the same with a cascoded copy of the source-bank copy and a
       cascoded source unit driving a PMOS follower. ngate then stood
-      within 14 mV of its level 0.2 us after pd's fall, but psrc stayed
-      at vdd until ncas and pcas came up, about 0.5 us. 4.04 and 3.52 us.
+      within 14 mV of its level 0.3 us after pd's fall, but psrc was
+      still 306 mV above its level at 0.7 us, because the replica's
+      cascodes wait for ncas and pcas. 4.04 and 3.52 us.
    c. As b, with the psrc replica's cascodes left out, so that psrc no
       longer waits for ncas and pcas. psrc came within 9 mV of its level
-      0.2 us after pd's fall at ss_m20. With a 4 by 0.5 um NMOS and an
+      0.3 us after pd's fall at ss_m20. With a 4 by 0.5 um NMOS and an
       8 by 0.5 um PMOS follower, 4.21 and 3.60 us. With 1 and 2 um, 2.71
       and 4.19 us. With 0.5 and 1 um, 3.45 and 3.30 us, and 3.21, 3.66
       and 3.21 us at tt_27, ff_85 and ss_85, worst 3.66 us against the
@@ -1005,8 +1006,9 @@ one corner a run.
       with the 4 um follower, because the replica's drain moves on the
       replica's 1 uA while the line moves on the follower's tens of uA.
       Between pd's fall and fc's end the line follows the level that pg
-      asks for at the time, so its error after fc is pg's error at fc's
-      end, 11 to 33 mV here. The loop margin stayed at 60.3 and 64.2
+      asks for at the time, so its error after fc follows pg's error at
+      fc's end. ngate stood 18 to 33 mV off 0.2 us after fc at the five
+      corners. The loop margin stayed at 60.3 and 64.2
       degrees at ff_85 and 69.5 and 69.4 degrees at ff_m20 (normal and
       fast-charge mode, loop bench). Not kept while the loop closes late,
       and the first to retake once it closes within 0.3 us.
@@ -1015,9 +1017,9 @@ one corner a run.
       gate when fc is low. The pull-up and the gate's PMOS overlapped at
       fc's fall, pg jumped 76 mV, and the wakes took 4.20 and 4.56 us.
       Dropped.
-   e. As d, with an NMOS pass device and a weak pull-up. The replica's
-      gate did not follow pg, the lines charged only from the leg diodes'
-      side, and the wakes took 4.88 and 4.07 us. The cause was not found.
+   e. As d, with an NMOS pass device and a weak pull-up. The lines
+      charged slowly, ngate stood 180 mV low 0.2 us after fc at ss_m20,
+      and the wakes took 4.88 and 4.07 us. The cause was not found.
       Dropped.
    f. The short legs of section 2.1 (kept). On this deck at commit 940b0f8
       the fast charge of 0.7 us leaves ngate within 7 mV of its level at
