@@ -918,12 +918,13 @@ one corner a run.
 
 7.2 Tail feed while armed (kept)
    A 0.15 by 10 um PMOS gated by armb feeds nbias while the kick is
-   armed, behind a thick-oxide switch that pd opens in sleep. Before it,
-   nbias stood 270 to 290 mV below its level at ss_m20 for the first
+   armed, behind a thick-oxide switch that pd turns off in sleep. Before
+   it, nbias stood 270 to 290 mV below its level at ss_m20 for the first
    0.1 us after pd's fall. With it nbias stands 10 to 33 mV above its
-   level while armed at ss_m20 and 34 to 44 mV above at ff_m20. A first feed of 0.3 um width put it 44 to 61 mV
-   above and gave 3.40 us at ss_m20 and 3.84 us at ff_m20. The table
-   below gives the kept feed on the deck at commit 940b0f8.
+   level while armed at ss_m20 and 34 to 44 mV above at ff_m20. A first
+   feed of 0.3 um width put it 44 to 61 mV above and gave 3.40 us at
+   ss_m20 and 3.84 us at ff_m20. The table below gives the kept feed on
+   the deck at commit 940b0f8.
 
    .. list-table::
       :header-rows: 1
