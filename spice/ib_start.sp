@@ -64,7 +64,12 @@ XBNT   nbias pg    vdd  vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 * pg leaves the OTA's tail starved at the hand-off. While the kick is armed
 * a long PMOS adds a feed of its own into nbias. It is off once the latch
 * clears, and the thick-oxide switch cuts it in sleep, where arm is high.
+
+* thick oxide, off in sleep even with pd 0.24 V below vdd; 1 by 0.45 um
+* drops little beside the long feed device
 XTS    ts1   pd    vdd   vdd  sg13_hv_pmos w=1u l=0.45u ng=1
+* 0.15 by 10 um put nbias 10 to 44 mV above its level while armed at the
+* cold corners; 0.3 um put it 44 to 61 mV above
 XTL    nbias armb  ts1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 
 * ---------------------------------------------------------------------------
