@@ -1069,7 +1069,9 @@ one corner a run.
    ff_85 23.1 nA on vdd, 28.7 nA with dvdd at 1.08 V, 5.53 nA on the
    off outputs and 22.1 nA on the load supply, the supply bench 0.195 %
    at ss_85, and the rtn bench 0.00335 % at ss_m20 with a floor of
-   1.0e-5 %. All are schematic runs at commit 940b0f8. The split-supply
+   1.0e-5 %. The wake bench, with the sequencer's present fc timing,
+   read 3.75 us at ss_m20 with 3 of 3 cycles (samples left out). All are
+   schematic runs at commit 940b0f8. The split-supply
    sleep figure rose by about 2 nA, through the thick-oxide switch, whose
    gate then sits 0.24 V below its source.
 
