@@ -52,7 +52,8 @@ Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3)
 + v(pd) v(fc) v(xdut.pg) v(xdut.na) v(xdut.nb) v(xdut.ngate) v(xdut.psrc)
-+ v(xdut.nbias)
++ v(xdut.nbias) v(xdut.nc) v(xdut.xstart.arm)
++ v(xdut.xstart.tw)
 tran 5n 224u 0 20n
 write wake_analog.raw
 .endc
