@@ -1062,7 +1062,105 @@ one corner a run.
    of ngate is about twice the legs' own 3 sigma, because pg's own error,
    which every sample shares, sets the copies' current.
 
-7.4 Other rows with the tail feed
+7.4 Hand-off attempts
+   The kick of 7.2 pins pg with a PMOS diode carrying the kick current,
+   and that current returns into na. At ff_m20 na then stands 53 to
+   61 mV above its level, Cc's plate follows it, and Cc leaves the kick
+   about 60 mV short of its awake charge. At ss_m20 pg comes down on a
+   time constant near 0.15 us and is still 17 to 25 mV high when the latch
+   clears. Two ideas were run side by side, a diode on na that takes the
+   kick's return (a to d) and a kick into vss that leaves na alone (e).
+   Each is a netlist made for the run on commit e5d19f5 and is not in the
+   tree. The table below gives the worst of the three full wakes on the
+   analog wake deck (schematic), settling and loop closing in us, against
+   the kept circuit of 7.2 on the same commit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit
+        - ss_m20 settling
+        - ss_m20 loop closed
+        - ff_m20 settling
+        - ff_m20 loop closed
+      * - kept (7.2)
+        - 3.47
+        - 1.21
+        - 3.45
+        - 1.66
+      * - a. na diode 2 by 6 um
+        - 3.01
+        - 1.35
+        - 3.10
+        - 0.98
+      * - b. a at twice the kick
+        - 2.74
+        - 1.07
+        - 3.53
+        - 1.63
+      * - c. b with an 8 by 6 um na diode
+        - 3.21
+        - 1.44
+        - 2.90
+        - 1.26
+      * - d. a with the diode above its switch
+        - 3.31
+        - 1.64
+        - 2.89
+        - 0.96
+      * - e. kick into vss
+        - 3.45
+        - 1.07
+        - 3.39
+        - 1.32
+
+   a. An NMOS diode of 2 by 6 um, 1.33 times MN1's W/L as the pg diode is
+      MP1's, with a 1 by 0.13 um switch gated by arm between it and na. na
+      then stood 27 to 31 mV above its level at ff_m20 in place of 50 to
+      61 mV, and the first wake at ff_m20 closed its loop 0.24 us after
+      pd's fall. At ss_m20 pg was still 32 mV high 0.3 us after pd's fall.
+      The other corners read 2.81 and 0.82 us at tt_27, 3.16 and 1.62 us
+      at ss_85 and 2.63 and 0.89 us at ff_85, so the worst settling fell
+      from 3.47 to 3.16 us while the worst loop closing stayed at 1.62 us.
+      The loop bench kept 65.7 and 64.6 degrees at ff_85 (normal and fast
+      charge), but its operating point at ff_m20 did not converge (dynamic
+      gmin stepping, then timestep too small). The likely cause, not
+      confirmed, is the diode's node, which floats behind the open switch
+      once the latch is cleared. Dropped for that.
+   b. As a with the kick doubled, 195 um of rppd, a 4 by 3 um pg diode, a
+      2 um wide diode switch and a 4 by 6 um na diode. pg came within
+      6 mV of its level 0.3 us after pd's fall at ss_m20, but at ff_m20 it
+      stood 34 mV low and na 40 mV high during the kick, and Cc's plate
+      stood 60 mV off for a microsecond after the clear. At ss_m20 pg
+      also jumped 16 mV at the clear, most likely because the kick's
+      switch opens one inverter delay before the pg diode's. Dropped.
+   c. As b with an 8 by 6 um na diode. na stood 10 mV high at ff_m20 but
+      21 mV low at ss_m20 before the clear, and pg left its level by 30 mV
+      after it. Dropped.
+   d. As a, with the diode's gate on na and the switch below it, so that
+      no node floats once the latch is cleared. The loop bench kept 69.2
+      and 69.8 degrees at ff_m20. The wake deck read 3.13 and 1.72 us at
+      ss_85 and 2.65 and 0.88 us at ff_85, and its transient at tt_27
+      stopped at 0.35 us (timestep too small at the pd driver's input).
+      Dropped.
+   e. The kick's resistor, 390 um of rppd, into vss in place of na, with
+      a 4 by 3 um pg diode and no na diode. pg's level during the kick
+      then tracked across the corners, 37 mV low at ss_m20 and 47 mV low
+      at ff_m20, since the kick now spreads with pg alone and not with
+      pg less na. na charged from MP1 and MP2 only and stood 44 mV low at
+      ss_m20 0.35 us after pd's fall. Dropped as run. With a smaller pg
+      diode it is the candidate for pg's level, but na then needs a
+      charge of its own that leaves no current in it at the clear.
+
+   The kept circuit remains that of 7.2. No attempt brings the loop's
+   closing within 0.3 us of pd's fall at ss_m20 or ff_m20. Three causes
+   remain. The kick's resistor sees pg less na, 0.40 V at ff_m20 and
+   0.23 V at ss_m20 at their final levels, so the kick spreads 1.7 times
+   against the core's current between the two cold corners. Cc's charge
+   error equals pg's error less na's at the clear. The kick and the pg
+   diode let go one inverter delay apart.
+
+7.5 Other rows with the tail feed
    The loop bench kept 65.6 and 64.5 degrees at ff_85 and 68.6 and 69.5
    degrees at ff_m20 in the normal and fast-charge modes. The headroom
    bench read 51.4 mV at ff_85 (OTA tail 96.4 mV), the sleep bench at
@@ -1075,7 +1173,7 @@ one corner a run.
    sleep figure rose by about 2 nA, through the thick-oxide switch, whose
    gate then sits 0.24 V below its source.
 
-7.5 Open
+7.6 Open
    No wake meets 1.8 us. The worst is 3.47 us at ss_m20 and the loop
    closes 0.96 to 1.66 us after pd's fall. The line errors 0.2 us after
    fc are 4 to 111 mV on ngate and 10 to 361 mV on psrc against 2 and
@@ -1083,4 +1181,7 @@ one corner a run.
    charging circuit that copies pg can leave the lines at their levels,
    so the kick's level and the hand-off come first. The replica and
    follower of 7.3 c, with a damped follower and ncas and pcas charged
-   within the window, is the candidate for the lines after that.
+   within the window, is the candidate for the lines after that. The
+   hand-off attempts of 7.4 moved the worst settling to 3.16 us at best,
+   none closed the loop within 0.3 us, and a kick into vss with a charge
+   of na of its own is the next to try.
