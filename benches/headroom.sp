@@ -2,19 +2,30 @@ ingotbias headroom
 * ---------------------------------------------------------------------------
 * headroom.sp   Vds minus Vdsat of every bank and bias device
 * ---------------------------------------------------------------------------
+* The operating point is the end of a settled transient: the circuit sits
+* in power-down at the start, pd falls at 1 us, and the devices are read
+* 15 us later. An operating point solved awake is bistable, and ngspice
+* reached it only through its transient fallback.
+*
 * A stacked unit is judged by its upper device, which saturates first. The
-* bias diodes are printed only, since near threshold the model's Vdsat of a
-* diode can exceed its own Vgs. The reference diodes are judged, because
-* their drains set the lines that every unit copies. The source reference's
-* cascode is printed only: its drain is the diode line psrc, one Vsg below
-* vdd, so it cannot hold 50 mV while the units below the output cascodes
-* hold theirs at ff_85.
+* reference diodes are judged, because their drains set the lines that
+* every unit copies. Five devices are printed only, not judged:
+*   xsink.xmnb     OTA tail bias diode
+*   xsink.xmnc     ncas bias diode
+*   xsource.xmpu   pcas bias diode
+*   xsource.xmpc   pcas bias cascode, whose drain is the diode line pcas
+*   xsource.xmrc   source reference cascode, whose drain is the line psrc
+* Near threshold the model's Vdsat of a diode can exceed its own Vgs, so a
+* diode's margin says nothing of its function. The two cascodes' drains
+* sit one Vsg below vdd, so they cannot hold 50 mV while the units below
+* the output cascodes hold theirs at ff_85.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
 Vld    vld   0     {vdd}
 
-Vpdin  pdr   0     0
+Vpdin  pds   0     pwl(0 {dvdd} 1u {dvdd} 1.002u 0)
+Rpdin  pds   pdr   1k
 XBpd   pd    pdr   dvdd 0  sg13g2_buf_1
 Vfcin  fcr   0     0
 XBfc   fc    fcr   dvdd 0  sg13g2_buf_1
@@ -23,10 +34,16 @@ XBfc   fc    fcr   dvdd 0  sg13g2_buf_1
 .include $ROOT/benches/loads.sp
 Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
+* 1 Tohm from every node to ground gives the nodes between stacked off
+* switches a DC path at the power-down operating point.
+.options rshunt=1e12
+
 .control
 set num_threads=1
-op
-let i_low = -i(vs0)
+save i(vs0) v(xdut.xota.tail) v(xdut.xota.ts)
+tran 10n 16u 0 20n
+* device quantities below are those of the last time point
+let i_low = -i(vs0)[length(i(vs0))-1]
 if i_low lt 0.525e-6 or i_low gt 1.9e-6
   echo "headroom: output not in band, $&i_low A"
   quit 1
@@ -60,7 +77,9 @@ end
 * Extraction renumbers the devices of the drawn blocks, so the tail is
 * judged from its nodes. Each tail unit copies the sink's bias diode XMNB
 * at the same size, Vgs and current, so that diode's Vdsat stands in.
-let margin = 1e3*(v(xdut.xota.tail) - v(xdut.xota.ts) - abs(@n.xdut.xsink.xmnb.nsg13_lv_nmos[vdss]))
+let last = length(i(vs0)) - 1
+let tail_vds = v(xdut.xota.tail)[last] - v(xdut.xota.ts)[last]
+let margin = 1e3*(tail_vds - abs(@n.xdut.xsink.xmnb.nsg13_lv_nmos[vdss]))
 echo "headroom_ota_tail = $&margin"
 if margin lt output_margin
   let output_margin = margin
