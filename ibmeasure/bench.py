@@ -65,6 +65,8 @@ def crossings(t, y, level, rising):
 
 def check_band(values, bench, band=BAND):
     low, high = band
+    if not values:
+        raise BandError(f"{bench}: no outputs to check")
     for name, value in values.items():
         if not low <= value <= high:
             raise BandError(f"{bench}: output {name} at {value:.4g} A is outside {low:.4g} to {high:.4g} A")
