@@ -2,7 +2,6 @@
 # Makefile   Build, benches and tests of ingotbias
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ingotbias.toml
 CORNER  ?= ss_m20
@@ -10,6 +9,19 @@ CORNERS := tt_27 ss_m20 ff_85 ff_m20 ss_85
 
 # The kit's ngspice start-up file picks its models by PDK.
 export PDK := ihp-sg13g2
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+# The machine's python3 refuses pip, so the packages live in a venv in the
+# clone. signoff starts the benches' post scripts as python3 from PATH, so
+# the venv leads PATH in every recipe. The system interpreter is found
+# before that change.
+VENV          := build/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+PYTHON        := $(CURDIR)/$(VENV)/bin/python
+PLOT_PYTHON   ?= $(PYTHON)
+export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # KLayout's Python, which has the klayout module
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -27,21 +39,24 @@ include mk/model.mk
 # Set-up and build
 # ---------------------------------------------------------------------------
 
-setup: build/setup.stamp
+setup: $(VENV)/requirements.stamp
 
-build/setup.stamp: requirements.txt
-	@mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# An existing venv is kept; a missing one is made by the system python3.
+$(VENV)/requirements.stamp: requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "setup: no python3 on PATH" >&2; exit 1; }
+	test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: seq-cosim seq-netlist model-osdi layout
+build: setup seq-cosim seq-netlist model-osdi layout
 
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
+# One run: the mismatch samples of the wake rows are left out.
 typ: setup build
-	$(SIGNOFF) sim $(CONFIG) wake --corner tt_27
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt_27 --samples 0
 
 corners: setup build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner || exit 1; done
@@ -65,13 +80,14 @@ TEMPERATURES := -20,0,27,50,85
 PLOTS        ?= wake supply temperature traps
 
 # Temperature and trap curves from their own runs, wake and supply from the
-# CI run's folder; PYTHON needs matplotlib, which requirements.txt leaves out.
+# CI run's folder; PLOT_PYTHON needs matplotlib, which requirements.txt
+# leaves out.
 # Without a CI run here, PLOTS="temperature traps" plots the new two alone.
-datasheet: layout-png
+datasheet: setup layout-png
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt_27 --at temp=$(TEMPERATURES) -j 2 \
 	    --out $(DATASHEET)/temperature
 	$(SIGNOFF) sim $(CONFIG) rtn baseline --corner ss_m20 -j 2 --out $(DATASHEET)/traps
-	$(PYTHON) scripts/plot_datasheet.py --spec build/signoff/ingotbias/spec \
+	$(PLOT_PYTHON) scripts/plot_datasheet.py --spec build/signoff/ingotbias/spec \
 	    --datasheet $(DATASHEET) --folder doc --plots $(PLOTS)
 
 # ---------------------------------------------------------------------------
