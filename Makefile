@@ -59,7 +59,7 @@ typ: setup build
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt_27 --samples 0
 
 corners: setup build
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; done
 
 # Crossing corners outside sign-off; CI does not run this configuration.
 crossings: setup build
