@@ -5,6 +5,11 @@ ingotbias idle
 * ib_seq is its synthesised netlist of kit cells on the switched rail here,
 * so its dvdd current is real, and clk keeps running through the sleep.
 * The pin drivers sit on their own supply dvddin and are not counted.
+* Wake rises at 0.31 us and ready about 4.7 us later. The quiescent
+* window is two clock periods from 0.25 us after ready, and the
+* power-down window four periods from 1.25 us after wake falls. The
+* supply current still falls slowly there, and the window reads about
+* 3 % above the level 3 us later at ff_85.
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -20,8 +25,8 @@ Vld    vld    0     {vdd}
 * A sine clock, squared by its buffer. Square edges from an ideal pulse
 * source stopped the transient at the buffer's input at every corner.
 Vclk   clks  0     sin({0.5*dvdd} {0.5*dvdd} 4meg)
-Vrst   rsts  0     pwl(0 0 0.5u 0 0.502u {dvdd})
-Vwake  wakes 0     pwl(0 0 1.06u 0 1.062u {dvdd} 6.56u {dvdd} 6.562u 0)
+Vrst   rsts  0     pwl(0 0 0.1u 0 0.102u {dvdd})
+Vwake  wakes 0     pwl(0 0 0.31u 0 0.312u {dvdd} 5.81u {dvdd} 5.812u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -43,15 +48,18 @@ XWRD   ready 0 cparasitic c=50f
 Xdut   vdd 0 pd fc s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 * The transistor flops stall the step control at clock edges unless the
-* step stays at 0.2 ns or less. reltol 1e-3, a 1 Tohm shunt and 10 fF on
-* every node help as well; without the 10 fF the run stopped at a clock
-* edge. The shunts and gmin add well under 1 nA.
+* step is limited. 0.5 ns ran at all five corners in half the time of the
+* 0.2 ns that earlier netlists needed; at ff_85 it read the power-down
+* current 1.1 % lower and the quiescent current 0.005 % lower. reltol
+* 1e-3, a 1 Tohm shunt and 10 fF on every node help as well; without the
+* 10 fF the run stopped at a clock edge. The shunts and gmin add well
+* under 1 nA.
 .options reltol=1e-3 rshunt=1e12 gmin=1e-12 cshunt=1e-14
 
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd) v(vsw)
-tran 0.2n 10u
+tran 0.5n 8.06u
 write idle.raw
 .endc
 .end

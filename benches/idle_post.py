@@ -9,12 +9,14 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from ibmeasure.bench import check_band, load_outputs, window_mean
+from ibmeasure.bench import check_band, crossings, load_outputs, window_mean
 from ibmeasure.rawfile import read_raw
 
-# awake after ready, and late in the sleep
-AWAKE  = (6.0e-6, 6.5e-6)
-ASLEEP = (8.5e-6, 10e-6)
+# Two and four whole clock periods: awake from 0.25 us after ready, and
+# asleep from 1.25 us after wake falls
+AWAKE  = (5.25e-6, 5.75e-6)
+ASLEEP = (7.06e-6, 8.06e-6)
+SETTLE = 1.0e-6
 SOURCES = ["vo0", "vo1", "vo2", "vo3"]
 
 
@@ -28,6 +30,11 @@ def main():
     ready = plot.data("v(ready)")
     if np.interp(AWAKE[0], t, ready) < 0.5 * np.max(ready):
         raise SystemExit("idle: ready has not risen before the quiescent window")
+    pd = plot.data("v(pd)")
+    rises = crossings(t, pd, 0.5 * np.max(pd), True)
+    if not rises or rises[-1] < AWAKE[1] or rises[-1] > ASLEEP[0] - SETTLE:
+        raise SystemExit("idle: pd does not rise between the two windows, "
+                         f"{1e6 * SETTLE:g} us before the power-down window")
 
     # supplies deliver current out of their positive node
     supply = -(plot.data("i(vdd)") + plot.data("i(vdvdd)"))
