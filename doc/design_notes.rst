@@ -839,3 +839,104 @@ signoff/ib_ota.toml, and every locked row simulates their extraction.
    With the long-segment fault in the layout the core's reference current
    fell from 0.983 to 0.886 uA, inside core_current's band, and that
    slip fails the same configuration's lvs and area row instead.
+
+7. Benches
+==========
+
+The runs below were made with ``signoff sim`` at one corner a run, on the
+netlists of commit e89629f (ib_core and ib_ota extracted, the other blocks
+from their schematics), unless a subsection says otherwise. None of them
+is a CI run.
+
+7.1 Start-up from power-down
+   The start-up bench used to ramp the supply from zero in 10 us with pd
+   low. The rising supply starts the core without the kick, so the row
+   read the same figure with the kick, the pg diode and the nb tie all
+   disabled. The bench now holds the supply at the corner's value from the
+   start, with pd high, so its operating point is the power-down state
+   with no current in the core (the largest output before the release is
+   5.5 nA at ff_85, and the post script refuses more than 10 nA). pd falls
+   at 2 us and fc stays low. The figure iout_min_ua is the lower of two
+   time-weighted means of the lowest output: over the 0.5 us that end
+   5 us after pd's fall, the wake limit, and over 20 to 22 us.
+
+   The figures on the present circuit are listed below, with the time at
+   which the lowest output first reached 0.525 uA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - at the wake limit (uA)
+        - late (uA)
+        - 0.525 uA reached after pd's fall (us)
+      * - tt_27
+        - 0.974
+        - 0.975
+        - 1.84
+      * - ss_m20
+        - 0.698
+        - 0.701
+        - 2.55
+      * - ff_85
+        - 1.411
+        - 1.413
+        - 1.39
+      * - ff_m20
+        - 0.688
+        - 0.690
+        - 2.35
+      * - ss_85
+        - 1.453
+        - 1.453
+        - 1.71
+
+   Two broken copies were run at the five corners. In the first, the
+   planted fault kick_wrong_phase gives the kick's first enable device
+   armb in place of arm. In the second, made for this run only, the kick's
+   enable gate, the pg diode's switch and the nb tie were tied off (XKP1
+   and XNS gates to vss, XPDS gate to vdd). Their figures are listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - kick_wrong_phase
+        - kick, pg diode and nb tie off
+      * - tt_27
+        - 2.17 uA late, above the band: post script fails
+        - 0.000 uA at the limit, starts 5.40 us after pd's fall
+      * - ss_m20
+        - no start: post script fails
+        - no start: post script fails
+      * - ff_85
+        - 3.34 uA late, above the band: post script fails
+        - 1.412 uA, met: starts 2.08 us after pd's fall
+      * - ff_m20
+        - 1.667 uA, met
+        - 0.000 uA at the limit, starts 5.46 us after pd's fall
+      * - ss_85
+        - no start: post script fails
+        - 0.000 uA at the limit, starts 8.52 us after pd's fall
+
+   The row fails with either copy, at four corners of five. At ff_85 the
+   core starts from leakage within 2.1 us of pd's fall with every start-up
+   device off, so no start-up bench at that corner can tell the kick from
+   its absence within the wake limit. At ff_m20 the wrong-phase kick is off
+   while armed, the core still starts within 1.2 us, and the kick then
+   conducts from pg into na while the core runs, which moves the outputs
+   to 1.67 uA, inside the band. With the copy of every start-up device
+   off, the 20 ns step limit carried the run at ff_85 past a step that
+   stalled at the release, so the bench keeps that limit.
+
+7.2 Headroom from a settled transient
+   The headroom bench solved its operating point awake, where the core
+   and the start-up latch are bistable, and ngspice reached it only
+   through its transient fallback. It now starts in power-down, releases
+   pd at 1 us and reads the devices at the end of a 16 us transient. The
+   power-down operating point converged with dynamic gmin stepping. The
+   judged minimum is 51.4 mV at ff_85 (the source reference unit), as
+   before, and the OTA tail reads 55.6 mV at ss_m20. Five devices are
+   printed only, and the row's text names them: the bias diodes of the OTA
+   tail, ncas and pcas, the pcas bias cascode and the source reference
+   cascode.

@@ -96,14 +96,29 @@ script's own placement check).
 
 ## 2. Set-up
 
-Two commands prepare a fresh clone: the first installs the Python packages,
-the second builds the sequencer for Icarus and as a netlist of kit cells,
-compiles the model and draws the two laid-out blocks.
+The machine needs the tools of section 4 and the IHP SG13G2 kit. The kit
+is read from $PDK_ROOT/ihp-sg13g2, and on the machine image that `.ci/run`
+uses PDK_ROOT is /opt/pdk, FLOW_HOME is /opt/orfs/flow and PYTHON_EXE is
+/opt/eda/bin/python3. The machine's python3 refuses `pip install`, so the
+Python packages go into a venv inside the clone, build/venv. Every make
+target that needs them makes the venv first when it is missing, with
+`python3 -m venv build/venv` and then `pip install -r requirements.txt` in
+it, and puts it first on PATH for the benches' scripts.
+
+Two commands set up a fresh clone and check it.
 
 ```
-python3 -m pip install -r requirements.txt
-make build
+make typ
+make test
 ```
+
+`make typ` makes the venv, builds the sequencer for Icarus and as a
+netlist of kit cells, compiles the model, draws the two laid-out blocks
+and runs the wake bench at tt_27. That is one simulation, three wake
+cycles with ib_core and ib_ota extracted, and it prints the rows that the
+wake bench holds. `make test` runs the tests in the same venv.
+
+TYPTIME
 
 ## 3. Make targets
 
@@ -111,7 +126,8 @@ The targets are listed below.
 
 | Target | Action |
 |---|---|
-| `make typ` | wake bench at tt_27, three wake cycles |
+| `make setup` | the venv build/venv with the packages of requirements.txt, when it is missing or older than that file |
+| `make typ` | wake bench at tt_27, three wake cycles, one simulation |
 | `make corners` | wake bench at every corner |
 | `make crossings` | each changed block's shortest bench and the wake bench at the crossing corners, outside CI |
 | `make rtn CORNER=ss_m20` | 32 trap states, worst step and numerical floor |
@@ -138,7 +154,7 @@ that `.ci/run` uses.
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | KLayout's Python ($PYTHON_EXE) with the kit's PCells | layout/ib_core.py and layout/ib_ota.py |
 | Magic, Netgen, KLayout | signoff's extraction, LVS and DRC of the drawn blocks |
-| Python 3.11 with numpy and pytest | measurement package and tests |
+| Python 3.11 or later with venv and pip | build/venv, which holds numpy and pytest from requirements.txt for the measurement package, the benches' scripts and the tests |
 | matplotlib | datasheet plots only (`make datasheet`) |
 
 The specification names numpy and scipy for the measurement code. numpy
@@ -146,11 +162,14 @@ serves every measurement here, so scipy is not installed.
 
 The specification also asks for a project script that measures LU.b and
 the wide-metal spacings. signoff's drc runs the kit's main deck and its
-maximal deck with the recommended rules on, and these code LU.b, M1.e,
-M1.f, Mn.e, Mn.f and TM2.bR at the specification's values. The project
-therefore writes no second check of them. The core's layout draws an inner
-tie row where its ring is more than 20 um away, and the planted fault
-tie_row_dropped shows the deck catching a dropped row.
+maximal deck with the recommended rules on. These code M1.e, M1.f, Mn.e,
+Mn.f and TM2.bR at the specification's values, so the project writes no
+second check of them. The kit's deck codes LU.b per N+ shape: a shape
+passes when any part of it lies within 20 um of a substrate tie, whereas
+the rule holds every part. This tree has no part-by-part check of LU.b
+yet. The core's layout draws an inner tie row where its ring is more than
+20 um away, and the planted fault tie_row_dropped shows the kit's deck
+catching a dropped row.
 
 ## 5. Repository
 
