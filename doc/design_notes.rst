@@ -940,3 +940,97 @@ is a CI run.
    printed only, and the row's text names them: the bias diodes of the OTA
    tail, ncas and pcas, the pcas bias cascode and the source reference
    cascode.
+
+7.3 Idle bench shortened
+   The idle bench ran 10 us at a 0.2 ns step limit, about 50,900 steps
+   and 11 min 42 s at ff_85 on this machine. Two changes were tried side
+   by side at ff_85. The first moved reset and wake earlier (wake at
+   0.31 us) and shortened the sleep, with the quiescent window at two
+   clock periods from 0.25 us after ready and the power-down window at
+   four clock periods from 1.25 us after wake fell, 8.06 us in all. The
+   second added a 0.5 ns step limit. Both windows are time integrals over
+   whole clock periods. The figures are listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at ff_85
+        - iq_ua
+        - ipd_na
+        - ipd_dvdd_na
+        - steps
+        - time
+      * - 10 us, 0.2 ns (before)
+        - 6.53992
+        - 24.8142
+        - 1.0712
+        - 50,856
+        - 11 min 42 s
+      * - 8.06 us, 0.2 ns
+        - 6.53992
+        - 25.2983
+        - 1.8609
+        - 41,154
+        - 11 min 2 s
+      * - 8.06 us, 0.5 ns (kept)
+        - 6.53964
+        - 25.0260
+        - 1.5890
+        - 17,368
+        - 5 min 56 s
+
+   The power-down figure reads 1 to 2 % higher than before, because the
+   supply current still falls slowly 1.25 to 2.25 us after wake falls
+   (from 25.8 nA to 24.6 nA over the following 2 us in the 10 us run).
+   The 0.5 ns limit reads it 1.1 % below the 0.2 ns limit on the same
+   timeline. The second row ran beside other simulations, so its time is
+   high. The kept bench then ran at the other four corners, about 6 min
+   each, and read iq_ua 4.19108 at tt_27, 2.97782 at ss_m20, 2.98678 at
+   ff_m20 and 6.23176 at ss_85, with ipd_na 1.7 to 4.0 nA. The step limit
+   of 0.2 ns had been needed on earlier netlists, where the flops stalled
+   the step control at clock edges. None stalled at 0.5 ns on these.
+   After ready the sequencer's clock is gated off, so the quiescent
+   window holds no flop activity.
+
+7.4 Wake measurements
+   The wake bench's post script now prints, for each cycle, the time from
+   the wake edge to fc's fall (fc_end_us_N, with fc_end_us_max and
+   fc_end_us_min over the cycles) and the error of pg, ngate and psrc
+   0.2 us after fc falls against their settled levels (LINE_after_fc_mv_N,
+   and LINE_after_fc_mv, the error of largest magnitude with its sign).
+   The figures at fc's fall itself, printed before, are no longer
+   printed, since the release kicks the lines for about 0.2 us. Each
+   output's final current and each line's settled level is now the time
+   integral over the last 0.3 us of the cycle, not the mean of the
+   samples there. The wake bench at tt_27 read the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cycle
+        - settle (us)
+        - fc's end (us)
+        - pg (mV)
+        - ngate (mV)
+        - psrc (mV)
+      * - 1
+        - 2.9452
+        - 1.6940
+        - +6.36
+        - -6.88
+        - +5.76
+      * - 2
+        - 2.9665
+        - 1.6940
+        - +6.76
+        - -7.61
+        - +6.51
+      * - 3
+        - 2.9970
+        - 1.6940
+        - +7.76
+        - -9.45
+        - +8.34
+
+   The old script read the same settling times on the same waveforms,
+   and iout_ua 0.97540 uA against 0.97538 uA from the time integral.
