@@ -1033,4 +1033,80 @@ is a CI run.
         - +8.34
 
    The old script read the same settling times on the same waveforms,
-   and iout_ua 0.97540 uA against 0.97538 uA from the time integral.
+   and iout_ua 0.97540 uA against 0.97538 uA from the time integral. At
+   ss_m20 the wake bench read settle_us 3.9409 us, fc's end 1.6951 us
+   after every wake, and worst line errors of -8.17 mV on pg, +14.85 mV
+   on ngate and -12.43 mV on psrc 0.2 us after fc fell.
+
+7.5 Wakes after long sleeps
+   The bench wake_sleeps (benches/wake_sleeps.sp) holds the whole circuit
+   as the wake bench does, with ib_seq in Icarus through d_cosim. Its
+   first wake starts from the operating point. The second follows a
+   200 us sleep with the 4 MHz clock running, and the third a 200 us
+   sleep with the clock stopped from 0.3 us after wake falls to 0.8 us
+   before it rises. The post script checks that the first sleep holds 800
+   clock edges and the stopped span none. settle_us is the worse of the
+   two long-sleep wakes, judged by the binding project row wake_long_sleep
+   (at most 5 us) and the stretch row wake_long_sleep_stretch (at most
+   2 us) at every corner. The figures of four corners are listed below. The
+   run at ff_m20 was stopped before it ended, so it has no figure. Each
+   run had another simulation beside it on the machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - first wake (us)
+        - after 200 us, clock running (us)
+        - after 200 us, clock stopped (us)
+        - cycles passed
+        - run time
+      * - tt_27
+        - 2.943
+        - 2.958
+        - 2.958
+        - 3
+        - 13 min 21 s
+      * - ss_m20
+        - 3.944
+        - 3.889
+        - 3.890
+        - 3
+        - 12 min 1 s
+      * - ff_85
+        - 3.274
+        - 3.274
+        - 3.274
+        - 3
+        - 15 min 53 s
+      * - ss_85
+        - 2.960
+        - 2.930
+        - 2.930
+        - 3
+        - 13 min 48 s
+
+   A first version gated a running pulse source with a kit AND gate to
+   stop the clock. The gated source's edges still cut the step in the
+   stopped span (197 steps per us, where the 20 ns limit allows 50), and
+   the run took 19 min 7 s at tt_27. Trials of 20 us sleeps at tt_27 set
+   the kept form.
+   A clock of two pulse sources in series, one that ends after a count of
+   periods and one that starts late, took 172 s against 198 s for the
+   gated clock, with the same settling times and line errors to 0.002 mV.
+   reltol 1e-3 took 99 s but moved the settling time by 9 ns and the line
+   errors by up to 0.2 mV, so the bench keeps the configuration's reltol
+   of 1e-4. A time step of 20 ns in place of 5 ns in the tran line changed
+   nothing, since the step limit is set apart. With the clock running the
+   run takes about 460 steps per us of sleep, so the running sleep sets
+   most of the run's time.
+
+7.6 Set-up in a fresh clone
+   `make setup` makes build/venv with the system python3 when it is
+   missing and installs requirements.txt into it. typ, test, build and ci
+   depend on it, and the Makefile puts the venv first on PATH, so that
+   signoff starts the post scripts with its numpy. .ci/run calls the same
+   rule. In a fresh clone of commit 96e912d, with HOME an empty folder and
+   PATH /usr/local/bin:/usr/bin:/bin, `make typ` took 3 min 13 s and ran
+   one simulation, and `make test` then passed 323 tests in 2 min 34 s.
+   .ci/run itself was not run.
