@@ -1400,3 +1400,274 @@ one corner a run.
    hand-off attempts of 8.4 moved the worst settling to 3.16 us at best,
    none closed the loop within 0.3 us, and a kick into vss with a charge
    of na of its own is the next to try.
+
+9. Benches
+==========
+
+The runs below were made with ``signoff sim`` at one corner a run, on the
+netlists of commit e89629f (ib_core and ib_ota extracted, the other blocks
+from their schematics), unless a subsection says otherwise. None of them
+is a CI run.
+
+9.1 Start-up from power-down
+   The start-up bench used to ramp the supply from zero in 10 us with pd
+   low. The rising supply starts the core without the kick, so the row
+   read the same figure with the kick, the pg diode and the nb tie all
+   disabled. The bench now holds the supply at the corner's value from the
+   start, with pd high, so its operating point is the power-down state
+   with no current in the core (the largest output before the release is
+   5.5 nA at ff_85, and the post script refuses more than 10 nA). pd falls
+   at 2 us and fc stays low. The figure iout_min_ua is the lower of two
+   time-weighted means of the lowest output: over the 0.5 us that end
+   5 us after pd's fall, the wake limit, and over 20 to 22 us.
+
+   The figures on the present circuit are listed below, with the time at
+   which the lowest output first reached 0.525 uA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - at the wake limit (uA)
+        - late (uA)
+        - 0.525 uA reached after pd's fall (us)
+      * - tt_27
+        - 0.974
+        - 0.975
+        - 1.84
+      * - ss_m20
+        - 0.698
+        - 0.701
+        - 2.55
+      * - ff_85
+        - 1.411
+        - 1.413
+        - 1.39
+      * - ff_m20
+        - 0.688
+        - 0.690
+        - 2.35
+      * - ss_85
+        - 1.453
+        - 1.453
+        - 1.71
+
+   Two broken copies were run at the five corners. In the first, the
+   planted fault kick_wrong_phase gives the kick's first enable device
+   armb in place of arm. In the second, made for this run only, the kick's
+   enable gate, the pg diode's switch and the nb tie were tied off (XKP1
+   and XNS gates to vss, XPDS gate to vdd). Their figures are listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - kick_wrong_phase
+        - kick, pg diode and nb tie off
+      * - tt_27
+        - 2.17 uA late, above the band: post script fails
+        - 0.000 uA at the limit, starts 5.40 us after pd's fall
+      * - ss_m20
+        - no start: post script fails
+        - no start: post script fails
+      * - ff_85
+        - 3.34 uA late, above the band: post script fails
+        - 1.412 uA, met: starts 2.08 us after pd's fall
+      * - ff_m20
+        - 1.667 uA, met
+        - 0.000 uA at the limit, starts 5.46 us after pd's fall
+      * - ss_85
+        - no start: post script fails
+        - 0.000 uA at the limit, starts 8.52 us after pd's fall
+
+   The row fails with either copy, at four corners of five. At ff_85 the
+   core starts from leakage within 2.1 us of pd's fall with every start-up
+   device off, so no start-up bench at that corner can tell the kick from
+   its absence within the wake limit. At ff_m20 the wrong-phase kick is off
+   while armed, the core still starts within 1.2 us, and the kick then
+   conducts from pg into na while the core runs, which moves the outputs
+   to 1.67 uA, inside the band. With the copy of every start-up device
+   off, the 20 ns step limit carried the run at ff_85 past a step that
+   stalled at the release, so the bench keeps that limit.
+
+9.2 Headroom from a settled transient
+   The headroom bench solved its operating point awake, where the core
+   and the start-up latch are bistable, and ngspice reached it only
+   through its transient fallback. It now starts in power-down, releases
+   pd at 1 us and reads the devices at the end of a 16 us transient. The
+   power-down operating point converged with dynamic gmin stepping. The
+   judged minimum is 51.4 mV at ff_85 (the source reference unit), as
+   before, and the OTA tail reads 55.6 mV at ss_m20. Five devices are
+   printed only, and the row's text names them: the bias diodes of the OTA
+   tail, ncas and pcas, the pcas bias cascode and the source reference
+   cascode.
+
+9.3 Idle bench shortened
+   The idle bench ran 10 us at a 0.2 ns step limit, about 50,900 steps
+   and 11 min 42 s at ff_85 on this machine. Two changes were tried side
+   by side at ff_85. The first moved reset and wake earlier (wake at
+   0.31 us) and shortened the sleep, with the quiescent window at two
+   clock periods from 0.25 us after ready and the power-down window at
+   four clock periods from 1.25 us after wake fell, 8.06 us in all. The
+   second added a 0.5 ns step limit. Both windows are time integrals over
+   whole clock periods. The figures are listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at ff_85
+        - iq_ua
+        - ipd_na
+        - ipd_dvdd_na
+        - steps
+        - time
+      * - 10 us, 0.2 ns (before)
+        - 6.53992
+        - 24.8142
+        - 1.0712
+        - 50,856
+        - 11 min 42 s
+      * - 8.06 us, 0.2 ns
+        - 6.53992
+        - 25.2983
+        - 1.8609
+        - 41,154
+        - 11 min 2 s
+      * - 8.06 us, 0.5 ns (kept)
+        - 6.53964
+        - 25.0260
+        - 1.5890
+        - 17,368
+        - 5 min 56 s
+
+   The power-down figure reads 1 to 2 % higher than before, because the
+   supply current still falls slowly 1.25 to 2.25 us after wake falls
+   (from 25.8 nA to 24.6 nA over the following 2 us in the 10 us run).
+   The 0.5 ns limit reads it 1.1 % below the 0.2 ns limit on the same
+   timeline. The second row ran beside other simulations, so its time is
+   high. The kept bench then ran at the other four corners, about 6 min
+   each, and read iq_ua 4.19108 at tt_27, 2.97782 at ss_m20, 2.98678 at
+   ff_m20 and 6.23176 at ss_85, with ipd_na 1.7 to 4.0 nA. The step limit
+   of 0.2 ns had been needed on earlier netlists, where the flops stalled
+   the step control at clock edges. None stalled at 0.5 ns on these.
+   After ready the sequencer's clock is gated off, so the quiescent
+   window holds no flop activity.
+
+9.4 Wake measurements
+   The wake bench's post script now prints, for each cycle, the time from
+   the wake edge to fc's fall (fc_end_us_N, with fc_end_us_max and
+   fc_end_us_min over the cycles) and the error of pg, ngate and psrc
+   0.2 us after fc falls against their settled levels (LINE_after_fc_mv_N,
+   and LINE_after_fc_mv, the error of largest magnitude with its sign).
+   The figures at fc's fall itself, printed before, are no longer
+   printed, since the release kicks the lines for about 0.2 us. Each
+   output's final current and each line's settled level is now the time
+   integral over the last 0.3 us of the cycle, not the mean of the
+   samples there. The wake bench at tt_27 read the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cycle
+        - settle (us)
+        - fc's end (us)
+        - pg (mV)
+        - ngate (mV)
+        - psrc (mV)
+      * - 1
+        - 2.9452
+        - 1.6940
+        - +6.36
+        - -6.88
+        - +5.76
+      * - 2
+        - 2.9665
+        - 1.6940
+        - +6.76
+        - -7.61
+        - +6.51
+      * - 3
+        - 2.9970
+        - 1.6940
+        - +7.76
+        - -9.45
+        - +8.34
+
+   The old script read the same settling times on the same waveforms,
+   and iout_ua 0.97540 uA against 0.97538 uA from the time integral. At
+   ss_m20 the wake bench read settle_us 3.9409 us, fc's end 1.6951 us
+   after every wake, and worst line errors of -8.17 mV on pg, +14.85 mV
+   on ngate and -12.43 mV on psrc 0.2 us after fc fell.
+
+9.5 Wakes after long sleeps
+   The bench wake_sleeps (benches/wake_sleeps.sp) holds the whole circuit
+   as the wake bench does, with ib_seq in Icarus through d_cosim. Its
+   first wake starts from the operating point. The second follows a
+   200 us sleep with the 4 MHz clock running, and the third a 200 us
+   sleep with the clock stopped from 0.3 us after wake falls to 0.8 us
+   before it rises. The post script checks that the first sleep holds 800
+   clock edges and the stopped span none. settle_us is the worse of the
+   two long-sleep wakes, judged by the binding project row wake_long_sleep
+   (at most 5 us) and the stretch row wake_long_sleep_stretch (at most
+   2 us) at every corner. The figures of four corners are listed below. The
+   run at ff_m20 was stopped before it ended, so it has no figure. Each
+   run had another simulation beside it on the machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - first wake (us)
+        - after 200 us, clock running (us)
+        - after 200 us, clock stopped (us)
+        - cycles passed
+        - run time
+      * - tt_27
+        - 2.943
+        - 2.958
+        - 2.958
+        - 3
+        - 13 min 21 s
+      * - ss_m20
+        - 3.944
+        - 3.889
+        - 3.890
+        - 3
+        - 12 min 1 s
+      * - ff_85
+        - 3.274
+        - 3.274
+        - 3.274
+        - 3
+        - 15 min 53 s
+      * - ss_85
+        - 2.960
+        - 2.930
+        - 2.930
+        - 3
+        - 13 min 48 s
+
+   A first version gated a running pulse source with a kit AND gate to
+   stop the clock. The gated source's edges still cut the step in the
+   stopped span (197 steps per us, where the 20 ns limit allows 50), and
+   the run took 19 min 7 s at tt_27. Trials of 20 us sleeps at tt_27 set
+   the kept form.
+   A clock of two pulse sources in series, one that ends after a count of
+   periods and one that starts late, took 172 s against 198 s for the
+   gated clock, with the same settling times and line errors to 0.002 mV.
+   reltol 1e-3 took 99 s but moved the settling time by 9 ns and the line
+   errors by up to 0.2 mV, so the bench keeps the configuration's reltol
+   of 1e-4. A time step of 20 ns in place of 5 ns in the tran line changed
+   nothing, since the step limit is set apart. With the clock running the
+   run takes about 460 steps per us of sleep, so the running sleep sets
+   most of the run's time.
+
+9.6 Set-up in a fresh clone
+   `make setup` makes build/venv with the system python3 when it is
+   missing and installs requirements.txt into it. typ, test, build and ci
+   depend on it, and the Makefile puts the venv first on PATH, so that
+   signoff starts the post scripts with its numpy. .ci/run calls the same
+   rule. In a fresh clone of commit 96e912d, with HOME an empty folder and
+   PATH /usr/local/bin:/usr/bin:/bin, `make typ` took 3 min 13 s and ran
+   one simulation, and `make test` then passed 323 tests in 2 min 34 s.
+   .ci/run itself was not run.
