@@ -5,7 +5,8 @@ ingotbias mode
 * pd, fc and ready come from sources through kit buffers, as ib_rail times
 * pd and fc. The circuit wakes from sleep, settles for 10 us, and ready
 * then halves the OTA's tail. mode_post.py compares each output's time
-* average over two windows, before and after the switch.
+* average over two windows, before the switch and 18 us after it, and
+* finds the largest move of any output in between.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}
@@ -35,7 +36,7 @@ Xdut   vdd 0 pd fc ready s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) v(ready)
-tran 5n 16u
+tran 5n 30u
 write mode.raw
 .endc
 .end

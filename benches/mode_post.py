@@ -19,7 +19,7 @@ from ibmeasure.rawfile import read_raw
 # ready rises at 10 us; each window is a time average of 2 us
 SWITCH = 10e-6
 BEFORE = (8e-6, 10e-6)
-AFTER  = (14e-6, 16e-6)
+AFTER  = (28e-6, 30e-6)
 
 
 def main():
@@ -48,6 +48,12 @@ def main():
     worst = max(currents, key=lambda name: abs(steps[name]))
     print(f"step_pct = {abs(steps[worst]):.5f}")
     print(f"drift_pct = {max(abs(value) for value in drifts.values()):.5f}")
+
+    # largest move from the later level while the mode switches
+    between = (t >= SWITCH) & (t <= AFTER[0])
+    moves = {name: 100 * float(np.max(np.abs(y[between] / after[name] - 1)))
+             for name, y in currents.items()}
+    print(f"move_pct = {max(moves.values()):.5f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,10 @@
 
 `timescale 1ns/1ps
 
+// 17 edges put ready 4.70 us after a wake that comes 60 ns after a clock
+// edge, and at most 4.95 us after any wake by the count.
 module ib_seq #(
-    parameter int READY_CYCLES = 7
+    parameter int READY_CYCLES = 17
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -187,7 +187,7 @@ module ib_seq_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    ib_seq_check #(.READY_CYCLES(7))  nominal  (.clk(clk), .rst_n(rst_n), .wake(wake));
+    ib_seq_check #(.READY_CYCLES(17)) nominal  (.clk(clk), .rst_n(rst_n), .wake(wake));
     ib_seq_check #(.READY_CYCLES(1))  shortest (.clk(clk), .rst_n(rst_n), .wake(wake));
     ib_seq_check #(.READY_CYCLES(20)) longest  (.clk(clk), .rst_n(rst_n), .wake(wake));
 
