@@ -67,5 +67,38 @@ echo "idvdd_na = $&idvdd_na"
 echo "ipd_na = $&ipd_na"
 echo "iout_na = $&iout_na"
 echo "ivld_na = $&ivld_na"
+
+* ---------------------------------------------------------------------------
+* Devices of ib_start
+* ---------------------------------------------------------------------------
+* Magnitudes in nA at the last time point. Thin-oxide devices held on
+* print their drain and gate currents; thick-oxide ones their drain
+* current, since the kit's sg13_hv model has no gate current. ib_ota's
+* tail cut is left out, because extraction renumbers its devices.
+set thin_pmos  = ( xifp xspg xsps xspc xls xlk0 xpds xcs )
+set thin_nmos  = ( xlin xns )
+set thick_nmos = ( xipn xifn xsna xsnb xsng xsnc xsnt xbns xbfn xlfs xlrc xwn )
+set thick_pmos = ( xbfp xts )
+
+foreach device $thin_pmos
+  let drain = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_pmos[ide])
+  let gate  = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_pmos[ige])
+  echo "xstart_{$device}_drain_na = $&drain"
+  echo "xstart_{$device}_gate_na = $&gate"
+end
+foreach device $thin_nmos
+  let drain = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_nmos[ide])
+  let gate  = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_nmos[ige])
+  echo "xstart_{$device}_drain_na = $&drain"
+  echo "xstart_{$device}_gate_na = $&gate"
+end
+foreach device $thick_nmos
+  let drain = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_hv_nmos[ide])
+  echo "xstart_{$device}_drain_na = $&drain"
+end
+foreach device $thick_pmos
+  let drain = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_hv_pmos[ide])
+  echo "xstart_{$device}_drain_na = $&drain"
+end
 .endc
 .end
