@@ -9,14 +9,16 @@ ingotbias datasheet
 1. Description
 ==============
 
-ingotbias is a duty-cycled 1 uA bias current generator for IHP SG13G2 on
-sg13_lv devices, for supplies of 1.08 V to 1.32 V and temperatures of
--20 C to 85 C. A constant-gm beta-multiplier with K = 4 and an rppd
+ingotbias is a duty-cycled 1 uA bias current generator for IHP SG13G2,
+for supplies of 1.08 V to 1.32 V and temperatures of -20 C to 85 C. It is
+built on sg13_lv devices, with thick-oxide sg13_hv devices in the
+always-on gates on dvdd and in the switches that hold their gates at a
+rail through sleep (section 5). A constant-gm beta-multiplier with K = 4 and an rppd
 resistor sets the current, and a five-transistor OTA holds its two branch
 voltages equal. Four cascoded NMOS outputs sink and four cascoded PMOS
 outputs source the current. The core transistors are sized from gm/ID so
 that a single trapped charge moves the output by a bounded step, which the
-trap enumeration of section 6 shows. The core and the OTA are drawn, and
+trap enumeration of section 7 shows. The core and the OTA are drawn, and
 every figure of the product is taken with their extracted netlists.
 
 2. Pins
@@ -151,12 +153,12 @@ the next sleep.
 ib_rail switches the sequencer's rail on with pd and gives ib_seq its
 clock. It holds ib_seq in reset until the rail has been valid for some
 tens of nanoseconds, 48 to 184 ns after wake on the rail bench of the
-run of section 9. ib_seq then opens its clock gate, leaves its two-flop
+run of section 10. ib_seq then opens its clock gate, leaves its two-flop
 reset synchroniser after two clock edges, and raises fc for FC_CYCLES
 cycles (4). While fc is high, four legs on ngate and four on psrc charge
 the lines at the reference density. ready rises READY_CYCLES cycles (12)
 after fc falls, 4.70 us after a wake that arrives 60 ns after a clock edge
-(wake bench of the run of section 9). By the count, with run at most
+(wake bench of the run of section 10). By the count, with run at most
 185 ns after wake, it rises 4.94 us after wake at most, and the clock
 gate closes. ib_rail stops the sequencer's clock once ready
 is high. A falling wake or rst_n raises pd and holds ib_seq in reset, which
@@ -171,11 +173,243 @@ source unit and a source cascode, both diode connected, at a quarter of
 the outputs' density. The sink reference is a plain diode, and the source
 reference carries the outputs' cascode.
 
-5. Electrical characteristics
+5. Devices
+==========
+
+The specification puts the circuit on sg13_lv devices. The circuit
+departs from that in 61 thick-oxide sg13_hv devices, 46 in ib_rail, 14 in
+ib_start and one in ib_ota. ib_rail's gates sit on dvdd and stay powered
+through sleep, and the others are switches and inverters whose gates pd,
+pdb, fc, full or ready hold at a rail through sleep. A thin-oxide gate
+held on draws a tunnelling current from its driver, 0.006 to 0.50 nA a
+device in the run below, while the kit's sg13_hv model has no gate
+current. Most of the switches that are off in sleep are thick for their
+lower leakage. Every other device is sg13_lv, and ten of them,
+all in ib_start, are held on through sleep.
+
+The device figures of this section come from one run of the sleep bench
+at ff_85, the leakiest corner, with vdd and dvdd at 1.32 V (``signoff sim``
+on commit 901a9ea, ib_core and ib_ota extracted, the other blocks from
+their schematics). Each is a magnitude in nA at the end of 10 us in
+power-down, in which vdd draws 22.9 nA in all. The drain current of a
+device that is on is the current that its node leaks through it. That of
+a device that is off is its own leakage.
+
+The thick-oxide devices are listed below by block and role. Sizes are W
+by L in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Role
+     - Count
+     - Size
+     - Reason
+     - Sleep current at ff_85 (nA)
+   * - ib_rail
+     - gates for pd, pdb, railoff, run and fc
+     - 18
+     - 0.5 to 3 by 0.45
+     - always on, on dvdd
+     - 1.79 on dvdd for the whole block, given below
+   * - ib_rail
+     - sequencer clock gate, NAND3 and inverter
+     - 8
+     - 1 to 2 by 0.45
+     - always on, on dvdd
+     - in the block's figure
+   * - ib_rail
+     - ready latch, its set gate and the ready driver
+     - 14
+     - 1 to 4 by 0.45
+     - always on, on dvdd, ready held low through sleep
+     - in the block's figure
+   * - ib_rail
+     - rail header and pull-down
+     - 2
+     - 20 by 0.45, 1 by 0.45
+     - on dvdd, header off and pull-down on through sleep
+     - in the block's figure
+   * - ib_rail
+     - rail valid detector
+     - 2
+     - 20 by 0.45, 0.3 by 10
+     - on dvdd, its PMOS on through sleep with the rail at vss
+     - in the block's figure
+   * - ib_rail
+     - timer precharge and detector NMOS
+     - 2
+     - 2 by 0.45, 40 by 0.45
+     - both on through sleep, and the detector's thick NMOS against a
+       thin PMOS offsets the timer's RC spread with temperature
+     - in the block's figure
+   * - ib_start
+     - pdb inverter's pull-down (XIPN)
+     - 1
+     - 1 by 0.45
+     - pd holds it on through sleep
+     - 1.04
+   * - ib_start
+     - fcb inverter's pull-down (XIFN)
+     - 1
+     - 1 by 0.45
+     - off through sleep with fcb high, where a thin device leaked more
+     - 0.012
+   * - ib_start
+     - power-down switches on na, nb, ngate, ncas and nbias (XSNA, XSNB,
+       XSNG, XSNC, XSNT)
+     - 5
+     - 2 by 0.45, ngate's 8 by 0.45
+     - pd holds them on through sleep
+     - 5.30, 4.62, 0.99, 0.43 and 0.095
+   * - ib_start
+     - cut of the nbias feed's second half (XBNS)
+     - 1
+     - 4 by 0.45
+     - full holds it on through sleep
+     - 0.039
+   * - ib_start
+     - inverter making full from ready (XBFP, XBFN)
+     - 2
+     - 0.5 by 0.45
+     - ready comes from dvdd, up to 0.24 V below vdd, and its low level
+       holds the PMOS on through sleep
+     - 0.0074 each
+   * - ib_start
+     - switch of the tail feed while armed (XTS)
+     - 1
+     - 1 by 0.45
+     - off through sleep even with pd 0.24 V below vdd
+     - 0.014
+   * - ib_start
+     - start-up latch's hold switch (XLFS)
+     - 1
+     - 0.3 by 0.45
+     - its stack leaks little while arm is held high
+     - 0.0043
+   * - ib_start
+     - cut of the latch's clear path (XLRC)
+     - 1
+     - 8 by 0.45
+     - none recorded for its oxide
+     - 0.035
+   * - ib_start
+     - wake timer's reset (XWN)
+     - 1
+     - 0.3 by 0.45
+     - pd holds it on through sleep
+     - 0.0071
+   * - ib_ota
+     - tail cut
+     - 1
+     - 8 by 0.45
+     - off through sleep, where a thin cut leaked more
+     - not printed
+
+ib_rail's devices are not printed one by one. Its figure is the dvdd
+current in power-down of the idle bench at ff_85, 1.79 nA (ipd_dvdd_na,
+``signoff sim`` on commit 901a9ea, ib_core and ib_ota extracted, ib_rail
+and the sequencer's kit cells from their netlists). It holds ib_rail, the
+sequencer's cells behind the off header, and the gates in ib_start that
+pd, fc and ready drive. The timer detector's PMOS is ib_rail's one
+thin-oxide device. Its gate sits at the timer node, which is precharged
+to dvdd in sleep, so it is off. ib_ota's tail cut has no figure of its
+own, because extraction renumbers the drawn block's devices and the bench
+cannot name it. Its leakage is part of the 22.9 nA on vdd.
+
+The thin-oxide devices held on through sleep are listed below, with their
+drain and gate currents in nA. A device counts as held on when its
+gate-source voltage is the full supply in power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Block
+     - Role in sleep
+     - Why thin
+     - Drain
+     - Gate
+   * - XSPG
+     - ib_start
+     - holds pg at vdd
+     - thick pull-ups on pg, psrc and pcas let go at a lower pdb and
+       slowed the wake after a 250 ns sleep at ff_m20 (design notes,
+       section 2.3)
+     - 9.51
+     - 0.240
+   * - XSPS
+     - ib_start
+     - holds psrc at vdd
+     - as XSPG
+     - 7.50
+     - 0.496
+   * - XSPC
+     - ib_start
+     - holds pcas at vdd
+     - as XSPG
+     - 1.39
+     - 0.240
+   * - XIFP
+     - ib_start
+     - holds fcb at vdd while fc is low
+     - thick, with the pdb inverter's PMOS also thick, it slowed the same
+       wake (design notes, section 2.3)
+     - 0.018
+     - 0.433
+   * - XCS
+     - ib_start
+     - shorts Cc, nc to pg
+     - none recorded
+     - 6.94
+     - 0.022
+   * - XNS
+     - ib_start
+     - ties nb to na, both at vss
+     - none recorded
+     - 0.893
+     - 0.120
+   * - XLS
+     - ib_start
+     - sets the start-up latch, arm at vdd
+     - none recorded
+     - 0.224
+     - 0.022
+   * - XLIN
+     - ib_start
+     - latch inverter's pull-down, armb at vss
+     - none recorded
+     - 0.265
+     - 0.052
+   * - XLK0
+     - ib_start
+     - keeper's top device, its stack cut by pd
+     - none recorded
+     - below 0.001
+     - 0.0061
+   * - XPDS
+     - ib_start
+     - pg diode's switch, holds its source at vdd
+     - none recorded
+     - 0.0002
+     - 0.095
+
+Their gate currents add up to 1.73 nA. XSPG's drain current holds the
+6.94 nA that XCS passes from pg to Cc's lower plate, where the off stacks
+of Cc's switches leak it into na and nz. The netlist records no reason
+for the thin oxide of XCS, XNS, XLS, XLIN, XLK0 and XPDS. The kick's
+enable device XKP1 and Cc's plate switch XCA also have their gates at vdd
+through sleep, but their sources rise toward vdd behind the off switches
+below them, so they are not counted as held on. The thin devices of
+ib_core, ib_ota, ib_sink and ib_source all have their gates at the rail
+that turns them off in sleep.
+
+6. Electrical characteristics
 =============================
 
 The figures below come from ``signoff run signoff/ingotbias.toml`` in the
-CI run of commit 43d6986 (section 9). The core and the OTA are their
+CI run of commit 43d6986 (section 10). The core and the OTA are their
 extracted netlists, with the wire capacitance that extraction gives, and
 ib_start, ib_sink, ib_source and ib_rail are their schematics. Every
 output is loaded by a diode of its next stage and 0.2 pF of wire. Each
@@ -438,12 +672,12 @@ signoff/ib_ota.toml, from the same CI run, on their extracted netlists.
      - 28.8 dB at ss_85
      - met
 
-6. Curves
+7. Curves
 =========
 
 The wake of the first cycle at ss_m20, the corner of the slowest nominal
 wake, is shown below with fc and ready (wake bench of the CI run of
-section 9, extracted core and OTA). The dashed line marks the 5 us limit.
+section 10, extracted core and OTA). The dashed line marks the 5 us limit.
 
 .. image:: wake.png
 
@@ -472,7 +706,7 @@ lies near the floor of 1.4e-5 % and is not resolved.
 
 .. image:: traps.png
 
-7. Single-trap step
+8. Single-trap step
 ===================
 
 Each of the 32 states of the five core transistors is solved as an
@@ -485,13 +719,13 @@ spread of the same circuit with every source at zero, each state started
 from a different point. The baseline is the usual minimum-size
 subthreshold beta-multiplier, enumerated the same way.
 
-8. Layout
+9. Layout
 =========
 
 ib_core and ib_ota are drawn by layout/ib_core.py and layout/ib_ota.py
 with the kit's PCells, and ``make layout`` writes their GDS into
 build/gds/. Both pass signoff's drc with no marker and match their
-schematics in its lvs, and every row of section 5 simulates their
+schematics in its lvs, and every row of section 6 simulates their
 extracted netlists. The other blocks are simulated from their schematics.
 
 .. list-table::
@@ -531,10 +765,10 @@ down a lane right of the rows. ``make layout`` stops when a matched group
 loses its common centroid, the dummy beside its outermost unit, or that
 clearance, which neither drc nor lvs would see.
 
-9. Verification
-===============
+10. Verification
+================
 
-The figures of sections 5 and 6 were made by ``.ci/run`` in a fresh clone
+The figures of sections 6 and 7 were made by ``.ci/run`` in a fresh clone
 of commit 43d6986, which ran ``signoff run`` on signoff/ib_core.toml,
 signoff/ib_ota.toml and signoff/ingotbias.toml at the five corners tt_27,
 ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed mismatch samples at

@@ -1671,3 +1671,31 @@ is a CI run.
    PATH /usr/local/bin:/usr/bin:/bin, `make typ` took 3 min 13 s and ran
    one simulation, and `make test` then passed 323 tests in 2 min 34 s.
    .ci/run itself was not run.
+
+9.7 Sleep currents by device
+   The sleep bench now prints the drain current of each of ib_start's 14
+   thick-oxide devices, and the drain and gate currents of its ten
+   thin-oxide devices held on through sleep, as magnitudes in nA at the
+   end of the run. The ten were found from the gate-source voltage of
+   every ib_start device at the end of the same deck, run once with
+   ngspice outside signoff on the schematics at ff_85. They read the full
+   1.32 V, and no other device read more than 0.21 V (XCA, whose source
+   rises toward vdd behind the off switch below it).
+
+   A first version of the deck named its figures drain_na_xstart.xspg and
+   the like, and signoff recorded none of them without a message. It reads
+   a printed name only up to a character other than a letter, a digit or
+   an underscore, and a line whose name stops at a dot is not taken as a
+   figure. The figures are now named xstart_xspg_drain_na and so on. The
+   headroom bench's device lines (headroom_xsink.xmc0 and the like) are
+   dropped the same way, so only headroom_ota_tail and output_margin_mv
+   reach signoff from it. Its judged minimum is taken inside the deck, so
+   the row is not affected.
+
+   The kept deck (signoff sim, sleep bench, ff_85, commit 901a9ea, ib_core
+   and ib_ota extracted) read 22.94 nA on vdd, 28.54 nA with dvdd at
+   1.08 V, 5.53 nA on the off outputs and 22.13 nA on the load supply, and
+   the device figures of the datasheet's section 5. The idle bench at
+   ff_85 on the same netlists read ipd_dvdd_na 1.79 nA, ipd_na 25.21 nA
+   and iq_ua 5.657 uA. The netlist gives no reason for the oxide of XCS,
+   XNS, XLS, XLIN, XLK0, XPDS and XLRC.
