@@ -72,9 +72,9 @@ echo "ivld_na = $&ivld_na"
 * Devices of ib_start
 * ---------------------------------------------------------------------------
 * Magnitudes in nA at the last time point. Thin-oxide devices held on
-* print their drain and gate currents; thick-oxide ones their drain
-* current, since the kit's sg13_hv model has no gate current. ib_ota's
-* tail cut is left out, because extraction renumbers its devices.
+* print their drain and gate currents, thick-oxide ones their drain
+* current alone, since the kit's sg13_hv model has no gate current.
+* ib_ota's tail cut is left out, because extraction renumbers its devices.
 set thin_pmos  = ( xifp xspg xsps xspc xls xlk0 xpds xcs )
 set thin_nmos  = ( xlin xns )
 set thick_nmos = ( xipn xifn xsna xsnb xsng xsnc xsnt xbns xbfn xlfs xlrc xwn )
