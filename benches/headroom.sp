@@ -53,19 +53,29 @@ end
 * Judged devices
 * ---------------------------------------------------------------------------
 let output_margin = 1e6
-set judged_nmos = ( xsink.xmc0 xsink.xmc1 xsink.xmc2 xsink.xmc3 xsink.xmo0a xsink.xmo1a xsink.xmo2a xsink.xmo3a xsink.xmra xsink.xmcs xsink.xmsa xsink.xmpa )
-set judged_pmos = ( xsource.xmc0 xsource.xmc1 xsource.xmc2 xsource.xmc3 xsource.xmo0 xsource.xmo1 xsource.xmo2 xsource.xmo3 xsource.xmr xstart.xbnc xstart.xbnt xstart.xbnh )
+* Figure names carry no dot, which signoff's figure names do not allow,
+* so each block has its own list.
+set judged_sink   = ( xmc0 xmc1 xmc2 xmc3 xmo0a xmo1a xmo2a xmo3a xmra xmcs xmsa xmpa )
+set judged_source = ( xmc0 xmc1 xmc2 xmc3 xmo0 xmo1 xmo2 xmo3 xmr )
+set judged_start  = ( xbnc xbnt xbnh )
 
-foreach device $judged_nmos
-  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vdss]))
-  echo "headroom_$device = $&margin"
+foreach device $judged_sink
+  let margin = 1e3*(abs(@n.xdut.xopen.xsink.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xopen.xsink.{$device}.nsg13_lv_nmos[vdss]))
+  echo "headroom_xsink_$device = $&margin"
   if margin lt output_margin
     let output_margin = margin
   end
 end
-foreach device $judged_pmos
-  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vdss]))
-  echo "headroom_$device = $&margin"
+foreach device $judged_source
+  let margin = 1e3*(abs(@n.xdut.xopen.xsource.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.xsource.{$device}.nsg13_lv_pmos[vdss]))
+  echo "headroom_xsource_$device = $&margin"
+  if margin lt output_margin
+    let output_margin = margin
+  end
+end
+foreach device $judged_start
+  let margin = 1e3*(abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_pmos[vdss]))
+  echo "headroom_xstart_$device = $&margin"
   if margin lt output_margin
     let output_margin = margin
   end
@@ -88,15 +98,15 @@ end
 * ---------------------------------------------------------------------------
 * Printed only
 * ---------------------------------------------------------------------------
-set printed_nmos = ( xsink.xmnc xsink.xmnb )
-set printed_pmos = ( xsource.xmrc xsource.xmpu xsource.xmpc )
-foreach device $printed_nmos
-  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_nmos[vdss]))
-  echo "headroom_$device = $&margin"
+set printed_sink   = ( xmnc xmnb )
+set printed_source = ( xmrc xmpu xmpc )
+foreach device $printed_sink
+  let margin = 1e3*(abs(@n.xdut.xopen.xsink.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xopen.xsink.{$device}.nsg13_lv_nmos[vdss]))
+  echo "headroom_xsink_$device = $&margin"
 end
-foreach device $printed_pmos
-  let margin = 1e3*(abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.{$device}.nsg13_lv_pmos[vdss]))
-  echo "headroom_$device = $&margin"
+foreach device $printed_source
+  let margin = 1e3*(abs(@n.xdut.xopen.xsource.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xopen.xsource.{$device}.nsg13_lv_pmos[vdss]))
+  echo "headroom_xsource_$device = $&margin"
 end
 echo "output_margin_mv = $&output_margin"
 .endc

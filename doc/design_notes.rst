@@ -1687,15 +1687,18 @@ is a CI run.
    a printed name only up to a character other than a letter, a digit or
    an underscore, and a line whose name stops at a dot is not taken as a
    figure. The figures are now named xstart_xspg_drain_na and so on. The
-   headroom bench's device lines (headroom_xsink.xmc0 and the like) are
+   headroom bench's device lines (headroom_xsink.xmc0 and the like) were
    dropped the same way, so only headroom_ota_tail and output_margin_mv
-   reach signoff from it. Its judged minimum is taken inside the deck, so
-   the row is not affected.
+   reached signoff from it. Its judged minimum is taken inside the deck, so
+   the row was not affected. The bench now keeps one list a block and names
+   its lines headroom_xsink_xmc0 and so on, and signoff sim at ff_85 on
+   commit f9b8c27 recorded all 31 of them.
 
    The kept deck (signoff sim, sleep bench, ff_85, commit 901a9ea, ib_core
    and ib_ota extracted) read 22.94 nA on vdd, 28.54 nA with dvdd at
    1.08 V, 5.53 nA on the off outputs and 22.13 nA on the load supply, and
    the device figures of the datasheet's section 5. The idle bench at
    ff_85 on the same netlists read ipd_dvdd_na 1.79 nA, ipd_na 25.21 nA
-   and iq_ua 5.657 uA. The netlist gives no reason for the oxide of XCS,
-   XNS, XLS, XLIN, XLK0, XPDS and XLRC.
+   and iq_ua 5.657 uA. The netlist gave no reason for the oxide of XCS,
+   XNS, XLS, XLIN, XLK0, XPDS and XLRC. Their comments now give the gate
+   currents above, and XLRC's its lower off-state leakage.

@@ -21,7 +21,7 @@ XIPP   pdb   pd    vdd  vdd  sg13_lv_pmos w=0.15u l=8u ng=1
 * the thin 0.3 by 0.5 um device's 6 kohm at ss_m20
 XIPN   pdb   pd    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 * fc is low in sleep, so this PMOS is fully on there; its gate draws
-* 0.43 nA from vdd at ff_85
+* 0.43 nA from vdd at ff_85. It stays thin for the reason XIPP gives.
 XIFP   fcb   fc    vdd  vdd  sg13_lv_pmos w=0.3u l=4u ng=1
 * thick oxide, since fcb is high in sleep and a thin 0.5 um device leaked
 * 5.6 nA at ff_85; 1 by 0.45 um matches the thin device's 6 kohm
@@ -93,9 +93,10 @@ XTL    nbias armb  ts1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 * arm is set by every sleep and cleared once per wake, so the kick cannot
 * fire again while awake, whatever the core does after it.
 
-* set in sleep
+* set in sleep; thin, since its gate draws 0.02 nA there at ff_85
 XLS    arm   pdb   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-* minimum inverter, since arm changes only once a wake
+* minimum inverter, since arm changes only once a wake. XLIN is on
+* through sleep, but its 0.04 um2 gate draws 0.05 nA at ff_85.
 XLIP   armb  arm   vdd   vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLIN   armb  arm   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 * holds arm low once cleared; the pdb device stacks it off in sleep
@@ -106,6 +107,7 @@ XLFS   lf    pdb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * Keeper, 0.08 to 0.34 of the final branch current. Its long devices take
 * their gate from pd, so that they are off and free of gate current in sleep.
+* XLK0 is on there, with 0.006 nA of gate current at ff_85.
 XLK0   arm   armb  lk0   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
 XLK1   lk0   pd    lk1   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
 XLK2   lk1   pd    lk2   vdd  sg13_lv_pmos w=0.15u l=10u ng=1
@@ -119,7 +121,7 @@ XLRT   arm   tw    lr    vss  sg13_lv_nmos w=0.3u l=2u ng=1
 * W/L 2, several times MN1's, so the clear never waits on a slow corner
 XLRS   lr    na    lrcut vss  sg13_lv_nmos w=2u l=1u ng=1
 * cuts the clear path in sleep, where it leaked 3 nA at ff_85; thick
-* oxide 8 by 0.45 um, 0.8 kohm at ss_m20, so XLRS's clear current of a
+* oxide for its lower off-state leakage, 8 by 0.45 um, 0.8 kohm at ss_m20, so XLRS's clear current of a
 * few uA loses only a few mV
 XLRC   lrcut pdb   vss   vss  sg13_hv_nmos w=8u l=0.45u ng=1
 
@@ -158,10 +160,12 @@ XKP3   kz    pdb   na    vss  sg13_lv_nmos w=0.5u l=1u ng=1
 * pg diode, 1.3 times MP1's W/L, which put pg nearest its final level
 * over the five corners at the release
 XPD    pg    pg    pds   vdd  sg13_lv_pmos w=2u l=3u ng=1
-* short and 1 um wide, so it drops little beside the diode
+* short and 1 um wide, so it drops little beside the diode; on in sleep,
+* where its gate draws 0.1 nA at ff_85
 XPDS   pds   armb  vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1
 
-* nb tied to na; minimum size, it carries only their offset
+* nb tied to na; minimum size, it carries only their offset. On in sleep,
+* where its gate draws 0.12 nA at ff_85.
 XNS    nb    arm   na    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---------------------------------------------------------------------------
@@ -174,7 +178,8 @@ XNS    nb    arm   na    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * on switches' gate area loads na and Rz: without it the loop's unity-gain
 * frequency fell 7 % at ff_m20.
 
-* Cc shorted in sleep; minimum size, it only equalises the plates
+* Cc shorted in sleep; minimum size, it only equalises the plates. Its
+* gate draws 0.02 nA there at ff_85.
 XCS    nc    pdb   pg    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * lower plate on na while armed, 1 um wide so that it follows na
