@@ -1702,3 +1702,58 @@ is a CI run.
    and iq_ua 5.657 uA. The netlist gave no reason for the oxide of XCS,
    XNS, XLS, XLIN, XLK0, XPDS and XLRC. Their comments now give the gate
    currents above, and XLRC's its lower off-state leakage.
+
+10. Ready and the switch into the after-ready mode
+==================================================
+
+The runs below are ``signoff sim`` runs of one bench at one corner, with
+ib_core and ib_ota extracted and the other blocks from their schematics.
+None of them is a CI run.
+
+10.1 Early ready and an abrupt mode switch
+   With sections 7, 8 and 9 merged (commit 81006b3), the wake bench read
+   0 of 3 cycles at ss_m20 and ff_m20. ready rose 2.20 us after wake,
+   before the outputs had settled, and its switch into the half tail
+   moved them again. The nominal runs settled at 3.55, 3.53 and 4.84 us
+   at ss_m20 and 4.63 us at ff_m20, and the first two mismatch samples of
+   each corner read 3.43 to 4.77 us and 4.42 to 4.59 us. In the third
+   cycle at ss_m20, pg rose 4 mV within 0.1 us of ready, and the sinks fell
+   from 0.712 uA to 0.680 uA and came back within 1 % only 2.1 us later.
+
+10.2 Attempts with ready after 17 edges
+   Each attempt below changed commit 0b94997 and set READY_CYCLES to 17,
+   which puts ready 4.70 us after the bench's wakes. The wake bench ran
+   without its mismatch samples, and the mode bench raised ready at 10 us.
+
+   a. Ready at 4.70 us with the abrupt switch. The switch moved the
+      outputs after ready, so the settling time grew to 6.04 us at ss_m20
+      and 6.02 us at ff_m20, with 0 of 3 cycles.
+   b. A 0.2 pF MIM capacitor on full, discharged after ready by a
+      1 by 2 um NMOS whose gate is nbias. The wake bench read 2.82 us at
+      ss_m20 and 3.13 us at ff_m20 with 3 of 3 cycles, but its window ended
+      before the cut. full fell at 0.09 V/us at ss_m20 and 0.46 V/us at
+      ff_85, the cut came 1.5 to 2 us after ready, and the mode bench's
+      outputs still moved by 0.99 % at ss_m20 and 1.14 % at ff_85. The
+      static step read 0.097 % at ss_m20, 0.071 % at ff_85 and 0.089 % at
+      ss_85.
+   c. Attempt b with XBNH shrunk to 0.15 by 1.2 um, to take the gate's
+      charge out of pg. The outputs moved 0.65 % at ss_m20 and 1.35 % at
+      ff_85, so the gate's charge is not the cause.
+   d. The abrupt switch with the small XBNH moved them 1.40 % at ss_m20
+      and 1.73 % at ff_85.
+   e. The half tail from the end of the fast charge, full = OR(pd, fc),
+      so that the switch falls inside the wake. The wake then settled at
+      4.52 us at ss_m20 and 4.49 us at ff_m20, against 2.82 and 3.13 us
+      with the switch after ready. The loop bench at ss_m20 gives the
+      reason, with 601 kHz of loop bandwidth at full tail and 355 kHz at
+      half tail (commit 0b94997).
+
+   The node readings of attempt d at ff_85 show the cause. nbias falls
+   63 mV within 10 ns, the OTA's tail node rises 37 mV, and the pair's
+   gate capacitance lifts nb by 6 mV and na by 1.6 mV, since the two nodes
+   carry different capacitance. pg follows 7 mV high within 0.1 us, and
+   the outputs dip 1.9 %. A slower cut spreads the same charge over more
+   time, and the dip fell roughly as the inverse of the cut's duration.
+   The mode bench now prints move_pct, the largest move of any output from
+   its later level between the switch and 18 us after it, and takes its
+   later average 18 to 20 us after the switch.
