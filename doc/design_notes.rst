@@ -1724,6 +1724,9 @@ None of them is a CI run.
    Each attempt below changed commit 0b94997 and set READY_CYCLES to 17,
    which puts ready 4.70 us after the bench's wakes. The wake bench ran
    without its mismatch samples, and the mode bench raised ready at 10 us.
+   The moves of the mode bench's outputs were read from its waveforms at
+   0.5 us steps, against the mean of the last microsecond, before the
+   bench printed a figure of its own.
 
    a. Ready at 4.70 us with the abrupt switch. The switch moved the
       outputs after ready, so the settling time grew to 6.04 us at ss_m20
