@@ -54,7 +54,7 @@ switched rail vsw.
      - wake request, asynchronous, active high
    * - ready
      - output
-     - raised READY_CYCLES clock cycles after fast charge ends
+     - outputs valid, 4.70 to 4.95 us after wake, held until the next sleep
    * - isnk0 to isnk3
      - output
      - 1 uA sinking outputs
@@ -150,21 +150,37 @@ charge with the loop open. The latch clears once a timer of about 0.2 to
 resistor and the OTA closes the loop. Nothing sets the latch again before
 the next sleep.
 
-ib_rail switches the sequencer's rail on with pd and gives ib_seq its
+While the latch is set, a long PMOS also feeds the OTA's tail bias nbias,
+so that the tail does not wait for pg, which sits above its final level
+until the loop closes. The feed ends when the latch clears.
+
+ib_rail starts the fast charge at wake. fc = NOR(pd, done) rises within a
+gate delay of pd's fall, and done rises when a timer node, precharged to
+dvdd in sleep, has discharged through 600 um of rppd into pd to its
+detector's trip. fc so ends 0.5 to 0.7 us after wake at every corner,
+whatever the clock's phase. While fc is high, four legs on ngate and four
+on psrc charge the lines at the reference density. A wake that falls
+during fc raises pd, which ends fc at once and precharges the timer
+again within the shortest sleep of 250 ns.
+
+ib_rail also switches the sequencer's rail on with pd and gives ib_seq its
 clock. It holds ib_seq in reset until the rail has been valid for some
-tens of nanoseconds, 48 to 184 ns after wake on the rail bench of the
-run of section 10. ib_seq then opens its clock gate, leaves its two-flop
-reset synchroniser after two clock edges, and raises fc for FC_CYCLES
-cycles (4). While fc is high, four legs on ngate and four on psrc charge
-the lines at the reference density. ready rises READY_CYCLES cycles (12)
-after fc falls, 4.70 us after a wake that arrives 60 ns after a clock edge
-(wake bench of the run of section 10). By the count, with run at most
-185 ns after wake, it rises 4.94 us after wake at most, and the clock
-gate closes. ib_rail stops the sequencer's clock once ready
-is high. A falling wake or rst_n raises pd and holds ib_seq in reset, which
-clears fc and ready without waiting for a clock edge, and ib_rail's clamps
-hold both low until the next wake. The rail then falls to vss, so that the
-sequencer's cells draw nothing in sleep.
+tens of nanoseconds, 48 to 184 ns after wake on the rail bench of the run
+of section 10. ib_seq then leaves its two-flop reset synchroniser and
+raises its ready READY_CYCLES gated clock edges (17) later. ready rises
+4.70 us after a wake that arrives 60 ns after a clock edge, and by the
+count 4.95 us after any wake at most. ib_rail latches it and then
+switches the sequencer's rail off and stops its clock, since the
+sequencer has nothing left to do. ready stays high and fc low through
+ib_rail's own gates until the next sleep.
+
+Once ready is high, ib_start halves the OTA's tail. The nbias feed is two
+halves, and the second is cut slowly enough that the outputs move by far
+less than their accuracy while it goes. This and the switched rail keep
+the quiescent current under 6 uA at every corner. A falling wake or rst_n
+raises pd, which clears the latch, ready and the half tail at once, so
+that the next wake starts with the full tail. The rail then sits at vss,
+so that the sequencer's cells draw nothing in sleep.
 
 The cascodes of both banks take their gate voltages from replicas. ncas
 comes from a copy of the sink cascode standing on rppd, so that the sink
@@ -292,7 +308,7 @@ by L in um.
      - cut of the latch's clear path (XLRC)
      - 1
      - 8 by 0.45
-     - none recorded for its oxide
+     - off through sleep, where a thin cut leaked 3 nA
      - 0.035
    * - ib_start
      - wake timer's reset (XWN)
