@@ -517,3 +517,162 @@ The reviewer also recalled that the specification asks for a project
 script that measures LU.b and the wide-metal spacings. That request stays
 answered by case S2: the kit's decks that signoff's drc runs code both at
 the specification's values.
+
+7. Review of the third landing
+==============================
+
+The wake, power-down and layout work went to three reviewers side by
+side. One read the netlists and ran single-threaded decks on the CI run's
+extracted netlists, one read the rows, benches, tests, faults and
+documents against the CI log and tried the README as a new user, and one
+read the layout scripts and ran the kit's main deck on test layouts. The
+findings and the cover of each in this tree are listed below. T4 and T9
+belong to the drawing of the remaining blocks and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Wake 3.86 us at ss_m20 against the 2 us stretch row. ngate and psrc
+       were 20 mV off at the fast charge's end, and its end moved with the
+       clock.
+     - serious
+     - The fast charge runs from pd's fall on ib_rail's own timer and ends
+       0.5 to 0.7 us after wake at every clock phase (design notes 7.1).
+       Level-exact charging was tried in five ways (design notes 8.3), and
+       none met 2, 3 and 3 mV on the three lines. @@T1
+     - rows fast_charge_early and fast_charge_late (timer bench), wake,
+       wake_mismatch and wake_long_sleep at every corner, the line errors
+       0.2 us after fc printed by the wake bench, wake_time_stretch
+       printed in signoff/pending
+   * - T2
+     - The OTA's tail was fed from pg alone, and nbias sat 270 mV low at
+       0.1 us at ss_m20.
+     - serious
+     - A long PMOS feeds nbias while the kick is armed, cut by a thick
+       switch in sleep (design notes 8.2).
+     - wake bench at every corner, wake_analog bench's loop close time
+   * - T3
+     - quiescent_corners 6.54 uA at ff_85.
+     - serious
+     - The sequencer's rail is switched off once ready is latched, and the
+       OTA's tail and its feed run at half after ready (design notes 7.2,
+       7.3 and 10). @@T3
+     - idle bench, rows quiescent and quiescent_corners at every corner,
+       loop_after_ready, ready_step
+   * - T4
+     - Sink output resistance 0.10 to 0.29 Gohm.
+     - moderate
+     - Not built yet. It is part of the drawing of the remaining blocks.
+     - listed in signoff/pending
+   * - T5
+     - The startup row could not fail, since the supply ramp started the
+       core without the kick.
+     - serious
+     - The startup bench starts in power-down at full supply, and pd falls
+       once the supply is steady (design notes 9.1).
+     - fault kick_wrong_phase, which fails spec:startup
+   * - T6
+     - The loop bench built its own top level without the wire loads, and
+       the loop and headroom operating points needed the transient
+       fallback.
+     - moderate
+     - The loop bench breaks ingotbias_open at pg, with every block and
+       wire load in place, and seeds each mode's operating point from a
+       settled transient. The wire loads are 15 to 25 fF a route. The
+       headroom bench reads the end of a settled transient (design notes
+       7.4 and 9.2).
+     - rows loop_phase_margin and loop_after_ready, output_headroom
+   * - T7
+     - The README's set-up failed on this machine's python3.
+     - serious
+     - make setup makes build/venv, which typ, test and CI use (design
+       notes 9.6).
+     - the README's two commands in a fresh clone with an empty HOME, and
+       .ci/run
+   * - T8
+     - The datasheet claimed sg13_lv devices only.
+     - moderate
+     - The datasheet's section 5 lists the thick-oxide devices and the
+       thin-oxide devices held on through sleep, with their reasons and
+       sleep currents, and states the departure.
+     - sleep bench's device figures at ff_85
+   * - T9
+     - The kit codes LU.b per shape, not per part.
+     - serious
+     - Not built yet. The project's own deck comes with the drawing of the
+       remaining blocks.
+     - listed in signoff/pending
+   * - T10
+     - Stale or unnamed figures in the documents.
+     - moderate
+     - Figures corrected from their named runs, and the headroom row's
+       exclusions stated in its text and in the datasheet.
+     - row output_headroom's text, datasheet section 6
+   * - T11
+     - Measurement code without tests, and a supply bench that read 0 %
+       on a flat supply.
+     - moderate
+     - Known-answer tests of the edge picker, the band check, the trap
+       step with its worst state first and last, the baseline ratio's
+       orientation, the wake, start-up, idle and long-sleep post scripts'
+       cycle counts and signs, the loop margin on a two-pole loop, and
+       the supply bench's plateau checks.
+     - make test (tests/test_measures.py, test_loop_margin.py,
+       test_wake_post.py, test_startup_post.py, test_idle_post.py,
+       test_wake_sleeps_post.py, test_supply_post.py)
+
+8. Review of plan section 9
+===========================
+
+The plan's section 9 went to one reviewer who had no part in it and ran
+no simulation. Its findings on the wake budget and the quiescent current
+are covered below. P11, P12 and P13 belong to the trimmed, flat mode,
+which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P10
+     - The 2 us budget counted the tail on ngate, but a source settles
+       last, the release itself kicks the lines, and a sequencer-timed
+       fast charge moved by a clock period.
+     - serious
+     - The wake figures take the slowest of all eight outputs, the line
+       errors are printed 0.2 us after fc with pg included, and fc ends on
+       ib_rail's timer, independent of the clock.
+     - wake bench at every corner with its mismatch samples, timer bench
+   * - P11
+     - flat and trim held in ib_seq would be lost with its rail.
+     - serious
+     - Not built yet. ready and fc are already held by ib_rail's gates
+       once the rail is off.
+     - listed in signoff/pending with the flat mode
+   * - P12
+     - 5 trim bits cannot meet 1 % over the spread.
+     - serious
+     - Not built yet.
+     - listed in signoff/pending with the flat mode
+   * - P13
+     - The sink units lose headroom in the flat mode.
+     - serious
+     - Not built yet.
+     - listed in signoff/pending with the flat mode
+   * - P14
+     - The 5.6 uA estimate was never simulated.
+     - moderate
+     - The idle bench measures the quiescent current after ready at every
+       corner, with the rail off and the tail at half. @@P14
+     - idle bench, row quiescent_corners
