@@ -570,7 +570,7 @@ belong to the drawing of the remaining blocks and are not built yet.
      - Sink output resistance 0.10 to 0.29 Gohm.
      - moderate
      - Not built yet. It is part of the drawing of the remaining blocks.
-     - listed in signoff/pending
+     - none yet
    * - T5
      - The startup row could not fail, since the supply ramp started the
        core without the kick.
@@ -659,17 +659,17 @@ which is not built yet.
      - serious
      - Not built yet. ready and fc are already held by ib_rail's gates
        once the rail is off.
-     - listed in signoff/pending with the flat mode
+     - none yet, the flat mode is not built
    * - P12
      - 5 trim bits cannot meet 1 % over the spread.
      - serious
      - Not built yet.
-     - listed in signoff/pending with the flat mode
+     - none yet, the flat mode is not built
    * - P13
      - The sink units lose headroom in the flat mode.
      - serious
      - Not built yet.
-     - listed in signoff/pending with the flat mode
+     - none yet, the flat mode is not built
    * - P14
      - The 5.6 uA estimate was never simulated.
      - moderate
