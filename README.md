@@ -178,7 +178,7 @@ Mn.f and TM2.bR at the specification's values, so the project writes no
 second check of them. The kit's deck codes LU.b per N+ shape: a shape
 passes when any part of it lies within 20 um of a substrate tie, whereas
 the rule holds every part. This tree has no part-by-part check of LU.b
-yet. The core's layout draws an inner tie row where its ring is more than
+yet, and signoff/pending lists it. The core's layout draws an inner tie row where its ring is more than
 20 um away, and the planted fault tie_row_dropped shows the kit's deck
 catching a dropped row.
 
