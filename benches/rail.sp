@@ -21,12 +21,12 @@ Vdin   dvddin 0     {dvdd}
 * multiple of 250 ns
 Vclk   clks  0     sin({0.5*dvdd} {0.5*dvdd} 4meg)
 Vrst   rsts  0     pwl(0 0 0.3u 0 0.302u {dvdd})
-Vwake  wakes 0     pwl(0 0  0.51u 0  0.512u {dvdd}  3.71u {dvdd}  3.712u 0
-+                  3.96u 0  3.962u {dvdd}  7.16u {dvdd}  7.162u 0
-+                  7.31u 0  7.312u {dvdd}  7.33u {dvdd}  7.332u 0
-+                  7.58u 0  7.582u {dvdd}  10.78u {dvdd}  10.782u 0
-+                  11.235u 0 11.237u {dvdd}  11.535u {dvdd} 11.537u 0
-+                  11.785u 0 11.787u {dvdd}  14.985u {dvdd} 14.987u 0)
+Vwake  wakes 0     pwl(0 0  0.51u 0  0.512u {dvdd}  6.21u {dvdd}  6.212u 0
++                  6.46u 0  6.462u {dvdd}  12.16u {dvdd}  12.162u 0
++                  12.31u 0  12.312u {dvdd}  12.33u {dvdd}  12.332u 0
++                  12.58u 0  12.582u {dvdd}  18.28u {dvdd}  18.282u 0
++                  18.735u 0 18.737u {dvdd}  19.035u {dvdd} 19.037u 0
++                  19.285u 0 19.287u {dvdd}  24.985u {dvdd} 24.987u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -51,10 +51,13 @@ XWRD   ready 0  cparasitic c=55f
 * at a clock edge.
 .options reltol=1e-3 rshunt=1e12 gmin=1e-12 cshunt=1e-14
 
+* A 0.5 ns step limit ran in under half the time of 0.2 ns at ss_m20. It
+* read the lowest rail 0.4 points higher and the same ready times.
+
 .control
 set num_threads=1
 save v(wakep) v(pd) v(vsw) v(srst) v(fc) v(ready) v(sclk) i(vdvdd)
-tran 0.2n 15.2u
+tran 0.5n 25.2u
 write rail.raw
 .endc
 .end
