@@ -11,6 +11,7 @@ sys.path.insert(0, os.getcwd())
 
 from ibmeasure.bench import check_band, crossings, load_outputs, window_mean
 from ibmeasure.rawfile import read_raw
+from ibmeasure.settling import settle_time
 
 # ---------------------------------------------------------------------------
 # Deck timing
@@ -20,6 +21,9 @@ from ibmeasure.rawfile import read_raw
 SWITCH = 10e-6
 BEFORE = (8e-6, 10e-6)
 AFTER  = (28e-6, 30e-6)
+
+# end of the switch, within 0.05 % of the level at the run's end
+SETTLE_TOLERANCE = 5e-4
 
 
 def main():
@@ -54,6 +58,13 @@ def main():
     moves = {name: 100 * float(np.max(np.abs(y[between] / after[name] - 1)))
              for name, y in currents.items()}
     print(f"move_pct = {max(moves.values()):.5f}")
+
+    # time after ready from which every output stays near its later level
+    # the last point may fall a rounding short of the window's end
+    end = min(AFTER[1], float(t[-1]))
+    settles = [settle_time(t, y, SWITCH, end, tolerance=SETTLE_TOLERANCE)
+               for y in currents.values()]
+    print(f"mode_settle_us = {1e6 * max(settles):.4f}")
 
 
 if __name__ == "__main__":

@@ -62,15 +62,51 @@ XBNC   ncas  pg    vdd   vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 XBNT   nbias pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
 XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
 * The cut sits at the drain, so the half's gate loads pg alike in both
-* modes. Thick oxide, since full holds it on through sleep; 4 by 0.45 um
-* passes the half's 0.125 uA at ss_m20 with its gate at vdd.
-XBNS   bnh   full  nbias vss  sg13_hv_nmos w=4u l=0.45u ng=1
+* modes. Thick oxide, since full sits at vdd through sleep. Twenty
+* fingers of 0.3 by 0.45 um, each one a copy of the replica's unit.
+XBNS   bnh   full  nbias vss  sg13_hv_nmos w=6u l=0.45u ng=20
 
-* full = NOT ready, on vdd. ready comes from dvdd, which may sit 0.24 V
-* below vdd, and its low level holds the PMOS on through sleep, so both
-* are thick oxide; minimum widths, since full drives one gate.
-XBFP   full  ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
-XBFN   full  ready vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+* ---------------------------------------------------------------------------
+* Ramp of the half's cut
+* ---------------------------------------------------------------------------
+* An abrupt cut moves every output by about 2 % for 1 to 2 us, so the
+* cut is spread over a few us. Until ready, a feed from pg holds full on
+* a thick replica of XBNS, full = nbias + Vgs(replica), where XBNS passes
+* the half with little to spare. Once ready is latched, the feed is
+* steered into the sink mirror, and a constant sink discharges full's
+* MIM, so that XBNS's current falls off with a time constant of 1.7 to
+* 3.4 us. The sink and the feed copy pg, so both follow the core.
+
+* replica, two units in series, about 1/40 of XBNS at the same Vgs;
+* 6 nA puts XBNS 1.1 to 1.6 times above the half's current
+XBR1   full  full  repmid vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XBR2   repmid full repsrc vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* off in sleep, where nbias is at vss and full at vdd
+XBRS   repsrc pdb  nbias vss  sg13_hv_nmos w=1u l=0.45u ng=1
+
+* feed, two 0.3 by 20 um copies of MP3 in series, 0.066 of the half;
+* 0.3 um copies of pg follow XBNH within 12 % over the corners, where
+* 0.15 um copies spread by twice that
+XBU1   feedmid pg  vdd   vdd  sg13_lv_pmos w=0.3u l=20u ng=1
+XBU2   feed  pg    feedmid vdd sg13_lv_pmos w=0.3u l=20u ng=1
+* The feed is steered, not cut: cutting it moved its drain and pulled
+* charge from pg. Thick oxide, since ready may sit 0.24 V below vdd.
+XBUQ   full  ready feed  vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
+XBUT   mirror ready feed vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* sink mirror, one 0.3 by 20 um copy of MP3 into eight diode units, one
+* unit on full; its own gate node keeps the sink's triode charge off
+* the bias lines
+XBP    mirror pg   vdd   vdd  sg13_lv_pmos w=0.3u l=20u ng=1
+XBMD   mirror mirror vss vss  sg13_lv_nmos w=4u l=4u ng=8
+XBMK   full  mirror vss   vss  sg13_lv_nmos w=0.5u l=4u ng=1
+
+* 0.31 pF against 3 to 7 nA
+XBC    full  vss   cap_cmim w=14u l=14u
+
+* full back at vdd in sleep, so that XBNS passes the half early in the
+* wake; thick oxide, since pdb is low through sleep
+XBPH   full  pdb   vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * Tail feed while armed
