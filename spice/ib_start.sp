@@ -84,22 +84,28 @@ XBR2   repmid full repsrc vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 * off in sleep, where nbias is at vss and full at vdd
 XBRS   repsrc pdb  nbias vss  sg13_hv_nmos w=1u l=0.45u ng=1
 
-* feed, two 0.3 by 20 um copies of MP3 in series, 0.066 of the half;
+* feed, four 0.3 by 10 um copies of MP3 in series, 0.066 of the half;
 * 0.3 um copies of pg follow XBNH within 12 % over the corners, where
 * 0.15 um copies spread by twice that
-XBU1   feedmid pg  vdd   vdd  sg13_lv_pmos w=0.3u l=20u ng=1
-XBU2   feed  pg    feedmid vdd sg13_lv_pmos w=0.3u l=20u ng=1
+XBU1   feed1 pg    vdd   vdd  sg13_lv_pmos w=0.3u l=10u ng=1
+XBU2   feed2 pg    feed1 vdd  sg13_lv_pmos w=0.3u l=10u ng=1
+XBU3   feed3 pg    feed2 vdd  sg13_lv_pmos w=0.3u l=10u ng=1
+XBU4   feed  pg    feed3 vdd  sg13_lv_pmos w=0.3u l=10u ng=1
 * The feed is steered, not cut: cutting it moved its drain and pulled
 * charge from pg. Thick oxide, since ready may sit 0.24 V below vdd.
 XBUQ   full  ready feed  vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XBUT   mirror ready feed vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* sink mirror, one 0.3 by 20 um copy of MP3 into eight diode units, one
-* unit on full; its own gate node keeps the sink's triode charge off
-* the bias lines
-XBP    mirror pg   vdd   vdd  sg13_lv_pmos w=0.3u l=20u ng=1
+* sink mirror, two 0.3 by 10 um copies of MP3 in series into eight
+* diode units, one unit on full; its own gate node keeps the sink's
+* triode charge off the bias lines
+XBP1   mirror1 pg  vdd   vdd  sg13_lv_pmos w=0.3u l=10u ng=1
+XBP2   mirror pg   mirror1 vdd sg13_lv_pmos w=0.3u l=10u ng=1
 XBMD   mirror mirror vss vss  sg13_lv_nmos w=4u l=4u ng=8
-XBMK   full  mirror vss   vss  sg13_lv_nmos w=0.5u l=4u ng=1
+XBMK   sinkd mirror vss   vss  sg13_lv_nmos w=0.5u l=4u ng=1
+* cuts the sink in sleep, where the thin unit drew 3.2 nA from full at
+* vdd at ff_85; thick oxide, since pdb is low through sleep
+XBMS   full  pdb   sinkd vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * 0.31 pF against 3 to 7 nA
 XBC    full  vss   cap_cmim w=14u l=14u
