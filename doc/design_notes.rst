@@ -948,8 +948,9 @@ at half current until the next wake.
 7.3 Half tail after ready
    The nbias feed is two 0.75 by 6 um copies of MP3, XBNT and XBNH. A
    thick NMOS switch at XBNH's drain, driven by a thick inverter of ready
-   on vdd, cuts XBNH once ready is latched. At the drain the cut leaves
-   XBNH's gate load on pg the same in both modes. The tail units copy the
+   on vdd, cuts XBNH once ready is latched (section 7.6 replaces the
+   inverter with a ramp). At the drain the cut leaves XBNH's gate load on
+   pg the same in both modes. The tail units copy the
    nbias diode, so the tail follows at half. The loop bench (schematic,
    signoff sim, commit 88b7082) read the margins below.
 
@@ -1054,6 +1055,142 @@ at half current until the next wake.
    1 Tohm from every node to ground (rshunt, as the wake bench has) added
    to the bench for one run, that sample and the other 29 ran, 0.530 %2
    at tt_27 (schematic, signoff sim). The bench is left as it was.
+
+7.6 Ramp of the half tail's cut
+   The abrupt cut of section 7.3 moved every output by 2.08 to 2.44 % for
+   1 to 2 us (mode bench, move_pct, schematic ib_start, signoff sim,
+   commit e005ed4), and in the wake bench that move set the settle time
+   (6.04 us at ss_m20, 6.02 us at ff_m20, no cycle passing). The cut is
+   now spread over a few us. XBNS is twenty 0.3 by 0.45 um fingers, and
+   until ready a feed of four 0.3 by 10 um copies of MP3 in series holds
+   its gate, full, on a replica of two such units in series, whose source
+   is nbias. XBNS can then pass about 1.1 to 1.6 times the half's
+   current, as estimated from its drain voltage before ready. Once ready
+   is latched, the feed is steered into a sink mirror, and one mirror
+   unit discharges 0.31 pF of cmim on full with about 2.3 to 6.9 nA, so
+   that XBNS's current decays with a time constant of about 1.7 to
+   3.4 us. In sleep a thick PMOS returns full to vdd, and
+   thick switches cut the replica and the sink. The charge that full
+   brings from vdd into the wake flows through the replica into nbias.
+
+   The mode bench now also prints mode_settle_us, the time after ready
+   from which every output stays within 0.05 % of its level at the end
+   of the run. The table below gives the figures of the kept circuit
+   (schematic ib_start, signoff sim, commit d2930ed) beside those of
+   the abrupt cut (commit e005ed4, mode_settle_us from the same post
+   script on that run).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - move_pct (%)
+        - step_pct (%)
+        - mode_settle_us (us)
+        - move_pct, abrupt (%)
+        - mode_settle_us, abrupt (us)
+      * - tt_27
+        - 0.211
+        - 0.044
+        - 6.43
+        - 2.293
+        - 4.09
+      * - ss_m20
+        - 0.165
+        - 0.040
+        - 6.94
+        - 2.375
+        - 4.84
+      * - ff_85
+        - 0.265
+        - 0.066
+        - 4.96
+        - 2.077
+        - 3.30
+      * - ff_m20
+        - 0.223
+        - 0.036
+        - 7.25
+        - 2.443
+        - 4.54
+      * - ss_85
+        - 0.237
+        - 0.075
+        - 5.71
+        - 2.168
+        - 3.61
+
+   The wake bench (nominal, schematic ib_start, signoff sim, commit
+   d2930ed) read 2.861 us at ss_m20 and 3.084 us at ff_m20, all three
+   cycles passing, against 2.82 and 3.13 us for a switch that does not
+   disturb before ready. The loop bench read pm_after_deg 49.60 at
+   ss_m20 and 52.93 at ff_85 (commit d2930ed), against 50.98 and
+   54.42 degrees at commit e005ed4. The new copies add 18 um2 of gate
+   to pg, the loop's slow node; that this load alone takes the 1.4 to
+   1.5 degrees was not checked. The sleep bench at ff_85 read 22.97 nA
+   against 22.94 nA at commit e005ed4. The idle bench was not run. On
+   the mode bench's deck with commit bce950a's ib_start, the supply
+   current 18 to 20 us after ready was 28.5 nA (tt_27), 45.7 nA (ff_85)
+   and 37.7 nA (ss_85) above that of commit e005ed4, because the two
+   feeds of the sink mirror, about 0.2 of the half, flow on after the
+   ramp. Added to the idle bench's 5.656 and 5.696 uA of section 7.3,
+   this estimates 5.70 uA at ff_85 and 5.73 uA at ss_85.
+
+   The attempts below were run on the mode bench's deck from signoff sim
+   with ib_start replaced, in ngspice at the five corners (decks not kept
+   in the tree), unless a commit is named.
+
+   a. Replica clamp with the MIM from full to nbias. The pull-up's stop at
+      ready and the sink's end near vss reached nbias through the MIM,
+      and the outputs moved by up to 0.09 % 10 to 17 us after ready
+      (settle 14.95 us at tt_27). Dropped for a MIM to vss.
+   b. Sink of three 0.15 by 30 um copies of ngate. Once full fell below
+      0.25 V the sink entered triode, and its 13.5 um2 of gate drew charge
+      from ngate; the outputs moved by 0.11 % late in the ramp at ff_85.
+      Dropped for a sink with its own gate node.
+   c. Sink copying nbias (0.3 by 2 um). The moves were 0.37 to 0.68 %,
+      and a 0.15 by 10 um copy of nbias spread by six times against
+      XBNH's current over the corners. Dropped.
+   d. full at vdd until ready, then a fast pull-down through a PMOS gated
+      by bnh until XBNS stops passing the half, then the slow sink. bnh
+      must rise by 0.3 V to stop the fast path, and the overshoot cut 28 %
+      of the half within 0.2 us at ss_m20 (move 0.63 %). Dropped.
+   e. A 0.3 by 1.6 um replica against the single 4 by 0.45 um XBNS. XBNS's
+      margin over the half ranged from below one at ss_85, where it cut
+      the half before ready, to a 3.4 us wait for the cut at ff_m20.
+      Dropped for a
+      replica and XBNS of the same 0.3 by 0.45 um unit.
+   f. The feed cut at ready in place of steered. The feed copies' drain
+      swung from full to vdd and drew charge from pg, which moved the
+      outputs by 0.39 % at tt_27 0.5 us after ready. Dropped.
+   g. A sink that grows as the cut proceeds (a unit of XBNS taking the
+      feed from a second, stacked sink mirror while it can). The
+      transition ended sooner (settle 2.8 to 6.9 us), but its end was
+      steep and the moves rose to 0.17 to 0.73 %, and at ff_85 it cut
+      part of the half before ready. Dropped.
+   h. cmim of 13 by 13 um. Moves 0.25 to 0.31 %, above the 0.3 % aim at
+      ff_85 and ss_85, settle 4.6 to 6.4 us. 14 by 14 um kept.
+   i. Sink mirror fed by a 0.15 by 10 um copy. Moves 0.18 to 0.28 %,
+      settle 4.8 to 6.9 us, no better. Dropped.
+   j. The kept circuit without XBMS (commit bce950a). The thin sink unit
+      held vdd on its drain in sleep and drew 3.2 nA at ff_85 (sleep
+      bench 26.19 against 22.94 nA). XBMS, thick and gated by pdb, cuts it.
+
+   Open after this change:
+
+   * mode_settle_us is above the 6 us aim at tt_27, ss_m20 and ff_m20.
+     XBNS's current decays exponentially, and the dip follows the decay's
+     rate, so a slower ramp trades a smaller move for a longer tail. The
+     sink follows the core's current, which is 1.9 to 2.0 times larger at
+     85 C than at -20 C (XBNH's current at ff and ss), while the thick
+     device's slope grows by about 1.4 times, so the hot corners ramp
+     fastest and the cold ones settle last.
+   * The margin of 1.1 to 1.6 is small beside the replica's mismatch
+     (two 0.3 by 0.45 um units). A sample in which XBNS does not pass the
+     whole half before ready runs its wake on a lower tail. The mismatch
+     wake rows were not run.
+   * The mirror's feeds could be cut once full is low, which would return
+     the 28 to 46 nA after the ramp.
 
 8. Wake from pd's fall
 ======================

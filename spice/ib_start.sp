@@ -107,7 +107,7 @@ XBMK   sinkd mirror vss   vss  sg13_lv_nmos w=0.5u l=4u ng=1
 * vdd at ff_85; thick oxide, since pdb is low through sleep
 XBMS   full  pdb   sinkd vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* 0.31 pF against 3 to 7 nA
+* 0.31 pF against a sink of 2.3 nA (ss_m20) to 6.9 nA (ff_85)
 XBC    full  vss   cap_cmim w=14u l=14u
 
 * full back at vdd in sleep, so that XBNS passes the half early in the
