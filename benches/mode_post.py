@@ -59,8 +59,8 @@ def main():
              for name, y in currents.items()}
     print(f"move_pct = {max(moves.values()):.5f}")
 
-    # time after ready from which every output stays near its later level
-    # the last point may fall a rounding short of the window's end
+    # end of the switch, worst output. The run's last point may fall a
+    # rounding short of the window's end, so the trace ends there.
     end = min(AFTER[1], float(t[-1]))
     settles = [settle_time(t, y, SWITCH, end, tolerance=SETTLE_TOLERANCE)
                for y in currents.values()]
