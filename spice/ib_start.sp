@@ -7,6 +7,7 @@
 * thick oxide, so that their gates draw no tunnelling current from dvdd.
 
 .subckt ib_start vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb ready
++               ntail
 
 * ---------------------------------------------------------------------------
 * Local inverters on vdd
@@ -60,17 +61,42 @@ XBNC   ncas  pg    vdd   vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 * latched, the second half is cut, and the OTA's tail units, copies of
 * the nbias diode, carry half their current until pd restores it.
 XBNT   nbias pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
-XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
+XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.3u l=2.4u ng=1
 * The cut sits at the drain, so the half's gate loads pg alike in both
 * modes. Thick oxide, since full holds it on through sleep; 4 by 0.45 um
 * passes the half's 0.125 uA at ss_m20 with its gate at vdd.
-XBNS   bnh   full  nbias vss  sg13_hv_nmos w=4u l=0.45u ng=1
+XBNS   bnh   fullc nbias vss  sg13_hv_nmos w=1u l=0.45u ng=1
 
 * full = NOT ready, on vdd. ready comes from dvdd, which may sit 0.24 V
 * below vdd, and its low level holds the PMOS on through sleep, so both
 * are thick oxide; minimum widths, since full drives one gate.
 XBFP   full  ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XBFN   full  ready vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* the cut's own inverter, starved by a sink on nbias
+XBCP   fullc ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
+XBCN   fullc ready bcs   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+XBCS   bcs   nbias vss   vss  sg13_lv_nmos w=1u l=2u ng=1
+
+* ---------------------------------------------------------------------------
+* Tail gate filter
+* ---------------------------------------------------------------------------
+* The OTA's tail units take their gate from ntail. Before ready a switch
+* joins ntail to nbias. Once ready is latched, ntail follows nbias only
+* through XFR, a long NMOS in weak inversion whose gate is set by a
+* replica ten times wider carrying a small copy of pg's current.
+
+* thick oxide, since full holds it on through sleep
+XFB    ntail full  nbias vss  sg13_hv_nmos w=0.6u l=0.45u ng=1
+XFBD   ntail fullb ntail vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XFIP   fullb full  vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
+XFIN   fullb full  vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+XFR1   ntail vr    fr    vss  sg13_lv_nmos w=1u l=10u ng=1
+XFR2   fr    vr    nbias vss  sg13_lv_nmos w=1u l=10u ng=1
+XFRD   vr    vr    nbias vss  sg13_lv_nmos w=10u l=10u ng=1
+XFRP1  vr    pg    fp1   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
+XFRP2  fp1   pg    fp2   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
+XFRP3  fp2   pg    vdd   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
 
 * ---------------------------------------------------------------------------
 * Tail feed while armed

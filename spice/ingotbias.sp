@@ -20,13 +20,13 @@ Xopen   vdd vss pd fc ready pg pg isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc
 * Core and loop
 * ---------------------------------------------------------------------------
 Xcore   vdd vss pg na nb ngate nc nz                   ib_core
-Xota    vdd vss nb na ota nbias pdb                    ib_ota
+Xota    vdd vss nb na ota ntail pdb                    ib_ota
 
 * ---------------------------------------------------------------------------
 * Start-up and power-down
 * ---------------------------------------------------------------------------
 Xstart  vdd vss pd fc pg na nb ngate ncas nbias psrc pcas nc nz pdb ready
-+                                                      ib_start
++       ntail                                          ib_start
 
 * ---------------------------------------------------------------------------
 * Mirror banks
