@@ -5,8 +5,9 @@ ingotbias mode
 * pd, fc and ready come from sources through kit buffers, as ib_rail times
 * pd and fc. The circuit wakes from sleep, settles for 10 us, and ready
 * then halves the OTA's tail. mode_post.py compares each output's time
-* average over two windows, before the switch and 18 us after it, and
-* finds the largest move of any output in between.
+* average over two windows, before the switch and 18 us after it, finds
+* the largest move of any output in between, and the time after ready
+* from which every output stays within 0.05 % of its level at 30 us.
 
 Vdd    vdd   0     {vdd}
 Vdvdd  dvdd  0     {dvdd}

@@ -11,6 +11,7 @@ sys.path.insert(0, os.getcwd())
 
 from ibmeasure.bench import check_band, crossings, load_outputs, window_mean
 from ibmeasure.rawfile import read_raw
+from ibmeasure.settling import settle_time
 
 # ---------------------------------------------------------------------------
 # Deck timing
@@ -20,6 +21,9 @@ from ibmeasure.rawfile import read_raw
 SWITCH = 10e-6
 BEFORE = (8e-6, 10e-6)
 AFTER  = (28e-6, 30e-6)
+
+# end of the transition: every output within 0.05 % of its level at 30 us
+SETTLE_TOLERANCE = 5e-4
 
 
 def main():
@@ -54,6 +58,15 @@ def main():
     moves = {name: 100 * float(np.max(np.abs(y[between] / after[name] - 1)))
              for name, y in currents.items()}
     print(f"move_pct = {max(moves.values()):.5f}")
+
+    # time after ready from which every output stays near its later level;
+    # the last time point lands a rounding step short of the deck's stop
+    end = float(t[-1])
+    if abs(end - AFTER[1]) > 1e-9:
+        raise SystemExit(f"mode: run ends at {end:.6g} s, not at {AFTER[1]:.3g} s")
+    settles = [settle_time(t, y, SWITCH, end, tolerance=SETTLE_TOLERANCE)
+               for y in currents.values()]
+    print(f"mode_settle_us = {1e6 * max(settles):.4f}")
 
 
 if __name__ == "__main__":

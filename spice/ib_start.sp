@@ -61,19 +61,27 @@ XBNC   ncas  pg    vdd   vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 * latched, the second half is cut, and the OTA's tail units, copies of
 * the nbias diode, carry half their current until pd restores it.
 XBNT   nbias pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
-XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.3u l=2.4u ng=1
+* Short and narrow, because the cut swings bnh to vdd and pg gives up the
+* half's channel charge. At 0.75 by 6 um that kick alone moved the outputs
+* by 0.3 % through the filter below. 0.28 um in place of 0.3 um leaves
+* room for the filter's 10 nA replica current in nbias's 0.25 uA.
+XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.28u l=2.4u ng=1
 * The cut sits at the drain, so the half's gate loads pg alike in both
-* modes. Thick oxide, since full holds it on through sleep; 4 by 0.45 um
-* passes the half's 0.125 uA at ss_m20 with its gate at vdd.
+* modes. Thick oxide, since fullc holds it on through sleep; 1 by 0.45 um
+* passes the half's current at ss_m20 with its gate at vdd, and couples
+* a quarter of the former 4 um device's gate charge into nbias.
 XBNS   bnh   fullc nbias vss  sg13_hv_nmos w=1u l=0.45u ng=1
 
 * full = NOT ready, on vdd. ready comes from dvdd, which may sit 0.24 V
 * below vdd, and its low level holds the PMOS on through sleep, so both
-* are thick oxide; minimum widths, since full drives one gate.
+* are thick oxide; minimum widths, since full drives few gates.
 XBFP   full  ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XBFN   full  ready vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* the cut's own inverter, starved by a sink on nbias
+* fullc = NOT ready, falling in about 0.1 us through a sink copied from
+* the nbias diode at a quarter of its W/L. The filter's switch then opens
+* before the cut, and the slow edge keeps the cut's gate charge from
+* pulling nbias down. The sink carries current only while fullc falls.
 XBCP   fullc ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XBCN   fullc ready bcs   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 XBCS   bcs   nbias vss   vss  sg13_lv_nmos w=1u l=2u ng=1
@@ -81,22 +89,36 @@ XBCS   bcs   nbias vss   vss  sg13_lv_nmos w=1u l=2u ng=1
 * ---------------------------------------------------------------------------
 * Tail gate filter
 * ---------------------------------------------------------------------------
-* The OTA's tail units take their gate from ntail. Before ready a switch
-* joins ntail to nbias. Once ready is latched, ntail follows nbias only
-* through XFR, a long NMOS in weak inversion whose gate is set by a
-* replica ten times wider carrying a small copy of pg's current.
+* The OTA's tail units take their gate from ntail, which the top level
+* routes to the OTA's nbias port. Before ready a switch joins ntail to
+* nbias. Once ready is latched, ntail follows nbias only through a long
+* NMOS in weak inversion, whose conductance is a tenth of a replica's
+* current over the thermal voltage. With the tail units' own gate
+* capacitance, ntail then reaches the half level over several
+* microseconds. The filter adds no capacitor, since any charge on ntail
+* must come from nbias's feed during the wake.
 
-* thick oxide, since full holds it on through sleep
+* thick oxide, since full holds it on through sleep; 0.6 by 0.45 um
+* joins ntail to nbias within a few ns at ss_m20
 XFB    ntail full  nbias vss  sg13_hv_nmos w=0.6u l=0.45u ng=1
+* half-width dummy on ntail, driven after full, takes back the charge
+* that XFB leaves on ntail as it opens
 XFBD   ntail fullb ntail vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+* thick oxide, since full sits at vdd through sleep
 XFIP   fullb full  vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XFIN   fullb full  vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* W/L 1/20 against the replica's 1, so it passes at most a twentieth of
+* the replica current; units 1 um wide, since a 0.3 um device with a
+* 0.15 um copy spread the transition from 1 to 7 us over the corners
 XFR1   ntail vr    fr    vss  sg13_lv_nmos w=1u l=10u ng=1
 XFR2   fr    vr    nbias vss  sg13_lv_nmos w=1u l=10u ng=1
 XFRD   vr    vr    nbias vss  sg13_lv_nmos w=10u l=10u ng=1
-XFRP1  vr    pg    fp1   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
-XFRP2  fp1   pg    fp2   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
-XFRP3  fp2   pg    vdd   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
+* about 10 nA, copied from psrc, whose lines carry far more gate than pg;
+* the same stack on pg slowed the wake by 0.1 to 0.3 us at ss_m20
+XFRP1  vr    psrc  fp1   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
+XFRP2  fp1   psrc  fp2   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
+XFRP3  fp2   psrc  vdd   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
 
 * ---------------------------------------------------------------------------
 * Tail feed while armed

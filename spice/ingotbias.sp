@@ -20,6 +20,9 @@ Xopen   vdd vss pd fc ready pg pg isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc
 * Core and loop
 * ---------------------------------------------------------------------------
 Xcore   vdd vss pg na nb ngate nc nz                   ib_core
+* The OTA's nbias port takes ntail, the filtered tail gate from ib_start.
+* The drawn OTA is unchanged; its nbias pin now joins ib_start's ntail
+* route in place of the nbias line, which keeps the sink's diode alone.
 Xota    vdd vss nb na ota ntail pdb                    ib_ota
 
 * ---------------------------------------------------------------------------
