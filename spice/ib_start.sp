@@ -111,9 +111,9 @@ XFIN   fullb full  vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * W/L 1/20 against the replica's 1, so it passes at most a twentieth of
 * the replica current; units 1 um wide, since a 0.3 um device with a
 * 0.15 um copy spread the transition from 1 to 7 us over the corners
-XFR1   ntail vr    fr    vss  sg13_lv_nmos w=1u l=10u ng=1
-XFR2   fr    vr    nbias vss  sg13_lv_nmos w=1u l=10u ng=1
-XFRD   vr    vr    nbias vss  sg13_lv_nmos w=10u l=10u ng=1
+XFR1   ntail vr    fr    vss  sg13_lv_nmos w=1u l=4u ng=1
+XFR2   fr    vr    nbias vss  sg13_lv_nmos w=1u l=4u ng=1
+XFRD   vr    vr    nbias vss  sg13_lv_nmos w=10u l=4u ng=1
 * about 10 nA, copied from psrc, whose lines carry far more gate than pg;
 * the same stack on pg slowed the wake by 0.1 to 0.3 us at ss_m20
 XFRP1  vr    psrc  fp1   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
