@@ -108,12 +108,15 @@ XFBD   ntail fullb ntail vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
 XFIP   fullb full  vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XFIN   fullb full  vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* W/L 1/20 against the replica's 1, so it passes at most a twentieth of
-* the replica current; units 1 um wide, since a 0.3 um device with a
-* 0.15 um copy spread the transition from 1 to 7 us over the corners
-XFR1   ntail vr    fr    vss  sg13_lv_nmos w=1u l=4u ng=1
-XFR2   fr    vr    nbias vss  sg13_lv_nmos w=1u l=4u ng=1
-XFRD   vr    vr    nbias vss  sg13_lv_nmos w=10u l=4u ng=1
+* W/L 1/8 against the replica's 2.5, so it passes at most a twentieth of
+* the replica current. Thick oxide, so that the replica's Vgs stays above
+* 0.3 V at 10 nA: the thin replica stood at 16 mV at ff_85, out of
+* saturation, and the transition's time constant ran from 2 to over
+* 20 us across the corners. Units 1 um wide, since a 0.3 um device with
+* a 0.15 um copy spread it from 1 to 7 us.
+XFR1   ntail vr    fr    vss  sg13_hv_nmos w=1u l=4u ng=1
+XFR2   fr    vr    nbias vss  sg13_hv_nmos w=1u l=4u ng=1
+XFRD   vr    vr    nbias vss  sg13_hv_nmos w=10u l=4u ng=1
 * about 10 nA, copied from psrc, whose lines carry far more gate than pg;
 * the same stack on pg slowed the wake by 0.1 to 0.3 us at ss_m20
 XFRP1  vr    psrc  fp1   vdd  sg13_lv_pmos w=0.5u l=10u ng=1
