@@ -1055,6 +1055,129 @@ at half current until the next wake.
    to the bench for one run, that sample and the other 29 ran, 0.530 %2
    at tt_27 (schematic, signoff sim). The bench is left as it was.
 
+7.6 Tail gate filter after ready
+   The cut of XBNH drops nbias by 17 to 29 mV within tens of ns. Fed
+   straight to the OTA's tail units, that step moved the outputs by 2.3 %
+   at tt_27 on the mode bench (schematic, signoff sim, commit e005ed4).
+   The tail units now take their gate from ntail, a net of ib_start that
+   the top level routes to the OTA's nbias port. The drawn OTA is not
+   changed. Its nbias pin joins the ntail route, and the nbias line keeps
+   the sink's diode and ib_start's feeds.
+
+   Before ready, a thick switch (XFB, gate full) joins ntail to nbias, so
+   the wake sees the tail as before. Once ready is latched, ntail follows
+   nbias only through XFR, two thick 1 by 4 um NMOS in series, in weak
+   inversion. Their gate vr comes from a thick diode twenty times their
+   W/L, fed with about 10 nA copied from psrc. XFR then passes at most a
+   twentieth of that current, and its conductance near balance is that
+   current over the thermal voltage. The tail units' own gate capacitance
+   is the filter's capacitor. The cut itself now has its own inverter
+   (fullc), whose pull-down is starved by a copy of the nbias diode.
+   fullc passes half of vdd 18 to 73 ns after ready at ff_85, tt_27 and
+   ss_m20, against under 2 ns for full, so XFB opens before the cut and
+   the cut's gate charge no longer pulls nbias down. A half-width dummy driven by fullb takes back the
+   charge that XFB leaves on ntail. XBNH is 0.28 by 2.4 um, because its
+   channel charge, given up by pg when the cut swings its drain to vdd,
+   moved the outputs by 0.3 % through the filter at 0.75 by 6 um.
+
+   The mode bench now also prints mode_settle_us, the time after ready
+   from which every output stays within 0.05 % of its level at 30 us. The
+   table below gives the mode bench figures (schematic, signoff sim,
+   commit 62db3d8) and the time that ntail minus nbias takes to fall to
+   1/e and to 5 % of its value 50 ns after ready. The last two columns
+   come from reruns of the same mode decks with ntail, nbias and vr saved.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - move_pct (%)
+        - step_pct (%)
+        - mode_settle_us (us)
+        - ntail 1/e (us)
+        - ntail 5 % (us)
+      * - tt_27
+        - 0.166
+        - 0.040
+        - 5.02
+        - 3.75
+        - 9.5
+      * - ss_m20
+        - 0.169
+        - 0.028
+        - 4.98
+        - 4.67
+        - 11.7
+      * - ff_85
+        - 0.150
+        - 0.065
+        - 4.84
+        - 3.12
+        - 7.9
+      * - ff_m20
+        - 0.192
+        - 0.037
+        - 5.91
+        - 4.18
+        - 10.4
+      * - ss_85
+        - 0.165
+        - 0.066
+        - 4.81
+        - 3.13
+        - 8.1
+
+   The vdd current of the mode bench, which includes the delivered
+   outputs, changes by at most 0.005 uA between its 20 to 22 us and 28 to
+   30 us averages at every corner, so the tail reaches its half level
+   within about 10 us of ready. The idle bench was not run on this
+   change. The wake bench (signoff sim, --samples 0, commit 62db3d8) read
+   settle 2.840 us at ss_m20 against 2.82 us with a mode switch that does
+   not disturb before ready (WAKE_FF_M20). The loop bench (commit 62db3d8)
+   read pm_after_deg 54.3 degrees at ss_m20 (unity gain 371 kHz) and 59.0
+   degrees at ff_85 (617 kHz), with the normal and fast-charge margins
+   60.2 and 61.3 degrees at ss_m20 and 55.5 and 54.3 degrees at ff_85.
+   SLEEP_FF_85
+
+   The attempts are listed below, with the mode bench at the five corners
+   unless said otherwise. Runs on a netlist that was never committed are
+   marked as outside the tree.
+
+   a. rhigh and a MIM capacitor, 2 Mohm and 0.6 pF, bypassed before
+      ready (outside the tree, tt_27): move_pct 0.63 %. The remaining dip
+      came from XBNH's channel charge on pg and from XFB's charge on
+      ntail, which led to the smaller XBNH, the dummy and fullc.
+   b. Two rhigh and MIM sections of 1.5 Mohm and 0.6 pF each (outside the
+      tree): move_pct 0.12 to 0.29 %. A single 3 Mohm and 1.5 pF section
+      with a fast-charge leg on ntail read 0.11 to 0.22 %, but the wake
+      bench read 6.24 us at ss_m20. Every capacitor on ntail takes its
+      charge from nbias's feed during the wake, 0.4 pC here, so both were
+      dropped and the filter has no capacitor of its own.
+   c. Weak-inversion NMOS with a thin 0.3 um resistor and a 0.15 um copy
+      (outside the tree): move_pct 0.05 to 0.49 %, time constant 1 to
+      7 us over the corners. Dropped for the spread.
+   d. Thin 1 um units, replica copied from pg (commit 9bcd940): move_pct
+      0.054 to 0.25 %, mode settle at most 5.5 us. On two variants of it
+      outside the tree the wake bench read 2.93 and 2.94 us at ss_m20.
+      With the copy cut it read 2.81 us, and a six-device copy on pg read
+      3.10 us, so the copy moved to psrc.
+   e. Copy from psrc (commit 402d43d): move_pct 0.054 to 0.20 %, wake
+      2.80 us at ss_m20 and 3.12 us at ff_m20. The loop bench's after-ready
+      operating point at ss_m20 did not converge and fell to the zero-
+      current state, because vr, on a 10 by 10 um diode charged by 10 nA,
+      was still 75 mV below its level at the seed.
+   f. Thin replica shortened to 4 um (commit 56ceb1e): the loop bench
+      converged, but the thin replica stood at 16 mV at ff_85, out of
+      saturation, and ntail's 1/e time ran from 2.1 us at ff_85 to over
+      20 us at ss_m20 (move_pct 0.04 to 0.25 %). Thick oxide for the
+      resistor and replica (commit 62db3d8) kept the replica above 0.3 V
+      and gave the table above.
+
+   vr is still charged by 10 nA alone, and at ss_m20 it stands 240 mV
+   below its level 4.8 us after the wake, so with ready at that time the
+   transition starts slower than in the table. The moves then only
+   shrink, but the tail reaches its half level later.
+
 8. Wake from pd's fall
 ======================
 

@@ -78,10 +78,11 @@ XBNS   bnh   fullc nbias vss  sg13_hv_nmos w=1u l=0.45u ng=1
 XBFP   full  ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XBFN   full  ready vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* fullc = NOT ready, falling in about 0.1 us through a sink copied from
-* the nbias diode at a quarter of its W/L. The filter's switch then opens
-* before the cut, and the slow edge keeps the cut's gate charge from
-* pulling nbias down. The sink carries current only while fullc falls.
+* fullc = NOT ready, pulled down through a sink copied from the nbias
+* diode at a quarter of its W/L, so that it passes half of vdd 18 to
+* 73 ns after ready. The filter's switch, on full, then opens before the
+* cut, and the slow edge keeps the cut's gate charge from pulling nbias
+* down. The sink carries current only while fullc falls.
 XBCP   fullc ready vdd   vdd  sg13_hv_pmos w=0.5u l=0.45u ng=1
 XBCN   fullc ready bcs   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 XBCS   bcs   nbias vss   vss  sg13_lv_nmos w=1u l=2u ng=1
