@@ -1132,12 +1132,17 @@ at half current until the next wake.
    30 us averages at every corner, so the tail reaches its half level
    within about 10 us of ready. The idle bench was not run on this
    change. The wake bench (signoff sim, --samples 0, commit 62db3d8) read
-   settle 2.840 us at ss_m20 against 2.82 us with a mode switch that does
-   not disturb before ready (WAKE_FF_M20). The loop bench (commit 62db3d8)
+   settle 2.840 us at ss_m20 and 3.098 us at ff_m20, against 2.82 and
+   3.13 us with a mode switch that does not disturb before ready. On
+   commit e005ed4, whose abrupt switch falls inside the settling window,
+   the same bench read 6.04 us at ss_m20. The loop bench (commit 62db3d8)
    read pm_after_deg 54.3 degrees at ss_m20 (unity gain 371 kHz) and 59.0
    degrees at ff_85 (617 kHz), with the normal and fast-charge margins
    60.2 and 61.3 degrees at ss_m20 and 55.5 and 54.3 degrees at ff_85.
-   SLEEP_FF_85
+   The sleep bench at ff_85 read 22.97 nA on vdd and 28.56 nA with dvdd
+   at 1.08 V (schematic, commit 9c70215, whose netlists differ from
+   62db3d8's in comments only), against 22.94 and 28.54 nA on commit
+   e005ed4.
 
    The attempts are listed below, with the mode bench at the five corners
    unless said otherwise. Runs on a netlist that was never committed are

@@ -67,9 +67,9 @@ XBNT   nbias pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
 * room for the filter's 10 nA replica current in nbias's 0.25 uA.
 XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.28u l=2.4u ng=1
 * The cut sits at the drain, so the half's gate loads pg alike in both
-* modes. Thick oxide, since fullc holds it on through sleep; 1 by 0.45 um
-* passes the half's current at ss_m20 with its gate at vdd, and couples
-* a quarter of the former 4 um device's gate charge into nbias.
+* modes. Thick oxide, since fullc holds it on through sleep. At 1 by
+* 0.45 um it couples a quarter of the former 4 um device's gate charge
+* into nbias, and the wake bench at ss_m20 read within 3 ns of it.
 XBNS   bnh   fullc nbias vss  sg13_hv_nmos w=1u l=0.45u ng=1
 
 * full = NOT ready, on vdd. ready comes from dvdd, which may sit 0.24 V
@@ -93,7 +93,7 @@ XBCS   bcs   nbias vss   vss  sg13_lv_nmos w=1u l=2u ng=1
 * The OTA's tail units take their gate from ntail, which the top level
 * routes to the OTA's nbias port. Before ready a switch joins ntail to
 * nbias. Once ready is latched, ntail follows nbias only through a long
-* NMOS in weak inversion, whose conductance is a tenth of a replica's
+* NMOS in weak inversion, whose conductance is a twentieth of a replica's
 * current over the thermal voltage. With the tail units' own gate
 * capacitance, ntail then reaches the half level over several
 * microseconds. The filter adds no capacitor, since any charge on ntail

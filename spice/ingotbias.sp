@@ -22,7 +22,7 @@ Xopen   vdd vss pd fc ready pg pg isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc
 Xcore   vdd vss pg na nb ngate nc nz                   ib_core
 * The OTA's nbias port takes ntail, the filtered tail gate from ib_start.
 * The drawn OTA is unchanged; its nbias pin now joins ib_start's ntail
-* route in place of the nbias line, which keeps the sink's diode alone.
+* route in place of the nbias line, which keeps the sink's diode and the feeds.
 Xota    vdd vss nb na ota ntail pdb                    ib_ota
 
 * ---------------------------------------------------------------------------
