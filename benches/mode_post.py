@@ -21,6 +21,9 @@ SWITCH = 10e-6
 BEFORE = (8e-6, 10e-6)
 AFTER  = (28e-6, 30e-6)
 
+# settle band around each output's later level
+SETTLE = 0.05e-2
+
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mode.raw")
@@ -54,6 +57,13 @@ def main():
     moves = {name: 100 * float(np.max(np.abs(y[between] / after[name] - 1)))
              for name, y in currents.items()}
     print(f"move_pct = {max(moves.values()):.5f}")
+
+    # end of the transition, last time any output lies outside the settle band
+    outside = np.zeros_like(t, dtype=bool)
+    for name, y in currents.items():
+        outside |= between & (np.abs(y / after[name] - 1) > SETTLE)
+    last = t[outside][-1] if np.any(outside) else SWITCH
+    print(f"mode_settle_us = {1e6 * (last - SWITCH):.3f}")
 
 
 if __name__ == "__main__":

@@ -1055,6 +1055,62 @@ at half current until the next wake.
    to the bench for one run, that sample and the other 29 ran, 0.530 %2
    at tt_27 (schematic, signoff sim). The bench is left as it was.
 
+7.6 Steered half feed
+   The half feed is no longer cut at ready. A PMOS pair at its drain
+   (XBSA to nbias, XBSB to vss) steers it from nbias to vss as a ramp on
+   XBSA's gate rises from vss at about 0.1 V/us (tt_27). XBSB is narrow
+   and in strong inversion, so its share grows over about 0.4 V of the
+   ramp. A sense device beside XBSA and a current comparator then cut the
+   half through slow switches once less than about 4 % of it is left in
+   XBSA. The figures below are from the mode bench on the schematic
+   (signoff sim, this branch's first commit after e005ed4), with
+   mode_settle_us the last time after ready at which any output lies
+   more than 0.05 % from its later level.
+
+   ======  ========  =========  ==============
+   corner  move_pct  step_pct   mode_settle_us
+   ======  ========  =========  ==============
+   tt_27   0.343     0.044      14.1
+   ss_m20  0.284     0.051      18.0
+   ff_85   0.391     0.071       8.4
+   ff_m20  0.388     0.035      16.0
+   ss_85   0.372     0.074       8.9
+   ======  ========  =========  ==============
+
+   The cut abrupt at ready moved the outputs by 2.29 % at tt_27 on the
+   same bench (commit e005ed4). The wake bench settled in 2.907 us at
+   ss_m20 and 3.081 us at ff_m20 (nominal, schematic). The loop bench at
+   ss_m20 failed: its after-ready operating point, seeded 4 us after
+   ready, fell to the core at zero current, since the transition is not
+   over by then. The idle and sleep benches were not run.
+
+   The attempts, each on the mode bench at tt_27 and ss_m20 unless said:
+
+   a. Pair of weak-inversion devices (XBSB 0.5 by 1 um), no cut. The
+      share follows a logistic over 0.15 V of the ramp, too narrow. move
+      0.53 % at tt_27 and 0.36 % at ss_m20. Dropped.
+   b. XBSB narrow and long (0.3 by 7.5 um), no cut. move 0.31 % and
+      0.21 %, transition 5 us at tt_27 and 8 us at ss_m20, where the
+      ramp is 0.05 V/us. Kept as the pair.
+   c. Sense and comparator cut, with the comparator's 0.3 by 25 um
+      pull-up and XBNH 0.8 by 6 um on pg. move 0.45 % and 0.54 %. The
+      cut lifted bnh to vdd within 0.3 us, and XBNH's channel charge
+      returned to pg and moved the outputs 0.3 to 0.5 %. Dropped.
+   d. cut's fall slowed by a long ngate copy into 0.1 pF. move 0.40 %
+      and 0.45 %. The comparator's pull-up, on pg, still moved the
+      outputs 0.26 % as kq rose. Dropped.
+   e. XBNH 0.3 by 2.2 um and the pull-up 0.15 by 5 um, to cut the
+      channel charge returned to pg. Figures in the table. Kept as the
+      first cut.
+
+   Still open. Every device on pg whose drain swings to vdd as it turns
+   off returns its channel charge to pg; this sets the remaining moves
+   after the steering, and the ramp's own copy does the same as steer
+   nears vdd. The ramp's slope also varies by a factor of two between
+   tt_27 and ss_m20. The comparator's pull-up and the ramp's copy should
+   take their current from ngate instead of pg, and the ramp should stop
+   short of vdd.
+
 8. Wake from pd's fall
 ======================
 

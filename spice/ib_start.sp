@@ -57,14 +57,47 @@ XSNT   nbias pd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XBNC   ncas  pg    vdd   vdd  sg13_lv_pmos w=1.5u l=6u ng=1
 
 * nbias's feed is two halves at a quarter of MP3's density. Once ready is
-* latched, the second half is cut, and the OTA's tail units, copies of
-* the nbias diode, carry half their current until pd restores it.
+* latched, a slow ramp steers the second half from nbias into vss, and a
+* sense device then cuts it. The OTA's tail units, copies of the nbias
+* diode, carry half their current until pd restores it.
 XBNT   nbias pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
-XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.75u l=6u ng=1
-* The cut sits at the drain, so the half's gate loads pg alike in both
-* modes. Thick oxide, since full holds it on through sleep; 4 by 0.45 um
-* passes the half's 0.125 uA at ss_m20 with its gate at vdd.
-XBNS   bnh   full  nbias vss  sg13_hv_nmos w=4u l=0.45u ng=1
+* small gate area, because its channel charge returns to pg when the
+* cut lifts bnh to vdd; 0.8 by 6 um moved the outputs 0.3 % there
+XBNH   bnh   pg    vdd   vdd  sg13_lv_pmos w=0.3u l=2.2u ng=1
+
+* Steering pair. XBSA, wide and in weak inversion, passes the half to
+* nbias while steer is low. XBSB, narrow and in strong inversion, takes it
+* as steer rises, so that its current grows over about 0.4 V of steer.
+XBSA   ba    steer bnh   bnh  sg13_lv_pmos w=4u l=1u ng=1
+XBSB   bb    vss   bnh   bnh  sg13_lv_pmos w=0.3u l=7.5u ng=1
+* sense, a sixteenth of XBSA
+XBSD   bd    steer bnh   bnh  sg13_lv_pmos w=0.25u l=1u ng=1
+
+* cuts; thick oxide, since their gates are high through sleep
+XBNS   ba    cut   nbias vss  sg13_hv_nmos w=4u l=0.45u ng=1
+XBSE   bb    ready be    vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XBSC   be    cut   vss   vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XBDC   bd    cut   dk    vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* Sense comparator. kq rises once the sense current, mirrored 100 times,
+* falls below the small pull-up's, near 4 % of the half left in XBSA.
+XBKD   dk    dk    vss   vss  sg13_lv_nmos w=0.3u l=10u ng=1
+XBKM   kq    dk    vss   vss  sg13_lv_nmos w=3u l=1u ng=1
+XBKP   kq    pg    vdd   vdd  sg13_lv_pmos w=0.15u l=5u ng=1
+XBKR   kq    full  vss   vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* cut falls at about 0.25 V/us, set by a long ngate copy into 0.1 pF,
+* so that bnh rises slowly once the half is cut
+XBCP   cut   kq    vdd   vdd  sg13_hv_pmos w=0.3u l=0.45u ng=1
+XBCN   cut   kq    cs    vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XBCS   cs    ngate vss   vss  sg13_lv_nmos w=0.15u l=30u ng=1
+XBCC   cut   vss   cap_cmim w=8u l=8u
+
+* Steering ramp, about 0.1 V/us at tt_27 and 0.06 V/us at ss_m20. It is
+* held at vss until ready, through sleep too.
+XBRP   steer pg    vdd   vdd  sg13_lv_pmos w=0.3u l=36u ng=1
+XBRR   steer full  vss   vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XBRC   steer vss   cap_cmim w=8u l=8u
 
 * full = NOT ready, on vdd. ready comes from dvdd, which may sit 0.24 V
 * below vdd, and its low level holds the PMOS on through sleep, so both
