@@ -5,11 +5,12 @@ ingotbias idle
 * ib_seq is its synthesised netlist of kit cells on the switched rail here,
 * so its dvdd current is real, and clk keeps running through the sleep.
 * The pin drivers sit on their own supply dvddin and are not counted.
-* Wake rises at 0.31 us and ready about 4.7 us later. The quiescent
-* window is two clock periods from 0.25 us after ready, and the
-* power-down window four periods from 1.25 us after wake falls. The
-* supply current still falls slowly there, and the window reads about
-* 3 % above the level 3 us later at ff_85.
+* Wake rises at 0.31 us and ready about 4.7 us later. The half tail's
+* cut then ramps over a few microseconds, so the quiescent window is two
+* clock periods from 7 us after ready. The power-down window is four
+* periods from 1.25 us after wake falls. The supply current still falls
+* slowly there, and the window reads about 3 % above the level 3 us later
+* at ff_85.
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -26,7 +27,7 @@ Vld    vld    0     {vdd}
 * source stopped the transient at the buffer's input at every corner.
 Vclk   clks  0     sin({0.5*dvdd} {0.5*dvdd} 4meg)
 Vrst   rsts  0     pwl(0 0 0.1u 0 0.102u {dvdd})
-Vwake  wakes 0     pwl(0 0 0.31u 0 0.312u {dvdd} 5.81u {dvdd} 5.812u 0)
+Vwake  wakes 0     pwl(0 0 0.31u 0 0.312u {dvdd} 13.06u {dvdd} 13.062u 0)
 Rclk   clks  clkr  1k
 Rrst   rsts  rstr  1k
 Rwake  wakes waker 1k
@@ -59,7 +60,7 @@ Xdut   vdd 0 pd fc ready s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd) v(vsw)
-tran 0.5n 8.06u
+tran 0.5n 15.31u
 write idle.raw
 .endc
 .end

@@ -12,10 +12,11 @@ sys.path.insert(0, os.getcwd())
 from ibmeasure.bench import check_band, crossings, load_outputs, window_mean
 from ibmeasure.rawfile import read_raw
 
-# Two and four whole clock periods: awake from 0.25 us after ready, and
-# asleep from 1.25 us after wake falls
-AWAKE  = (5.25e-6, 5.75e-6)
-ASLEEP = (7.06e-6, 8.06e-6)
+# Two and four whole clock periods: awake from 7 us after ready, once the
+# half tail's cut has ramped, and asleep from 1.25 us after wake falls
+AWAKE  = (12.25e-6, 12.75e-6)
+ASLEEP = (14.31e-6, 15.31e-6)
+RAMP   = 7.0e-6
 SETTLE = 1.0e-6
 SOURCES = ["vo0", "vo1", "vo2", "vo3"]
 
@@ -28,8 +29,10 @@ def main():
     check_band(awake, "idle")
 
     ready = plot.data("v(ready)")
-    if np.interp(AWAKE[0], t, ready) < 0.5 * np.max(ready):
-        raise SystemExit("idle: ready has not risen before the quiescent window")
+    ready_rises = crossings(t, ready, 0.5 * np.max(ready), True)
+    if len(ready_rises) != 1 or ready_rises[0] > AWAKE[0] - RAMP:
+        raise SystemExit(f"idle: ready does not rise once, {1e6 * RAMP:g} us "
+                         "before the quiescent window")
     pd = plot.data("v(pd)")
     rises = crossings(t, pd, 0.5 * np.max(pd), True)
     if not rises or rises[-1] < AWAKE[1] or rises[-1] > ASLEEP[0] - SETTLE:

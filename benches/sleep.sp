@@ -77,8 +77,8 @@ echo "ivld_na = $&ivld_na"
 * ib_ota's tail cut is left out, because extraction renumbers its devices.
 set thin_pmos  = ( xifp xspg xsps xspc xls xlk0 xpds xcs )
 set thin_nmos  = ( xlin xns )
-set thick_nmos = ( xipn xifn xsna xsnb xsng xsnc xsnt xbns xbfn xlfs xlrc xwn )
-set thick_pmos = ( xbfp xts )
+set thick_nmos = ( xipn xifn xsna xsnb xsng xsnc xsnt xbns xbr1 xbr2 xbrs xbut xbms xlfs xlrc xwn )
+set thick_pmos = ( xbuq xbph xts )
 
 foreach device $thin_pmos
   let drain = 1e9*abs(@n.xdut.xopen.xstart.{$device}.nsg13_lv_pmos[ide])

@@ -1897,3 +1897,192 @@ None of them is a CI run.
    The mode bench now prints move_pct, the largest move of any output from
    its later level between the switch and 18 us after it, and takes its
    later average 18 to 20 us after the switch.
+
+   Section 7.6 holds the ramp that was kept. Two other ways were tried
+   side by side on the same benches and corners, and are kept below with
+   their figures. Their commits are in the history, but their circuits
+   are not in this tree.
+
+10.3 Steered half feed (not kept)
+   The half feed is no longer cut at ready. A PMOS pair at its drain
+   (XBSA to nbias, XBSB to vss) steers it from nbias to vss as a ramp on
+   XBSA's gate rises from vss at about 0.1 V/us (tt_27). XBSB is narrow
+   and in strong inversion, so its share grows over about 0.4 V of the
+   ramp. A sense device beside XBSA and a current comparator then cut the
+   half through slow switches once less than about 4 % of it is left in
+   XBSA. The figures below are from the mode bench on the schematic
+   (signoff sim, commit 9926f15), with
+   mode_settle_us the last time after ready at which any output lies
+   more than 0.05 % from its later level.
+
+   ======  ========  =========  ==============
+   corner  move_pct  step_pct   mode_settle_us
+   ======  ========  =========  ==============
+   tt_27   0.343     0.044      14.1
+   ss_m20  0.284     0.051      18.0
+   ff_85   0.391     0.071       8.4
+   ff_m20  0.388     0.035      16.0
+   ss_85   0.372     0.074       8.9
+   ======  ========  =========  ==============
+
+   The cut abrupt at ready moved the outputs by 2.29 % at tt_27 on the
+   same bench (commit e005ed4). The wake bench settled in 2.907 us at
+   ss_m20 and 3.081 us at ff_m20 (nominal, schematic). The loop bench at
+   ss_m20 failed: its after-ready operating point, seeded 4 us after
+   ready, fell to the core at zero current, since the transition is not
+   over by then. The idle and sleep benches were not run.
+
+   The attempts, each on the mode bench at tt_27 and ss_m20 unless said:
+
+   a. Pair of weak-inversion devices (XBSB 0.5 by 1 um), no cut. The
+      share follows a logistic over 0.15 V of the ramp, too narrow. move
+      0.53 % at tt_27 and 0.36 % at ss_m20. Dropped.
+   b. XBSB narrow and long (0.3 by 7.5 um), no cut. move 0.31 % and
+      0.21 %, transition 5 us at tt_27 and 8 us at ss_m20, where the
+      ramp is 0.05 V/us. Kept as the pair.
+   c. Sense and comparator cut, with the comparator's 0.3 by 25 um
+      pull-up and XBNH 0.8 by 6 um on pg. move 0.45 % and 0.54 %. The
+      cut lifted bnh to vdd within 0.3 us, and XBNH's channel charge
+      returned to pg and moved the outputs 0.3 to 0.5 %. Dropped.
+   d. cut's fall slowed by a long ngate copy into 0.1 pF. move 0.40 %
+      and 0.45 %. The comparator's pull-up, on pg, still moved the
+      outputs 0.26 % as kq rose. Dropped.
+   e. XBNH 0.3 by 2.2 um and the pull-up 0.15 by 5 um, to cut the
+      channel charge returned to pg. Figures in the table. Kept as the
+      first cut.
+
+   Still open. Every device on pg whose drain swings to vdd as it turns
+   off returns its channel charge to pg; this sets the remaining moves
+   after the steering, and the ramp's own copy does the same as steer
+   nears vdd. The ramp's slope also varies by a factor of two between
+   tt_27 and ss_m20. The comparator's pull-up and the ramp's copy should
+   take their current from ngate instead of pg, and the ramp should stop
+   short of vdd.
+
+10.4 Tail gate filter after ready (not kept)
+   The cut of XBNH drops nbias by 17 to 29 mV within tens of ns. Fed
+   straight to the OTA's tail units, that step moved the outputs by 2.3 %
+   at tt_27 on the mode bench (schematic, signoff sim, commit e005ed4).
+   The tail units now take their gate from ntail, a net of ib_start that
+   the top level routes to the OTA's nbias port. The drawn OTA is not
+   changed. Its nbias pin joins the ntail route, and the nbias line keeps
+   the sink's diode and ib_start's feeds.
+
+   Before ready, a thick switch (XFB, gate full) joins ntail to nbias, so
+   the wake sees the tail as before. Once ready is latched, ntail follows
+   nbias only through XFR, two thick 1 by 4 um NMOS in series, in weak
+   inversion. Their gate vr comes from a thick diode twenty times their
+   W/L, fed with about 10 nA copied from psrc. XFR then passes at most a
+   twentieth of that current, and its conductance near balance is that
+   current over the thermal voltage. The tail units' own gate capacitance
+   is the filter's capacitor. The cut itself now has its own inverter
+   (fullc), whose pull-down is starved by a copy of the nbias diode.
+   fullc passes half of vdd 18 to 73 ns after ready at ff_85, tt_27 and
+   ss_m20, against under 2 ns for full, so XFB opens before the cut and
+   the cut's gate charge no longer pulls nbias down. A half-width dummy driven by fullb takes back the
+   charge that XFB leaves on ntail. XBNH is 0.28 by 2.4 um, because its
+   channel charge, given up by pg when the cut swings its drain to vdd,
+   moved the outputs by 0.3 % through the filter at 0.75 by 6 um.
+
+   The mode bench now also prints mode_settle_us, the time after ready
+   from which every output stays within 0.05 % of its level at 30 us. The
+   table below gives the mode bench figures (schematic, signoff sim,
+   commit 62db3d8) and the time that ntail minus nbias takes to fall to
+   1/e and to 5 % of its value 50 ns after ready. The last two columns
+   come from reruns of the same mode decks with ntail, nbias and vr saved.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - move_pct (%)
+        - step_pct (%)
+        - mode_settle_us (us)
+        - ntail 1/e (us)
+        - ntail 5 % (us)
+      * - tt_27
+        - 0.166
+        - 0.040
+        - 5.02
+        - 3.75
+        - 9.5
+      * - ss_m20
+        - 0.169
+        - 0.028
+        - 4.98
+        - 4.67
+        - 11.7
+      * - ff_85
+        - 0.150
+        - 0.065
+        - 4.84
+        - 3.12
+        - 7.9
+      * - ff_m20
+        - 0.192
+        - 0.037
+        - 5.91
+        - 4.18
+        - 10.4
+      * - ss_85
+        - 0.165
+        - 0.066
+        - 4.81
+        - 3.13
+        - 8.1
+
+   The vdd current of the mode bench, which includes the delivered
+   outputs, changes by at most 0.005 uA between its 20 to 22 us and 28 to
+   30 us averages at every corner, so the tail reaches its half level
+   within about 10 us of ready. The idle bench was not run on this
+   change. The wake bench (signoff sim, --samples 0, commit 62db3d8) read
+   settle 2.840 us at ss_m20 and 3.098 us at ff_m20, against 2.82 and
+   3.13 us with a mode switch that does not disturb before ready. On
+   commit e005ed4, whose abrupt switch falls inside the settling window,
+   the same bench read 6.04 us at ss_m20. The loop bench (commit 62db3d8)
+   read pm_after_deg 54.3 degrees at ss_m20 (unity gain 371 kHz) and 59.0
+   degrees at ff_85 (617 kHz), with the normal and fast-charge margins
+   60.2 and 61.3 degrees at ss_m20 and 55.5 and 54.3 degrees at ff_85.
+   The sleep bench at ff_85 read 22.97 nA on vdd and 28.56 nA with dvdd
+   at 1.08 V (schematic, commit 9c70215, whose netlists differ from
+   62db3d8's in comments only), against 22.94 and 28.54 nA on commit
+   e005ed4.
+
+   The attempts are listed below, with the mode bench at the five corners
+   unless said otherwise. Runs on a netlist that was never committed are
+   marked as outside the tree.
+
+   a. rhigh and a MIM capacitor, 2 Mohm and 0.6 pF, bypassed before
+      ready (outside the tree, tt_27): move_pct 0.63 %. The remaining dip
+      came from XBNH's channel charge on pg and from XFB's charge on
+      ntail, which led to the smaller XBNH, the dummy and fullc.
+   b. Two rhigh and MIM sections of 1.5 Mohm and 0.6 pF each (outside the
+      tree): move_pct 0.12 to 0.29 %. A single 3 Mohm and 1.5 pF section
+      with a fast-charge leg on ntail read 0.11 to 0.22 %, but the wake
+      bench read 6.24 us at ss_m20. Every capacitor on ntail takes its
+      charge from nbias's feed during the wake, 0.4 pC here, so both were
+      dropped and the filter has no capacitor of its own.
+   c. Weak-inversion NMOS with a thin 0.3 um resistor and a 0.15 um copy
+      (outside the tree): move_pct 0.05 to 0.49 %, time constant 1 to
+      7 us over the corners. Dropped for the spread.
+   d. Thin 1 um units, replica copied from pg (commit 9bcd940): move_pct
+      0.054 to 0.25 %, mode settle at most 5.5 us. On two variants of it
+      outside the tree the wake bench read 2.93 and 2.94 us at ss_m20.
+      With the copy cut it read 2.81 us, and a six-device copy on pg read
+      3.10 us, so the copy moved to psrc.
+   e. Copy from psrc (commit 402d43d): move_pct 0.054 to 0.20 %, wake
+      2.80 us at ss_m20 and 3.12 us at ff_m20. The loop bench's after-ready
+      operating point at ss_m20 did not converge and fell to the zero-
+      current state, because vr, on a 10 by 10 um diode charged by 10 nA,
+      was still 75 mV below its level at the seed.
+   f. Thin replica shortened to 4 um (commit 56ceb1e): the loop bench
+      converged, but the thin replica stood at 16 mV at ff_85, out of
+      saturation, and ntail's 1/e time ran from 2.1 us at ff_85 to over
+      20 us at ss_m20 (move_pct 0.04 to 0.25 %). Thick oxide for the
+      resistor and replica (commit 62db3d8) kept the replica above 0.3 V
+      and gave the table above.
+
+   vr is still charged by 10 nA alone, and at ss_m20 it stands 240 mV
+   below its level 4.8 us after the wake, so with ready at that time the
+   transition starts slower than in the table. The moves then only
+   shrink, but the tail reaches its half level later.

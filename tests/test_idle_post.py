@@ -7,14 +7,14 @@ import pytest
 
 from synthetic import run_post, write_raw
 
-END     = 8.06e-6
+END     = 15.31e-6
 PERIOD  = 250e-9
 SPIKE   = 100e-9
 OUTPUTS = ["vs0", "vs1", "vs2", "vs3", "vo0", "vo1", "vo2", "vo3"]
 
 
 def build(vdd_awake=5.0e-6, dvdd_awake=0.3e-6, vdd_asleep=20e-9, dvdd_asleep=2e-9,
-          ready_rise=5.0e-6, pd_rise=5.81e-6, source=1.0e-6):
+          ready_rise=5.0e-6, pd_rise=13.06e-6, source=1.0e-6):
     """Supply currents with a 1 ns spike of 100 nA at every clock period."""
     base = np.arange(0, END, 10e-9)
     spikes = np.concatenate([k * PERIOD + np.linspace(0, 1e-9, 21)
@@ -69,7 +69,7 @@ def test_late_ready_refused(tmp_path):
 
 
 def test_late_sleep_refused(tmp_path):
-    result, _ = run(tmp_path, *build(pd_rise=6.5e-6))
+    result, _ = run(tmp_path, *build(pd_rise=14.0e-6))
     assert result.returncode != 0
     assert "pd does not rise" in result.stderr
 
