@@ -193,7 +193,7 @@ reference carries the outputs' cascode.
 ==========
 
 The specification puts the circuit on sg13_lv devices. The circuit
-departs from that in 61 thick-oxide sg13_hv devices, 46 in ib_rail, 14 in
+departs from that in 66 thick-oxide sg13_hv devices, 46 in ib_rail, 19 in
 ib_start and one in ib_ota. ib_rail's gates sit on dvdd and stay powered
 through sleep, and the others are switches and inverters whose gates pd,
 pdb, fc, full or ready hold at a rail through sleep. A thin-oxide gate
@@ -205,9 +205,9 @@ all in ib_start, are held on through sleep.
 
 The device figures of this section come from one run of the sleep bench
 at ff_85, the leakiest corner, with vdd and dvdd at 1.32 V (``signoff sim``
-on commit 901a9ea, ib_core and ib_ota extracted, the other blocks from
+on commit 54d5d75, ib_core and ib_ota extracted, the other blocks from
 their schematics). Each is a magnitude in nA at the end of 10 us in
-power-down, in which vdd draws 22.9 nA in all. The drain current of a
+power-down, in which vdd draws 23.0 nA in all. The drain current of a
 device that is on is the current that its node leaks through it. That of
 a device that is off is its own leakage.
 
@@ -282,16 +282,30 @@ by L in um.
    * - ib_start
      - cut of the nbias feed's second half (XBNS)
      - 1
-     - 4 by 0.45
-     - full holds it on through sleep
+     - 6 by 0.45, 20 fingers
+     - full sits at vdd through sleep
      - 0.039
    * - ib_start
-     - inverter making full from ready (XBFP, XBFN)
+     - the cut's replica and its sleep switch (XBR1, XBR2, XBRS)
+     - 3
+     - 0.3 by 0.45, XBRS 1 by 0.45
+     - full and pdb sit at a rail through sleep, and a replica of XBNS's
+       unit sets full before ready
+     - 0.0099 each
+   * - ib_start
+     - steering of the replica's feed at ready (XBUQ, XBUT)
      - 2
      - 0.5 by 0.45
      - ready comes from dvdd, up to 0.24 V below vdd, and its low level
        holds the PMOS on through sleep
      - 0.0074 each
+   * - ib_start
+     - ramp's sink cut and full's precharge (XBMS, XBPH)
+     - 2
+     - 0.5 by 0.45
+     - pdb holds XBPH on through sleep, and XBMS keeps the thin sink unit
+       off full, which drew 3.2 nA there when thin
+     - 0.0073 and 0.025
    * - ib_start
      - switch of the tail feed while armed (XTS)
      - 1
@@ -332,7 +346,7 @@ pd, fc and ready drive. The timer detector's PMOS is ib_rail's one
 thin-oxide device. Its gate sits at the timer node, which is precharged
 to dvdd in sleep, so it is off. ib_ota's tail cut has no figure of its
 own, because extraction renumbers the drawn block's devices and the bench
-cannot name it. Its leakage is part of the 22.9 nA on vdd.
+cannot name it. Its leakage is part of the 23.0 nA on vdd.
 
 The thin-oxide devices held on through sleep are listed below, with their
 drain and gate currents in nA. A device counts as held on when its
