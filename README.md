@@ -12,8 +12,10 @@ transistors are sized from gm/ID so that a single trapped charge in any of
 them moves the output by a bounded step, and the bound is shown by solving
 all 32 trapped and emitted states of the five core transistors. A start-up
 and power-down block releases the core on wake and runs a fast-charge phase
-that a SystemVerilog sequencer times. Cascoded mirror banks copy the core
-current to the outputs.
+that an always-on timer ends 0.5 to 0.7 us after wake. A SystemVerilog
+sequencer counts to ready, and once ready is latched the sequencer's rail
+goes off and the OTA's tail ramps down to half. Cascoded mirror banks copy
+the core current to the outputs.
 
 The block diagram shows the signal flow.
 
@@ -22,7 +24,7 @@ The block diagram shows the signal flow.
  wake, clk, ---->|  ib_rail |---------->| ib_start  |  power-down switches, start-up kick on pg,
  rst_n           | always on|--> ready  +-----------+  fast-charge legs on ngate and psrc
                  +----------+
-     vsw, clock, reset |  ^ fc, ready
+     vsw, clock, reset |  ^ ready
                        v  |
                  +----------+
                  |  ib_seq  |  kit cells on the switched rail vsw, off in sleep
@@ -35,10 +37,11 @@ The block diagram shows the signal flow.
                        +---------------------------------------- nbias
 ```
 
-The sequencer's kit cells sit on a rail that ib_rail switches off in sleep.
-ib_rail is a block of thick-oxide gates on dvdd that stays powered. It makes
-pd from wake and rst_n, holds the sequencer in reset until its rail is
-valid, and holds fc and ready low while it does.
+The sequencer's kit cells sit on a rail that ib_rail switches off in sleep
+and once ready is latched. ib_rail is a block of thick-oxide gates on dvdd
+that stays powered. It makes pd from wake and rst_n, times fc from pd's
+fall, holds the sequencer in reset until its rail is valid, and latches
+ready until the next sleep.
 
 ## 1. Results
 
