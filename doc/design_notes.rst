@@ -2086,3 +2086,33 @@ None of them is a CI run.
    below its level 4.8 us after the wake, so with ready at that time the
    transition starts slower than in the table. The moves then only
    shrink, but the tail reaches its half level later.
+
+10.5 Figures of the kept circuit
+   With the ramp of section 7.6 and ready after 17 edges, the benches
+   below ran on commit 54d5d75 (signoff sim, ib_core and ib_ota
+   extracted, the other blocks from their schematics).
+
+   The wake bench with its eight mismatch samples passed 3 of 3 cycles in
+   every run at ss_m20 and ff_m20. The nominal runs settled at 2.861 us
+   (ss_m20) and 3.084 us (ff_m20), and the samples at 2.832 to 3.126 us
+   and 3.012 to 3.514 us. ready rose 4.696 to 4.699 us after wake, 1.18 us
+   after the slowest output of any sample. The line errors 0.2 us after
+   fc stay far from the 2, 3 and 3 mV that the 2 us budget needs. psrc
+   reads +95 to +174 mV at ss_m20, since the source legs copy ngate,
+   which is itself still rising when fc ends, and pg reads -16 to -24 mV
+   there and +14 to +19 mV at ff_m20.
+
+   The idle bench, with its quiescent window 7 us after ready, read
+   5.736 uA at ff_85 and 5.765 uA at ss_85, with ipd_dvdd_na 1.77 and
+   1.24 nA. The loop bench at ss_m20 read 59.25 degrees in the normal mode
+   and 49.60 degrees after ready (seeded 12 us
+   after ready). The sleep bench at ff_85 read 22.97 nA on vdd.
+
+   The rail bench's wakes were 3.2 us long and ended before the retimed
+   ready, so its post script found no wake that reached ready. They are
+   now 5.7 us long at the same four clock phases, and the run is 25.2 us.
+   At a 0.2 ns step limit it took 12 min 22 s at ss_m20, and at 0.5 ns
+   5 min 52 s, with the lowest rail at 88.87 % against 88.47 %, the rail
+   at run 99.27 % against 98.84 %, and the same ready times, 4.732 to
+   4.937 us. The bench keeps 0.5 ns, which leaves the droop row 3.9
+   points above its limit.
