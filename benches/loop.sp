@@ -67,10 +67,10 @@ tran 5n 8u
 wrnodev loop_seed_fc.ic
 
 * the normal wake with ready from 4 us, run until the half tail's ramp
-* has ended
+* has ended, which takes up to 30 us at the cold corners
 alter @vfc[pwl] = [ 0 0 0.1u 0 0.102u $dvdd_value 0.7u $dvdd_value 0.702u 0 ]
 alter @vready[pwl] = [ 0 0 4u 0 4.002u $dvdd_value ]
-tran 5n 16u
+tran 5n 40u
 wrnodev loop_seed_after.ic
 
 * the three seeded decks; each sets pm_MODE and ugf_MODE

@@ -309,5 +309,14 @@ XWPB   pdb   vss  cparasitic c=5f
 XWFB   fcb   vss  cparasitic c=5f
 XWAR   arm   vss  cparasitic c=10f
 XWAB   armb  vss  cparasitic c=10f
+* the half tail's ramp; without them the transient's step collapsed at
+* ready's edge at fs_85 and ff_85_wcs, where the feed hangs between two
+* switches for a moment
+XWFD   feed   vss  cparasitic c=2f
+XWMR   mirror vss  cparasitic c=2f
+XWSK   sinkd  vss  cparasitic c=2f
+XWRM   repmid vss  cparasitic c=1f
+XWRS   repsrc vss  cparasitic c=2f
+XWBH   bnh    vss  cparasitic c=2f
 
 .ends ib_start
