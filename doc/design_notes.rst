@@ -2116,3 +2116,35 @@ None of them is a CI run.
    at run 99.27 % against 98.84 %, and the same ready times, 4.732 to
    4.937 us. The bench keeps 0.5 ns, which leaves the droop row 3.9
    points above its limit.
+
+10.6 Crossing corners
+   ``make crossings`` now also runs the timer bench, for ib_rail, and the
+   mode bench, for ib_start, with rows for the end of fc, the step at
+   ready and the loop's margin after ready. The run on commit 802f862
+   (ib_core and ib_ota extracted, the other blocks from their schematics)
+   found the misses below, which signoff/pending lists.
+
+   * fc ended 0.480 us after wake at ss_m20_bcs and 0.921 us at
+     ff_85_wcs. The timer's trip follows temperature, but rppd and the
+     MIM move against the transistors at these two crossings. The wake
+     bench still passed 3 of 3 cycles at both, settling in 2.83 and
+     3.44 us.
+   * The loop's margin after ready read 43.08 degrees at ss_m20_bcs,
+     and at ss_m20_hv and sf_m20 the after-ready operating point was not
+     found. Gmin and source stepping failed there, and ngspice's
+     transient fallback landed on the core's state without current. The
+     seed transient now runs 36 us past ready, which the cold corners'
+     ramp needs; neither that, a 1 Tohm shunt on every node nor a seed
+     without the ramp's nodes found the point at ss_m20_hv.
+     The abrupt cut of commit 0b94997 converged there, with 51.2 degrees.
+   * crossing_headroom read 43.4 mV at ss_m20_bcs, as before.
+
+   The wake settled within 2.22 to 4.27 us at every crossing, with 3 of
+   3 cycles, and the step at ready read at most 0.078 %.
+
+   A first run of the mode bench at the crossings stopped at ready's edge
+   at fs_85 and ff_85_wcs with a collapsed time step. The feed of the
+   ramp's replica hangs between two switches for a moment when ready
+   rises, on a node with no capacitance. The ramp's nodes now carry 1 to
+   2 fF wire loads, as the other nodes of ib_start do, and both corners
+   then ran, with 0.070 and 0.071 %.

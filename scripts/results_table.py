@@ -35,7 +35,7 @@ ROWS = [
     ("quiescent_corners",   "quiescent current, every corner",          "at most 6 uA", CORE),
     ("power_down",          "power-down current, ff_85",                "at most 100 nA", CORE),
     ("loop_phase_margin",   "OTA loop phase margin",                    "at least 45 deg", CORE),
-    ("startup",             "lowest output after a supply ramp",        "at least 0.525 uA", CORE),
+    ("startup",             "lowest output after release from power-down", "at least 0.525 uA", CORE),
     ("model_agreement",     "Verilog-A model against transistors",      "at most 2 %", MODEL),
     ("sequencer_bench",     "sequencer bench failures",                 "0", RTL),
     ("flow_violations",     "sequencer layout violations",              "0", FLOW),
@@ -55,6 +55,8 @@ ROWS = [
     ("output_headroom",     "least Vds minus Vdsat, bank and bias devices", "at least 50 mV", CORE),
     ("wake_mismatch",       "wake to within 1 %, 8 mismatch samples",   "at most 5 us", CORE),
     ("wake_mismatch_cycles", "wake cycles that pass, 8 mismatch samples", "at least 3", CORE),
+    ("wake_long_sleep",     "wake after 200 us sleeps, clock on and off", "at most 5 us", CORE),
+    ("wake_long_sleep_stretch", "the same, stretch",                  "at most 2 us", CORE),
 ]
 
 
