@@ -49,9 +49,9 @@ XWRD   ready 0 cparasitic c=50f
 Xdut   vdd 0 pd fc ready s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 
 * The transistor flops stall the step control at clock edges unless the
-* step is limited. 0.5 ns ran at all five corners in half the time of the
-* 0.2 ns that earlier netlists needed; at ff_85 it read the power-down
-* current 1.1 % lower and the quiescent current 0.005 % lower. reltol
+* step is limited. 0.4 ns runs in about half the time of the 0.2 ns that
+* earlier netlists needed. 0.5 ns stopped at ff_85 at the clock edge that
+* raises ready, once the half tail's ramp had joined ib_start. reltol
 * 1e-3, a 1 Tohm shunt and 10 fF on every node help as well; without the
 * 10 fF the run stopped at a clock edge. The shunts and gmin add well
 * under 1 nA.
@@ -60,7 +60,7 @@ Xdut   vdd 0 pd fc ready s0 s1 s2 s3 o0 o1 o2 o3  ingotbias
 .control
 set num_threads=1
 save i(vs0) i(vs1) i(vs2) i(vs3) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) i(vdvdd) v(ready) v(pd) v(vsw)
-tran 0.5n 15.31u
+tran 0.4n 15.31u
 write idle.raw
 .endc
 .end

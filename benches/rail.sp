@@ -51,13 +51,13 @@ XWRD   ready 0  cparasitic c=55f
 * at a clock edge.
 .options reltol=1e-3 rshunt=1e12 gmin=1e-12 cshunt=1e-14
 
-* A 0.5 ns step limit ran in under half the time of 0.2 ns at ss_m20. It
-* read the lowest rail 0.4 points higher and the same ready times.
+* 0.2 ns step limit: at 0.4 and 0.5 ns the step collapsed at a clock
+* edge at ff_85.
 
 .control
 set num_threads=1
 save v(wakep) v(pd) v(vsw) v(srst) v(fc) v(ready) v(sclk) i(vdvdd)
-tran 0.5n 25.2u
+tran 0.2n 25.2u
 write rail.raw
 .endc
 .end

@@ -175,9 +175,15 @@ sequencer has nothing left to do. ready stays high and fc low through
 ib_rail's own gates until the next sleep.
 
 Once ready is high, ib_start halves the OTA's tail. The nbias feed is two
-halves, and the second is cut slowly enough that the outputs move by far
-less than their accuracy while it goes. This and the switched rail keep
-the quiescent current under 6 uA at every corner. A falling wake or rst_n
+halves, and a thick switch cuts the second. Until ready, a replica of
+that switch holds its gate just above the level at which it passes the
+half. After ready, a small sink that follows the core's current
+discharges 0.31 pF on the gate, so the half fades with a time constant
+of about 2 to 3 us at the hot corners and more at the cold ones. An
+abrupt cut moved every output by about 2 % for a microsecond or two,
+since the tail node's step couples into the OTA's inputs; the ramp keeps
+the move near 0.2 %. This and the switched rail keep the quiescent
+current under 6 uA at every corner. A falling wake or rst_n
 raises pd, which clears the latch, ready and the half tail at once, so
 that the next wake starts with the full tail. The rail then sits at vss,
 so that the sequencer's cells draw nothing in sleep.

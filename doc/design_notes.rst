@@ -2114,8 +2114,8 @@ None of them is a CI run.
    At a 0.2 ns step limit it took 12 min 22 s at ss_m20, and at 0.5 ns
    5 min 52 s, with the lowest rail at 88.87 % against 88.47 %, the rail
    at run 99.27 % against 98.84 %, and the same ready times, 4.732 to
-   4.937 us. The bench keeps 0.5 ns, which leaves the droop row 3.9
-   points above its limit.
+   4.937 us. 0.5 ns was kept at first, but section 10.8 brought the bench
+   back to 0.2 ns.
 
 10.6 Crossing corners
    ``make crossings`` now also runs the timer bench, for ib_rail, and the
@@ -2148,3 +2148,31 @@ None of them is a CI run.
    rises, on a node with no capacitance. The ramp's nodes now carry 1 to
    2 fF wire loads, as the other nodes of ib_start do, and both corners
    then ran, with 0.070 and 0.071 %.
+
+10.7 Second operating point of the ramp before ready
+   The CI run of commit 487a733 stopped the trap enumeration at ss_85
+   with a null floor of 0.0635 %. The 32 operating points of the untrapped
+   circuit fell into two groups 0.0635 % apart. In one, full stood at
+   0.82 V and XBNS passed the half. In the other, full stood at 0.35 V
+   with XBNS off, which is the after-ready state with ready low. There
+   the sink, then switched by pdb, drew the feed off full, and XBUQ, a
+   thick PMOS with its gate at vss, passed the feed only at a source of
+   0.68 V, so the replica never conducted. The sink is now switched by
+   ready, so that before ready the feed has no way out of full but the
+   replica, and the second point is gone.
+
+10.8 Time step at the clock edges
+   The same CI run stopped the idle bench at ff_85 at 5.007 us and the
+   rail bench at ff_85 at 6.509 us, each with a collapsed time step at
+   the clock buffer's input, clkr. The idle bench had passed at ff_85 on
+   commit 54d5d75, and the ramp's wire loads of commit 802f862 were
+   enough to move its steps onto the failure. At a 0.4 ns step limit the
+   idle bench ran at ff_85 and read 5.737 uA and 24.95 nA, against 5.736
+   uA and 24.90 nA at 0.5 ns on commit 54d5d75, and it keeps 0.4 ns. With
+   20 fF in place of 10 fF on every node it also ran, but read 23.17 nA
+   in power-down, so cshunt stays at 10 fF. The rail bench failed at ff_85 at 0.4
+   ns as well, and with itl4 at 100, vntol at 10 uV, trtol at 20 or the
+   trapezoidal method at 0.5 ns. At 0.2 ns it ran at ff_85 and read the
+   rail at 95.58 % at run and 85.70 % at its lowest, 0.7 points above
+   the droop row's limit, with ready 4.675 to 4.795 us after wake (commit
+   of section 10.7's change, signoff sim). The bench keeps 0.2 ns.

@@ -73,9 +73,10 @@ XBNS   bnh   full  nbias vss  sg13_hv_nmos w=6u l=0.45u ng=20
 * cut is spread over a few us. Until ready, a feed from pg holds full on
 * a thick replica of XBNS, full = nbias + Vgs(replica), where XBNS passes
 * the half with little to spare. Once ready is latched, the feed is
-* steered into the sink mirror, and a constant sink discharges full's
-* MIM, so that XBNS's current falls off with a time constant of 1.7 to
-* 3.4 us. The sink and the feed copy pg, so both follow the core.
+* steered into the sink mirror, and a constant sink switched in by ready
+* discharges full's MIM, so that XBNS's current falls off with a time
+* constant of 1.7 to 3.4 us. The sink and the feed copy pg, so both
+* follow the core.
 
 * replica, two units in series, about 1/40 of XBNS at the same Vgs;
 * 6 nA puts XBNS 1.1 to 1.6 times above the half's current
@@ -103,9 +104,12 @@ XBP1   mirror1 pg  vdd   vdd  sg13_lv_pmos w=0.3u l=10u ng=1
 XBP2   mirror pg   mirror1 vdd sg13_lv_pmos w=0.3u l=10u ng=1
 XBMD   mirror mirror vss vss  sg13_lv_nmos w=4u l=4u ng=8
 XBMK   sinkd mirror vss   vss  sg13_lv_nmos w=0.5u l=4u ng=1
-* cuts the sink in sleep, where the thin unit drew 3.2 nA from full at
-* vdd at ff_85; thick oxide, since pdb is low through sleep
-XBMS   full  pdb   sinkd vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+* The sink acts only once ready is latched. With the sink on before
+* ready as well, full had a second operating point at ss_85, 0.35 V with
+* XBNS off, where XBUQ passed the feed only at a low source. In sleep
+* the switch also keeps the thin unit off full, which drew 3.2 nA there
+* at ff_85. Thick oxide, since ready comes from dvdd.
+XBMS   full  ready sinkd vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * 0.31 pF against a sink of 2.3 nA (ss_m20) to 6.9 nA (ff_85)
 XBC    full  vss   cap_cmim w=14u l=14u
