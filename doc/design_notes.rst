@@ -2174,5 +2174,6 @@ None of them is a CI run.
    ns as well, and with itl4 at 100, vntol at 10 uV, trtol at 20 or the
    trapezoidal method at 0.5 ns. At 0.2 ns it ran at ff_85 and read the
    rail at 95.58 % at run and 85.70 % at its lowest, 0.7 points above
-   the droop row's limit, with ready 4.675 to 4.795 us after wake (commit
-   of section 10.7's change, signoff sim). The bench keeps 0.2 ns.
+   the droop row's limit, with ready 4.675 to 4.795 us after wake
+   (signoff sim, on the rail bench and ib_rail of commit 5fa449d). The bench
+   keeps 0.2 ns.
