@@ -181,7 +181,7 @@ half. After ready, a small sink that follows the core's current
 discharges 0.31 pF on the gate, so the half fades with a time constant
 of about 2 to 3 us at the hot corners and more at the cold ones. An
 abrupt cut moved every output by about 2 % for a microsecond or two,
-since the tail node's step couples into the OTA's inputs; the ramp keeps
+since the tail node's step couples into the OTA's inputs. The ramp keeps
 the move near 0.2 %. This and the switched rail keep the quiescent
 current under 6 uA at every corner. A falling wake or rst_n
 raises pd, which clears the latch, ready and the half tail at once, so

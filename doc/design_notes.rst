@@ -2134,7 +2134,7 @@ None of them is a CI run.
      found. Gmin and source stepping failed there, and ngspice's
      transient fallback landed on the core's state without current. The
      seed transient now runs 36 us past ready, which the cold corners'
-     ramp needs; neither that, a 1 Tohm shunt on every node nor a seed
+     ramp needs. Neither that, a 1 Tohm shunt on every node nor a seed
      without the ramp's nodes found the point at ss_m20_hv.
      The abrupt cut of commit 0b94997 converged there, with 51.2 degrees.
    * crossing_headroom read 43.4 mV at ss_m20_bcs, as before.
