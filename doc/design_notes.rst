@@ -2177,3 +2177,15 @@ None of them is a CI run.
    the droop row's limit, with ready 4.675 to 4.795 us after wake
    (signoff sim, on the rail bench and ib_rail of commit 5fa449d). The bench
    keeps 0.2 ns.
+
+10.9 Trap states with ready high
+   With the sink switched by ready, the trap enumeration at ss_85 still
+   read a null floor of 0.0634 %. Every state op there fell back to
+   ngspice's transient op after gmin and source stepping failed, and the
+   fallback left full, which sits on a few nA before ready, at 0.47 to
+   0.50 V in some ops and 0.84 V in others. The enumeration now holds
+   ready high, the state in which the outputs are in use. Then no op fell
+   back, and the floor read 2.8e-6 % at ss_85 and 3.2e-6 % at tt_27, with
+   worst steps of 0.00211 % and 0.00262 % (signoff sim, rtn bench, on a
+   copy of commit 8f653a7 with the change). The same bench on the abrupt
+   cut of commit 0b94997 read 0.00261 % at tt_27, with ready low, in 24 s.

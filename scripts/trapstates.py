@@ -131,7 +131,13 @@ class Fixture:
 
 
 def design_fixture(corner, top_file=TOP_FILE):
-    """The product top, pd and fc held low, eight diode loads."""
+    """The product top, pd and fc held low, eight diode loads.
+
+    ready is held high, the state in which the outputs are in use, with
+    the OTA's tail at half. Before ready the ramp's gate node full sits on
+    a few nA, and the state ops fell back to ngspice's transient op, which
+    left it short of its level at ss_85.
+    """
     top_file = Path(top_file).resolve()
     if not top_file.is_file():
         raise BenchError(f"no top subcircuit file {top_file}")
@@ -144,7 +150,8 @@ def design_fixture(corner, top_file=TOP_FILE):
         "Vvss  vss   0 dc 0",
         "Vpd   pd    0 dc 0",
         "Vfc   fc    0 dc 0",
-        f"Xdut  vdd vss pd fc vss {pins} ingotbias",
+        f"Vrdy  ready 0 dc {vdd}",
+        f"Xdut  vdd vss pd fc ready {pins} ingotbias",
     ]
     outputs = {}
     for pin in SINKS:
