@@ -66,11 +66,12 @@ alter @vfc[pwl] = [ 0 0 0.1u 0 0.102u $dvdd_value 0.7u $dvdd_value 0.702u $dvdd_
 tran 5n 8u
 wrnodev loop_seed_fc.ic
 
-* the normal wake with ready from 4 us, run until the half tail's ramp
-* has ended, which takes up to 30 us at the cold corners
+* the normal wake with ready from 4 us. The ramp's gate node keeps
+* falling long after the half has gone, and seeds 12 and 36 us after
+* ready left the after-ready op without a solution at some corners.
 alter @vfc[pwl] = [ 0 0 0.1u 0 0.102u $dvdd_value 0.7u $dvdd_value 0.702u 0 ]
 alter @vready[pwl] = [ 0 0 4u 0 4.002u $dvdd_value ]
-tran 5n 40u
+tran 5n 80u
 wrnodev loop_seed_after.ic
 
 * the three seeded decks; each sets pm_MODE and ugf_MODE
