@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from ibmeasure.bench import check_band, crossings, load_outputs, window_mean
+from ibmeasure.bench import crossings, load_outputs, window_mean
 from ibmeasure.rawfile import read_raw
 from ibmeasure.worst import pick_worst
 
@@ -55,7 +55,9 @@ def main():
     print(f"iout_late_min_ua = {1e6 * late_min:.5f}")
     print(f"iout_min_ua = {1e6 * min(early_min, late_min):.5f}")
     print(f"iout_max_ua = {1e6 * late_max:.5f}")
-    check_band(late, "startup")
+
+    # A core that never starts is a measured failure, not a bench fault, so
+    # its outputs print as figures below the row's limit with no band check.
 
 
 if __name__ == "__main__":

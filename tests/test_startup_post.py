@@ -90,10 +90,11 @@ def test_current_before_release_refused(tmp_path):
     assert "before the release" in result.stderr
 
 
-def test_never_started_refused(tmp_path):
-    result, _ = run(tmp_path, *build(start={"vo1": 30e-6}))
-    assert result.returncode != 0
-    assert "vo1" in result.stderr
+def test_never_started_reads_low(tmp_path):
+    # a core that never starts fails the row through its figure
+    result, figures = run(tmp_path, *build(start={"vo1": 30e-6}))
+    assert result.returncode == 0, result.stderr
+    assert figures["iout_min_ua"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_two_releases_refused(tmp_path):
