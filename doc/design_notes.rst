@@ -2132,10 +2132,9 @@ None of them is a CI run.
    * The loop's margin after ready read 43.08 degrees at ss_m20_bcs,
      and at ss_m20_hv and sf_m20 the after-ready operating point was not
      found. Gmin and source stepping failed there, and ngspice's
-     transient fallback landed on the core's state without current. The
-     seed transient now runs 36 us past ready, which the cold corners'
-     ramp needs. Neither that, a 1 Tohm shunt on every node nor a seed
-     without the ramp's nodes found the point at ss_m20_hv.
+     transient fallback landed on the core's state without current. A
+     seed 36 us past ready, a 1 Tohm shunt on every node and a seed
+     without the ramp's nodes did not find the point at ss_m20_hv.
      The abrupt cut of commit 0b94997 converged there, with 51.2 degrees.
    * crossing_headroom read 43.4 mV at ss_m20_bcs, as before.
 
@@ -2189,3 +2188,31 @@ None of them is a CI run.
    worst steps of 0.00211 % and 0.00262 % (signoff sim, rtn bench, on a
    copy of commit 8f653a7 with the change). The same bench on the abrupt
    cut of commit 0b94997 read 0.00261 % at tt_27, with ready low, in 24 s.
+
+10.10 Loop seed, start-up figure and model after the ramp
+   With the sink switched by ready, the loop bench's after-ready op had
+   no solution at ss_m20 from a seed 36 us past ready (CI run of commit
+   5b4724c), and at tt_27, ff_m20 and ss_85 from a seed 12 us past ready,
+   while ss_m20 then converged. The ramp's gate node keeps falling long
+   after the half has gone, and the op from a point on that slope failed.
+   From a seed 76 us past ready all five corners converged, with 49.60 to
+   52.93 degrees after ready (signoff sim, commit 1f2e263's bench), and
+   the bench keeps that.
+
+   The planted kick on the wrong phase left the core without current at
+   four corners, and the start-up post script's band check then stopped
+   the bench, so signoff saw no figure and did not count the fault as
+   caught. A core that never starts is a measured failure, so the script
+   now prints its figures without a band check, and the dead core reads
+   near 0 uA against the row's 0.525 uA.
+
+   model_agreement read 3.485 % at ff_m20 in the CI run of commit
+   5b4724c, against 1.217 % in that of commit 43d6986, all of it at the
+   point 3.5 us after the wake at 1.2 V. With fc held low, as the model
+   bench wakes the blocks, the outputs at ff_m20 now swing by several
+   percent over some microseconds before they settle, and the model's
+   first-order wake does not follow that. The row and the model's planted
+   fault, which it can no longer judge, stand in signoff/pending. A
+   second-order wake in the model, or a start-up without the swing, is
+   not built.
+
