@@ -2209,9 +2209,12 @@ None of them is a CI run.
    model_agreement read 3.485 % at ff_m20 in the CI run of commit
    5b4724c, against 1.217 % in that of commit 43d6986, all of it at the
    point 3.5 us after the wake at 1.2 V. With fc held low, as the model
-   bench wakes the blocks, the outputs at ff_m20 now swing by several
-   percent over some microseconds before they settle, and the model's
-   first-order wake does not follow that. The row and the model's planted
+   bench wakes the blocks, the slowest output of its fit runs at ff_m20
+   took 4.46 us to settle within 1 %, and 3.5 us after the wake the
+   transistors stood 3.5 % from the model's first-order wake. The wake
+   bench at ff_m20 showed the outputs swinging by about 8 % for some
+   microseconds after fc (section 10.1), a shape that a first-order wake
+   cannot follow. The row and the model's planted
    fault, which it can no longer judge, stand in signoff/pending. A
    second-order wake in the model, or a start-up without the swing, is
    not built.
