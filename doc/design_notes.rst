@@ -1856,6 +1856,9 @@ None of them is a CI run.
    each corner read 3.43 to 4.77 us and 4.42 to 4.59 us. In the third
    cycle at ss_m20, pg rose 4 mV within 0.1 us of ready, and the sinks fell
    from 0.712 uA to 0.680 uA and came back within 1 % only 2.1 us later.
+   At ff_m20 the sinks stood at 0.80 uA when fc ended, 0.635 uA 1.3 us
+   later and near their final 0.688 uA about 3 us after wake, a swing of
+   about 8 % either side before ready.
 
 10.2 Attempts with ready after 17 edges
    Each attempt below changed commit 0b94997 and set READY_CYCLES to 17,
