@@ -1857,8 +1857,8 @@ None of them is a CI run.
    cycle at ss_m20, pg rose 4 mV within 0.1 us of ready, and the sinks fell
    from 0.712 uA to 0.680 uA and came back within 1 % only 2.1 us later.
    At ff_m20 the sinks stood at 0.80 uA when fc ended, 0.635 uA 1.3 us
-   later and near their final 0.688 uA about 3 us after wake, a swing of
-   about 8 % either side before ready.
+   later and near their final 0.688 uA about 3 us after wake, from 16 %
+   above to 8 % below that level before ready.
 
 10.2 Attempts with ready after 17 edges
    Each attempt below changed commit 0b94997 and set READY_CYCLES to 17,
@@ -2215,9 +2215,9 @@ None of them is a CI run.
    bench wakes the blocks, the slowest output of its fit runs at ff_m20
    took 4.46 us to settle within 1 %, and 3.5 us after the wake the
    transistors stood 3.5 % from the model's first-order wake. The wake
-   bench at ff_m20 showed the outputs swinging by about 8 % for some
-   microseconds after fc (section 10.1), a shape that a first-order wake
-   cannot follow. The row and the model's planted
+   bench at ff_m20 showed the outputs swinging from 16 % above to 8 %
+   below their level after fc (section 10.1), a shape that a first-order
+   wake cannot follow. The row and the model's planted
    fault, which it can no longer judge, stand in signoff/pending. A
    second-order wake in the model, or a start-up without the swing, is
    not built.
