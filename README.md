@@ -121,11 +121,10 @@ and runs the wake bench at tt_27. That is one simulation, three wake
 cycles with ib_core and ib_ota extracted, and it prints the rows that the
 wake bench holds. `make test` runs the tests in the same venv.
 
-The two commands were timed once in a fresh clone of commit 96e912d on
-this machine, with the environment emptied as below and another
-simulation running beside them. `make typ` took 3 min 13 s, nearly all
-of it the wake bench, and `make test` then passed 323 tests in 2 min
-34 s.
+The two commands were timed once in a fresh clone of commit 7800ed6 on
+this machine, with the environment emptied as below and the CI run of
+section 1 running beside them. `make typ` took 3 min 9 s, nearly all of
+it the wake bench, and `make test` then passed 330 tests in 54 s.
 
 ```
 env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk make typ
