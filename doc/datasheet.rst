@@ -445,7 +445,7 @@ that turns them off in sleep.
 =============================
 
 The figures below come from ``signoff run signoff/ingotbias.toml`` in the
-CI run of commit 43d6986 (section 10). The core and the OTA are their
+CI run of commit ff8076b (section 10). The core and the OTA are their
 extracted netlists, with the wire capacitance that extraction gives, and
 ib_start, ib_sink, ib_source and ib_rail are their schematics. Every
 output is loaded by a diode of its next stage and 0.2 pF of wire. Each
@@ -465,7 +465,7 @@ simulates.
    * - main_typical
      - mean output current, tt_27
      - 0.95 to 1.05 uA
-     - 0.97539 uA at tt_27
+     - 0.97498 uA at tt_27
      - extracted core and OTA
      - met
    * - main_corners
@@ -477,87 +477,87 @@ simulates.
    * - iout_low
      - lowest output current
      - at least 0.525 uA
-     - 0.68968 uA at ff_m20
+     - 0.6893 uA at ff_m20
      - extracted core and OTA
      - met
    * - iout_high
      - highest output current
      - at most 1.9 uA
-     - 1.45312 uA at ss_85
+     - 1.45111 uA at ss_85
      - extracted core and OTA
      - met
    * - supply_change
      - output change over 1.08 to 1.32 V
      - at most 2 %
-     - 0.1952 % at ss_85
+     - 0.1927 % at ss_85
      - extracted core and OTA
      - met
    * - wake_time
      - wake to within 1 %
      - at most 5 us
-     - 3.8641 us at ss_m20
+     - 3.081 us at ff_m20
      - extracted core and OTA
      - met
    * - wake_time_stretch
      - wake to within 1 %, stretch
      - at most 2 us
-     - 3.8641
+     - 3.081
      - extracted core and OTA
      - stretch, printed only
    * - trap_step
      - worst step over 32 trap states
      - at most 0.05 %
-     - 0.00333915 % at ss_m20
+     - 0.00333863 % at ss_m20
      - extracted core and OTA
      - met
    * - baseline_ratio
      - baseline step over this design's, stretch
      - at least 5
-     - 550.701
+     - 549.016
      - extracted core and OTA, schematic baseline
      - stretch, printed only
    * - mismatch
      - mean square pair difference, 30 samples
      - at most 1 %2
-     - 0.4351804 %2 at tt_27
+     - 0.5475142 %2 at tt_27
      - extracted core and OTA
      - met
    * - quiescent
      - quiescent current, tt_27
      - at most 6 uA
-     - 4.19118 uA at tt_27
+     - 3.9155 uA at tt_27
      - extracted core and OTA
      - met
    * - quiescent_corners
      - quiescent current, every corner
      - at most 6 uA
-     - 6.54011 uA at ff_85
+     - 5.7634 uA at ss_85
      - extracted core and OTA
-     - unmet
+     - met
    * - power_down
      - power-down current, ff_85
      - at most 100 nA
-     - 24.8158 nA at ff_85
+     - 24.952 nA at ff_85
      - extracted core and OTA
      - met
    * - loop_phase_margin
      - OTA loop phase margin
      - at least 45 deg
-     - 59.8586 deg at ff_85
+     - 57.9536 deg at ff_85
      - extracted core and OTA
      - met
    * - startup
-     - lowest output after a supply ramp
+     - lowest output after release from power-down
      - at least 0.525 uA
-     - 0.68957 uA at ff_m20
+     - 0.68796 uA at ff_m20
      - extracted core and OTA
      - met
    * - model_agreement
      - Verilog-A model against transistors
      - at most 2 %
-     - 1.21663 % at ff_m20
+     - 3.48524 % at ff_m20
      - model, against the extracted core and OTA
-     - met
+     - unmet
    * - sequencer_bench
      - sequencer bench failures
      - 0
@@ -573,25 +573,25 @@ simulates.
    * - flow_setup_slack
      - sequencer setup slack
      - at least 0 ns
-     - 198.941 ns at tt_27
+     - 199.042 ns at tt_27
      - routed sequencer
      - met
    * - flow_hold_slack
      - sequencer hold slack
      - at least 0 ns
-     - 0.124 ns at tt_27
+     - 0.122 ns at tt_27
      - routed sequencer
      - met
    * - sleep_analog
      - analog vdd current in power-down
      - at most 100 nA
-     - 22.9132 nA at ff_85
+     - 22.969 nA at ff_85
      - extracted core and OTA
      - met
    * - sleep_split_supply
      - the same, dvdd 1.08 V, vdd 1.32 V, ff_85
      - at most 100 nA
-     - 26.6317 nA at ff_85 dvdd=1.08
+     - 28.5616 nA at ff_85 dvdd=1.08
      - extracted core and OTA
      - met
    * - sleep_output
@@ -609,31 +609,55 @@ simulates.
    * - rail_valid
      - sequencer rail when its reset releases
      - at least 90 %
-     - 95.475 % at ff_85
+     - 95.578 % at ff_85
      - schematic of ib_rail, sequencer cells
      - met
    * - rail_droop
      - lowest sequencer rail while it runs
      - at least 85 %
-     - 89.123 % at ff_85
+     - 85.704 % at ff_85
      - schematic of ib_rail, sequencer cells
      - met
    * - rail_wakes
-     - rail bench wakes that pass, of 5
-     - at least 5
-     - 5 at ss_m20
+     - rail bench wakes that pass, of 6
+     - at least 6
+     - 6 at ss_m20
      - schematic of ib_rail, sequencer cells
+     - met
+   * - fast_charge_early
+     - earliest end of fc after wake
+     - at least 0.5 us
+     - 0.52403 us at ss_85
+     - schematic of ib_rail
+     - met
+   * - fast_charge_late
+     - latest end of fc after wake
+     - at most 0.7 us
+     - 0.66456 us at ff_m20
+     - schematic of ib_rail
+     - met
+   * - loop_after_ready
+     - OTA loop phase margin after ready
+     - at least 45 deg
+     - 49.5956 deg at ss_m20
+     - extracted core and OTA
+     - met
+   * - ready_step
+     - largest output move at the mode switch
+     - at most 0.1 %
+     - 0.07613 % at ss_85
+     - extracted core and OTA
      - met
    * - output_headroom
      - least Vds minus Vdsat, bank and bias devices
      - at least 50 mV
-     - 51.4178 mV at ff_85
+     - 51.419 mV at ff_85
      - extracted core and OTA
      - met
    * - wake_mismatch
      - wake to within 1 %, 8 mismatch samples
      - at most 5 us
-     - 4.3016 us at ff_m20 sample 7
+     - 3.5244 us at ff_m20 sample 2
      - extracted core and OTA
      - met
    * - wake_mismatch_cycles
@@ -642,6 +666,18 @@ simulates.
      - 3 at ss_m20 sample 1
      - extracted core and OTA
      - met
+   * - wake_long_sleep
+     - wake after 200 us sleeps, clock on and off
+     - at most 5 us
+     - 3.0719 us at ff_m20
+     - extracted core and OTA
+     - met
+   * - wake_long_sleep_stretch
+     - the same, stretch
+     - at most 2 us
+     - 3.0719
+     - extracted core and OTA
+     - stretch, printed only
 
 The same run gives the figures below, which no locked row holds.
 
@@ -653,19 +689,19 @@ The same run gives the figures below, which no locked row holds.
      - Corner
      - Source
    * - within-bank pair sigma, mean of 30 samples
-     - 0.53 %
+     - 0.50 %
      - tt_27
      - mismatch bench, extracted core and OTA
    * - between-bank pair sigma, mean of 30 samples
-     - 0.69 %
+     - 0.79 %
      - tt_27
      - mismatch bench, extracted core and OTA
    * - power-down current on dvdd
-     - 1.07 nA of the 24.8 nA
+     - 1.77 nA of the 24.95 nA
      - ff_85
      - idle bench, extracted core and OTA
    * - quiescent current at the other corners
-     - 2.98 uA at ss_m20 and ff_m20, 6.23 uA at ss_85
+     - 2.82 uA at ss_m20 and ff_m20, 5.74 uA at ff_85, 5.76 uA at ss_85
      - each
      - idle bench, extracted core and OTA
    * - ready after wake, wake 60 ns after a clock edge
@@ -677,9 +713,30 @@ The same run gives the figures below, which no locked row holds.
      - ff_85, ss_m20
      - rail bench, schematic of ib_rail, sequencer cells
    * - loop unity-gain frequency, normal mode
-     - 1.03 MHz
+     - 1.00 MHz
      - ff_85
      - loop bench, extracted core and OTA
+   * - largest output move while the tail halves after ready
+     - 0.16 to 0.26 %
+     - every corner
+     - mode bench, extracted core and OTA
+   * - end of that move, within 0.05 %
+     - 5.3 to 7.5 us after ready
+     - every corner
+     - mode bench, extracted core and OTA
+   * - end of fc after wake
+     - 0.518 to 0.661 us
+     - every corner
+     - wake bench, extracted core and OTA
+
+output_headroom judges every bank unit, reference, copy, cascode and bias
+feed and the OTA's tail. It prints five devices without judging them: the
+bias diodes XMNB and XMNC of ib_sink and XMPU of ib_source, the pcas bias
+cascode XMPC and the source reference cascode XMRC. Near threshold the
+model's Vdsat of a diode can exceed its own Vgs, so a diode's margin says
+nothing of its function, and the two cascodes' drains sit one Vsg below
+vdd. At ff_85 in the same run they read -11.8 mV (XMNB), 38.5 mV (XMNC),
+153.9 mV (XMPU), 151.4 mV (XMPC) and 24.4 mV (XMRC).
 
 The drawn blocks are held by rows of their own in signoff/ib_core.toml and
 signoff/ib_ota.toml, from the same CI run, on their extracted netlists.
@@ -805,15 +862,17 @@ clearance, which neither drc nor lvs would see.
 ================
 
 The figures of sections 6 and 7 were made by ``.ci/run`` in a fresh clone
-of commit 43d6986, which ran ``signoff run`` on signoff/ib_core.toml,
-signoff/ib_ota.toml and signoff/ingotbias.toml at the five corners tt_27,
-ss_m20, ff_85, ff_m20 and ss_85, with 30 fixed-seed mismatch samples at
-tt_27 and 8 fixed-seed samples of the wake bench at ss_m20 and ff_m20. The
-two drawn blocks were signed off (SIGNOFF PASS). The product's
-configuration ended SIGNOFF OPEN, with quiescent_corners missed at ff_85
-(6.54 uA) and ss_85 (6.23 uA) and listed in signoff/pending. The
-temperature and trap curves come from ``make datasheet`` run in that clone
-after CI. model_agreement compares the Verilog-A model with the
-transistors at each corner. The three flow rows come from the sequencer's
-routed layout, and its bench and reset test run in Icarus. The rail bench
-holds ib_rail and the sequencer's kit cells at ss_m20 and ff_85.
+of commit ff8076b with an empty HOME, which ran ``signoff run`` on
+signoff/ib_core.toml, signoff/ib_ota.toml and signoff/ingotbias.toml at
+the five corners tt_27, ss_m20, ff_85, ff_m20 and ss_85, with 30
+fixed-seed mismatch samples at tt_27 and 8 fixed-seed samples of the wake
+bench at ss_m20 and ff_m20, in 30 min 37 s on 8 cores. The two drawn
+blocks were signed off (SIGNOFF PASS). The product's configuration ended
+SIGNOFF OPEN, with model_agreement missed at ff_m20 (3.485 %) and listed
+in signoff/pending with the model's planted fault. The temperature and
+trap curves of section 7 come from ``make datasheet`` in the clone of
+commit 43d6986 and were not made again. model_agreement compares the
+Verilog-A model with the transistors at each corner. The three flow rows
+come from the sequencer's routed layout, and its bench and reset test run
+in Icarus. The rail bench holds ib_rail and the sequencer's kit cells at
+ss_m20 and ff_85.

@@ -546,7 +546,10 @@ belong to the drawing of the remaining blocks and are not built yet.
      - The fast charge runs from pd's fall on ib_rail's own timer and ends
        0.5 to 0.7 us after wake at every clock phase (design notes 7.1).
        Level-exact charging was tried in five ways (design notes 8.3), and
-       none met 2, 3 and 3 mV on the three lines. @@T1
+       none met 2, 3 and 3 mV on the three lines. The CI run of commit
+       ff8076b woke in 2.69 to 3.08 us nominal and 3.52 us in the slowest
+       mismatch sample, so the 2 us stretch row is not met and stands in
+       signoff/pending with those figures.
      - rows fast_charge_early and fast_charge_late (timer bench), wake,
        wake_mismatch and wake_long_sleep at every corner, the line errors
        0.2 us after fc printed by the wake bench, wake_time_stretch
@@ -563,7 +566,9 @@ belong to the drawing of the remaining blocks and are not built yet.
      - serious
      - The sequencer's rail is switched off once ready is latched, and the
        OTA's tail and its feed run at half after ready (design notes 7.2,
-       7.3 and 10). @@T3
+       7.3 and 10). The half tail's cut ramps over a few microseconds, since
+       an abrupt cut moved the outputs by about 2 %. quiescent_corners read
+       5.76 uA at worst (ss_85) in the CI run of commit ff8076b.
      - idle bench, rows quiescent and quiescent_corners at every corner,
        loop_after_ready, ready_step
    * - T4
@@ -674,5 +679,7 @@ which is not built yet.
      - The 5.6 uA estimate was never simulated.
      - moderate
      - The idle bench measures the quiescent current after ready at every
-       corner, with the rail off and the tail at half. @@P14
+       corner, with the rail off and the tail at half, 5.74 uA at ff_85 and
+       5.76 uA at ss_85 in the CI run of commit ff8076b, the ramp's
+       feeds included.
      - idle bench, row quiescent_corners

@@ -46,8 +46,10 @@ ready until the next sleep.
 ## 1. Results
 
 The table below holds the figures of `signoff run signoff/ingotbias.toml`
-as `.ci/run` made it in a fresh clone of commit 43d6986, whose netlists,
-layout scripts, benches and configuration this tree keeps. ib_core and
+as `.ci/run` made it in a fresh clone of commit ff8076b with an empty
+HOME, whose netlists, layout scripts, benches and configuration this tree
+keeps. The whole run took 30 min 37 s on 8 cores, with the README's two
+set-up commands running beside it for its first 4 minutes. ib_core and
 ib_ota are simulated from their extracted layouts, the other blocks from
 their schematics, and the column Netlist says which each row's bench
 simulates. Each figure is the worst over the corners that its row names,
@@ -56,46 +58,59 @@ and every unmet row stands in signoff/pending.
 <!-- table typed out by scripts/results_table.py from the run's report -->
 | Row | Figure | Limit | Result | Netlist | Status |
 |---|---|---|---|---|---|
-| main_typical | mean output current, tt_27 | 0.95 to 1.05 uA | 0.97539 uA at tt_27 | extracted core and OTA | met |
+| main_typical | mean output current, tt_27 | 0.95 to 1.05 uA | 0.97498 uA at tt_27 | extracted core and OTA | met |
 | main_corners | wake cycles that pass, of 3 | at least 3 | 3 at tt_27 | extracted core and OTA | met |
-| iout_low | lowest output current | at least 0.525 uA | 0.68968 uA at ff_m20 | extracted core and OTA | met |
-| iout_high | highest output current | at most 1.9 uA | 1.45312 uA at ss_85 | extracted core and OTA | met |
-| supply_change | output change over 1.08 to 1.32 V | at most 2 % | 0.1952 % at ss_85 | extracted core and OTA | met |
-| wake_time | wake to within 1 % | at most 5 us | 3.8641 us at ss_m20 | extracted core and OTA | met |
-| wake_time_stretch | wake to within 1 %, stretch | at most 2 us | 3.8641 | extracted core and OTA | stretch, printed only |
-| trap_step | worst step over 32 trap states | at most 0.05 % | 0.00333915 % at ss_m20 | extracted core and OTA | met |
-| baseline_ratio | baseline step over this design's, stretch | at least 5 | 550.701 | extracted core and OTA, schematic baseline | stretch, printed only |
-| mismatch | mean square pair difference, 30 samples | at most 1 %2 | 0.4351804 %2 at tt_27 | extracted core and OTA | met |
-| quiescent | quiescent current, tt_27 | at most 6 uA | 4.19118 uA at tt_27 | extracted core and OTA | met |
-| quiescent_corners | quiescent current, every corner | at most 6 uA | 6.54011 uA at ff_85 | extracted core and OTA | unmet |
-| power_down | power-down current, ff_85 | at most 100 nA | 24.8158 nA at ff_85 | extracted core and OTA | met |
-| loop_phase_margin | OTA loop phase margin | at least 45 deg | 59.8586 deg at ff_85 | extracted core and OTA | met |
-| startup | lowest output after a supply ramp | at least 0.525 uA | 0.68957 uA at ff_m20 | extracted core and OTA | met |
-| model_agreement | Verilog-A model against transistors | at most 2 % | 1.21663 % at ff_m20 | model, against the extracted core and OTA | met |
+| iout_low | lowest output current | at least 0.525 uA | 0.6893 uA at ff_m20 | extracted core and OTA | met |
+| iout_high | highest output current | at most 1.9 uA | 1.45111 uA at ss_85 | extracted core and OTA | met |
+| supply_change | output change over 1.08 to 1.32 V | at most 2 % | 0.1927 % at ss_85 | extracted core and OTA | met |
+| wake_time | wake to within 1 % | at most 5 us | 3.081 us at ff_m20 | extracted core and OTA | met |
+| wake_time_stretch | wake to within 1 %, stretch | at most 2 us | 3.081 | extracted core and OTA | stretch, printed only |
+| trap_step | worst step over 32 trap states | at most 0.05 % | 0.00333863 % at ss_m20 | extracted core and OTA | met |
+| baseline_ratio | baseline step over this design's, stretch | at least 5 | 549.016 | extracted core and OTA, schematic baseline | stretch, printed only |
+| mismatch | mean square pair difference, 30 samples | at most 1 %2 | 0.5475142 %2 at tt_27 | extracted core and OTA | met |
+| quiescent | quiescent current, tt_27 | at most 6 uA | 3.9155 uA at tt_27 | extracted core and OTA | met |
+| quiescent_corners | quiescent current, every corner | at most 6 uA | 5.7634 uA at ss_85 | extracted core and OTA | met |
+| power_down | power-down current, ff_85 | at most 100 nA | 24.952 nA at ff_85 | extracted core and OTA | met |
+| loop_phase_margin | OTA loop phase margin | at least 45 deg | 57.9536 deg at ff_85 | extracted core and OTA | met |
+| startup | lowest output after release from power-down | at least 0.525 uA | 0.68796 uA at ff_m20 | extracted core and OTA | met |
+| model_agreement | Verilog-A model against transistors | at most 2 % | 3.48524 % at ff_m20 | model, against the extracted core and OTA | unmet |
 | sequencer_bench | sequencer bench failures | 0 | 0 at tt_27 | RTL in Icarus | met |
 | flow_violations | sequencer layout violations | 0 | 0 at tt_27 | routed sequencer | met |
-| flow_setup_slack | sequencer setup slack | at least 0 ns | 198.941 ns at tt_27 | routed sequencer | met |
-| flow_hold_slack | sequencer hold slack | at least 0 ns | 0.124 ns at tt_27 | routed sequencer | met |
-| sleep_analog | analog vdd current in power-down | at most 100 nA | 22.9132 nA at ff_85 | extracted core and OTA | met |
-| sleep_split_supply | the same, dvdd 1.08 V, vdd 1.32 V, ff_85 | at most 100 nA | 26.6317 nA at ff_85 dvdd=1.08 | extracted core and OTA | met |
+| flow_setup_slack | sequencer setup slack | at least 0 ns | 199.042 ns at tt_27 | routed sequencer | met |
+| flow_hold_slack | sequencer hold slack | at least 0 ns | 0.122 ns at tt_27 | routed sequencer | met |
+| sleep_analog | analog vdd current in power-down | at most 100 nA | 22.969 nA at ff_85 | extracted core and OTA | met |
+| sleep_split_supply | the same, dvdd 1.08 V, vdd 1.32 V, ff_85 | at most 100 nA | 28.5616 nA at ff_85 dvdd=1.08 | extracted core and OTA | met |
 | sleep_output | largest off output current in power-down | at most 10 nA | 5.53174 nA at ff_85 | extracted core and OTA | met |
 | sleep_load_supply | load supply current of the off sinks | at most 40 nA | 22.127 nA at ff_85 | extracted core and OTA | met |
-| rail_valid | sequencer rail when its reset releases | at least 90 % | 95.475 % at ff_85 | schematic of ib_rail, sequencer cells | met |
-| rail_droop | lowest sequencer rail while it runs | at least 85 % | 89.123 % at ff_85 | schematic of ib_rail, sequencer cells | met |
-| rail_wakes | rail bench wakes that pass, of 5 | at least 5 | 5 at ss_m20 | schematic of ib_rail, sequencer cells | met |
-| output_headroom | least Vds minus Vdsat, bank and bias devices | at least 50 mV | 51.4178 mV at ff_85 | extracted core and OTA | met |
-| wake_mismatch | wake to within 1 %, 8 mismatch samples | at most 5 us | 4.3016 us at ff_m20 sample 7 | extracted core and OTA | met |
+| rail_valid | sequencer rail when its reset releases | at least 90 % | 95.578 % at ff_85 | schematic of ib_rail, sequencer cells | met |
+| rail_droop | lowest sequencer rail while it runs | at least 85 % | 85.704 % at ff_85 | schematic of ib_rail, sequencer cells | met |
+| rail_wakes | rail bench wakes that pass, of 6 | at least 6 | 6 at ss_m20 | schematic of ib_rail, sequencer cells | met |
+| fast_charge_early | earliest end of fc after wake | at least 0.5 us | 0.52403 us at ss_85 | schematic of ib_rail | met |
+| fast_charge_late | latest end of fc after wake | at most 0.7 us | 0.66456 us at ff_m20 | schematic of ib_rail | met |
+| loop_after_ready | OTA loop phase margin after ready | at least 45 deg | 49.5956 deg at ss_m20 | extracted core and OTA | met |
+| ready_step | largest output move at the mode switch | at most 0.1 % | 0.07613 % at ss_85 | extracted core and OTA | met |
+| output_headroom | least Vds minus Vdsat, bank and bias devices | at least 50 mV | 51.419 mV at ff_85 | extracted core and OTA | met |
+| wake_mismatch | wake to within 1 %, 8 mismatch samples | at most 5 us | 3.5244 us at ff_m20 sample 2 | extracted core and OTA | met |
 | wake_mismatch_cycles | wake cycles that pass, 8 mismatch samples | at least 3 | 3 at ss_m20 sample 1 | extracted core and OTA | met |
+| wake_long_sleep | wake after 200 us sleeps, clock on and off | at most 5 us | 3.0719 us at ff_m20 | extracted core and OTA | met |
+| wake_long_sleep_stretch | the same, stretch | at most 2 us | 3.0719 | extracted core and OTA | stretch, printed only |
+
+The product's configuration ended SIGNOFF OPEN. model_agreement misses
+at ff_m20, where the transistors' wake with fc held low is no longer
+first order, and it stands in signoff/pending with the model's planted
+fault, which cannot be judged while the row misses. The 2 us wake of the
+specification's stretch row is not reached, and signoff/pending carries
+it with its best figures. The five other planted faults were caught:
+kick_not_cleared, core_segment_long, kick_wrong_phase, ready_not_cleared
+and timer_segment_dropped.
 
 The drawn blocks have configurations of their own, which the same run
 signed off (SIGNOFF PASS for both): signoff/ib_core.toml holds the core's
-reference current with its OTA, 0.698 to 1.460 uA over the corners, and
-its area, 10,468 um2, and signoff/ib_ota.toml holds the OTA's open-loop
-gain on the core's pg load, 28.8 dB at worst (ss_85). drc found no marker
-and lvs matched in both. The planted faults were all caught: four in
-signoff/ingotbias.toml, and in signoff/ib_core.toml the dropped tie row
-(by drc) and a core unit moved out of its common centroid (by the layout
-script's own placement check).
+reference current with its OTA and its area, and signoff/ib_ota.toml the
+OTA's open-loop gain on the core's pg load. drc found no marker and lvs
+matched in both. In signoff/ib_core.toml the dropped tie row (by drc) and
+a core unit moved out of its common centroid (by the layout script's own
+placement check) were caught.
 
 ## 2. Set-up
 
