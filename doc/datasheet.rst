@@ -48,13 +48,16 @@ switched rail vsw.
      - sequencer clock, 4 MHz, may run in sleep
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low, held low at power-up (section 3)
    * - wake
      - input
      - wake request, asynchronous, active high
    * - ready
      - output
-     - outputs valid, 4.70 to 4.95 us after wake, held until the next sleep
+     - rises 4.70 to 4.95 us after wake and is held until the next sleep.
+       The outputs are then within 1 % of final at the sign-off corners.
+       With fast transistors at -20 C and a 1.32 V supply an output can
+       still be more than 1 % from final when ready rises.
    * - isnk0 to isnk3
      - output
      - 1 uA sinking outputs
@@ -104,8 +107,9 @@ cells. The level above joins them as the top subcircuit does.
 3. Operating conditions
 =======================
 
-The figures of this datasheet hold under the conditions below, which are
-those of the sign-off corners.
+The circuit is operated under the conditions below. Each figure of
+section 6 is the worst over the sign-off corners that its row names
+(section 10), not over every combination of these ranges.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +139,12 @@ those of the sign-off corners.
    * - sleep
      - 250 ns or longer
      - an aborted wake is allowed at any time
+   * - power-up
+     - rst_n or wake held low while vdd and dvdd rise, and for at least
+       250 ns after both are in range
+     - with both high as the supplies rise, the ready latch can come up
+       set, so ready is high while the outputs are still off, and the
+       first settling takes longer than a wake
 
 4. Operation
 ============
@@ -487,13 +497,13 @@ simulates.
      - extracted core and OTA
      - met
    * - supply_change
-     - output change over 1.08 to 1.32 V
+     - output change over 1.08 to 1.32 V, ready low
      - at most 2 %
      - 0.1927 % at ss_85
      - extracted core and OTA
      - met
    * - wake_time
-     - wake to within 1 %
+     - wake to within 1 %, after 5.5 us and 250 ns sleeps
      - at most 5 us
      - 3.081 us at ff_m20
      - extracted core and OTA
@@ -517,7 +527,7 @@ simulates.
      - extracted core and OTA, schematic baseline
      - stretch, printed only
    * - mismatch
-     - mean square pair difference, 30 samples
+     - mean square pair difference, 30 samples, tt_27 only
      - at most 1 %2
      - 0.5475142 %2 at tt_27
      - extracted core and OTA
@@ -643,7 +653,7 @@ simulates.
      - extracted core and OTA
      - met
    * - ready_step
-     - largest output move at the mode switch
+     - change of the settled output across the mode switch
      - at most 0.1 %
      - 0.07613 % at ss_85
      - extracted core and OTA
@@ -678,6 +688,17 @@ simulates.
      - 3.0719
      - extracted core and OTA
      - stretch, printed only
+
+Three rows hold under narrower conditions than section 3 gives.
+wake_time is the worst of the wake bench's three wakes, which follow the
+bench's opening reset, a 5.5 us sleep and a 250 ns sleep after a 1 us
+wake that ended before ready. A 250 ns sleep after a completed wake, and
+fast, cold transistors at a 1.32 V supply, give slower wakes that this
+figure does not hold. supply_change is taken with ready held low, so the
+OTA's tail is at full. With ready high, the state in which the outputs
+are used, the change at the cold corners is larger than this figure.
+mismatch is sampled at tt_27 alone, and its figure is larger at the cold
+corners.
 
 The same run gives the figures below, which no locked row holds.
 

@@ -534,6 +534,28 @@ corner named, with its cause and the fix now in the netlists.
    (ff_m20 sample 7, CI run of commit 43d6986), inside the 1 us that the
    plan leaves for extraction.
 
+3.3 Ready latch set at power-up
+   pd = NAND(wake, rst_n), and only pd clears ib_rail's ready latch. With
+   wake and rst_n both high while vdd and dvdd rise from 0 V, pd never
+   rises, so the latch keeps whatever state it powers up in. A power-up
+   run outside CI, whose deck is not kept, found the latch set at tt_27
+   and ss_m20. ready was high with every output still at zero, the
+   sequencer's rail stayed off, fc ended at once, and the outputs settled
+   only after the core started on its own, later than a wake. With rst_n
+   held low for a while after the ramp, the first wake behaved as any
+   wake. The datasheet, section 3, now asks for rst_n or wake low while
+   the supplies rise and for 250 ns after, the shortest sleep. A latch
+   that clears itself at power-up is not built.
+
+3.4 Ready before the outputs settle (ff, -20 C, 1.32 V)
+   With fast transistors at -20 C, vdd and dvdd at 1.32 V and res and cap
+   at wcs, a run outside CI found a sourcing output still more than 1 %
+   from final when ready rose. After fc the core sits starved, with pg
+   above its final level, until about 2 us, and the outputs then
+   overshoot near 3.5 us. The wake still settled within 5 us. This
+   crossing is not among the corners of make crossings. ready's count is
+   not retimed, and the datasheet states the case in ready's pin row.
+
 4. Crossing runs
 ================
 

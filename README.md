@@ -62,12 +62,12 @@ and every unmet row stands in signoff/pending.
 | main_corners | wake cycles that pass, of 3 | at least 3 | 3 at tt_27 | extracted core and OTA | met |
 | iout_low | lowest output current | at least 0.525 uA | 0.6893 uA at ff_m20 | extracted core and OTA | met |
 | iout_high | highest output current | at most 1.9 uA | 1.45111 uA at ss_85 | extracted core and OTA | met |
-| supply_change | output change over 1.08 to 1.32 V | at most 2 % | 0.1927 % at ss_85 | extracted core and OTA | met |
-| wake_time | wake to within 1 % | at most 5 us | 3.081 us at ff_m20 | extracted core and OTA | met |
+| supply_change | output change over 1.08 to 1.32 V, ready low | at most 2 % | 0.1927 % at ss_85 | extracted core and OTA | met |
+| wake_time | wake to within 1 %, after 5.5 us and 250 ns sleeps | at most 5 us | 3.081 us at ff_m20 | extracted core and OTA | met |
 | wake_time_stretch | wake to within 1 %, stretch | at most 2 us | 3.081 | extracted core and OTA | stretch, printed only |
 | trap_step | worst step over 32 trap states | at most 0.05 % | 0.00333863 % at ss_m20 | extracted core and OTA | met |
 | baseline_ratio | baseline step over this design's, stretch | at least 5 | 549.016 | extracted core and OTA, schematic baseline | stretch, printed only |
-| mismatch | mean square pair difference, 30 samples | at most 1 %2 | 0.5475142 %2 at tt_27 | extracted core and OTA | met |
+| mismatch | mean square pair difference, 30 samples, tt_27 only | at most 1 %2 | 0.5475142 %2 at tt_27 | extracted core and OTA | met |
 | quiescent | quiescent current, tt_27 | at most 6 uA | 3.9155 uA at tt_27 | extracted core and OTA | met |
 | quiescent_corners | quiescent current, every corner | at most 6 uA | 5.7634 uA at ss_85 | extracted core and OTA | met |
 | power_down | power-down current, ff_85 | at most 100 nA | 24.952 nA at ff_85 | extracted core and OTA | met |
@@ -88,12 +88,25 @@ and every unmet row stands in signoff/pending.
 | fast_charge_early | earliest end of fc after wake | at least 0.5 us | 0.52403 us at ss_85 | schematic of ib_rail | met |
 | fast_charge_late | latest end of fc after wake | at most 0.7 us | 0.66456 us at ff_m20 | schematic of ib_rail | met |
 | loop_after_ready | OTA loop phase margin after ready | at least 45 deg | 49.5956 deg at ss_m20 | extracted core and OTA | met |
-| ready_step | largest output move at the mode switch | at most 0.1 % | 0.07613 % at ss_85 | extracted core and OTA | met |
+| ready_step | change of the settled output across the mode switch | at most 0.1 % | 0.07613 % at ss_85 | extracted core and OTA | met |
 | output_headroom | least Vds minus Vdsat, bank and bias devices | at least 50 mV | 51.419 mV at ff_85 | extracted core and OTA | met |
 | wake_mismatch | wake to within 1 %, 8 mismatch samples | at most 5 us | 3.5244 us at ff_m20 sample 2 | extracted core and OTA | met |
 | wake_mismatch_cycles | wake cycles that pass, 8 mismatch samples | at least 3 | 3 at ss_m20 sample 1 | extracted core and OTA | met |
 | wake_long_sleep | wake after 200 us sleeps, clock on and off | at most 5 us | 3.0719 us at ff_m20 | extracted core and OTA | met |
 | wake_long_sleep_stretch | the same, stretch | at most 2 us | 3.0719 | extracted core and OTA | stretch, printed only |
+
+Three rows hold under narrower conditions than the product's supply and
+temperature ranges. wake_time covers the wake bench's wakes after its
+opening reset, after a 5.5 us sleep and after a 250 ns sleep that follows
+a 1 us wake. A 250 ns sleep after a completed wake, and fast, cold
+transistors at a 1.32 V supply, give slower wakes that it does not hold.
+supply_change is taken with ready held low. With ready high, the state in
+which the outputs are used, the change at the cold corners is larger than
+its figure. mismatch is sampled at tt_27 alone, and its figure is larger
+at the cold corners.
+
+At power-up, rst_n or wake is held low while vdd and dvdd rise and for at
+least 250 ns after both are in range (the ingotbias datasheet, section 3).
 
 The product's configuration ended SIGNOFF OPEN. model_agreement misses
 at ff_m20, where the transistors' wake with fc held low is no longer
