@@ -549,12 +549,12 @@ corner named, with its cause and the fix now in the netlists.
 
 3.4 Ready before the outputs settle (ff, -20 C, 1.32 V)
    With fast transistors at -20 C, vdd and dvdd at 1.32 V and res and cap
-   at wcs, a run outside CI found a sourcing output still more than 1 %
-   from final when ready rose. After fc the core sits starved, with pg
-   above its final level, until about 2 us, and the outputs then
-   overshoot near 3.5 us. The wake still settled within 5 us. This
-   crossing is not among the corners of make crossings. ready's count is
-   not retimed, and the datasheet states the case in ready's pin row.
+   at wcs, a run outside CI, whose deck and figures are not kept, found a
+   sourcing output still more than 1 % from final when ready rose. In
+   that run the core sat starved after fc, with pg above its final level,
+   and the outputs then overshot before they settled. This crossing is
+   not among the corners of make crossings. ready's count is not
+   retimed, and the datasheet states the case in ready's pin row.
 
 4. Crossing runs
 ================

@@ -95,15 +95,9 @@ and every unmet row stands in signoff/pending.
 | wake_long_sleep | wake after 200 us sleeps, clock on and off | at most 5 us | 3.0719 us at ff_m20 | extracted core and OTA | met |
 | wake_long_sleep_stretch | the same, stretch | at most 2 us | 3.0719 | extracted core and OTA | stretch, printed only |
 
-Three rows hold under narrower conditions than the product's supply and
-temperature ranges. wake_time covers the wake bench's wakes after its
-opening reset, after a 5.5 us sleep and after a 250 ns sleep that follows
-a 1 us wake. A 250 ns sleep after a completed wake, and fast, cold
-transistors at a 1.32 V supply, give slower wakes that it does not hold.
-supply_change is taken with ready held low. With ready high, the state in
-which the outputs are used, the change at the cold corners is larger than
-its figure. mismatch is sampled at tt_27 alone, and its figure is larger
-at the cold corners.
+wake_time, supply_change and mismatch hold under narrower conditions than
+the product's supply and temperature ranges, as their labels say. The
+ingotbias datasheet, section 6, gives the cases that they do not hold.
 
 At power-up, rst_n or wake is held low while vdd and dvdd rise and for at
 least 250 ns after both are in range (the ingotbias datasheet, section 3).
