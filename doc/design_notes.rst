@@ -1862,6 +1862,82 @@ is a CI run.
    XNS, XLS, XLIN, XLK0, XPDS and XLRC. Their comments now give the gate
    currents above, and XLRC's its lower off-state leakage.
 
+9.8 Rail bench past its time-out (ss_m20, likely)
+   The CI run of commit 7bf3a1e ended SIGNOFF FAIL after 2619 s, with the
+   spec check failed. No circuit, bench or row had changed since commit
+   ff8076b, whose CI run passed in 1799 s. The part of the failed run's
+   output on record names no failing row, so the item is inferred. In the
+   run of commit 8062c2d on this machine (39 min 8 s, eight runs at a
+   time) the rail bench at ss_m20 took 16 min 24 s of its 20 minutes, the
+   closest of any run to its time-out. wake_sleeps at ff_85 took 15 min
+   46 s of 30 and idle at ff_85 10 min 1 s of 25. A rail run 22 % slower
+   reaches the time-out, and the failed CI run took 1.46 times as long as
+   that of ff8076b. The rail bench now has 30 minutes, signoff's default
+   and the figure of wake_sleeps.
+
+   In that run the two rail runs started 15 and 17 minutes into the spec
+   check, behind the short benches, and were its last to end. The rows of
+   the rail and idle benches now follow wake_long_sleep in the
+   configuration, so that their runs are queued before the short ones.
+
+   A collapsed time step on the CI machine is not ruled out. The rail deck
+   stops or runs through with small changes of its step sequence, as the
+   runs below show.
+
+   Larger step bounds were tried to shorten the run. Each run below is the
+   rail deck of commit 8062c2d run by ngspice outside signoff, one thread,
+   up to eight at a time. "Direct" drives the pin buffers' inputs from the
+   sources, without the 1 kohm resistors. Every stop was a collapsed time
+   step 1 to 10 ns after a rising clock edge, at the input or inner node of
+   a pin buffer. The deck keeps its 0.2 ns bound, which read 95.58 % at run
+   and 85.70 % lowest at ff_85 in the run of commit 8062c2d.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bound and drive
+        - Corner
+        - Result
+      * - 0.5 ns, as committed
+        - ff_85
+        - stopped at 6.51 us (clkr)
+      * - 0.5 ns, clock direct
+        - ff_85
+        - stopped at 5.26 us (rstr)
+      * - 0.5 ns, clock a 2 ns edge pulse, direct
+        - ff_85
+        - stopped at 11.26 us (rstr)
+      * - 0.5 ns, 100 fF more on clkr
+        - ff_85
+        - stopped at 24.01 us (clkr)
+      * - 0.5 ns, all three pins direct
+        - ff_85
+        - stopped at 5.26 us (xbclk.net1)
+      * - 0.3 ns, as committed
+        - ff_85
+        - ran in 13 min 38 s, 95.45 % at run, 85.65 % lowest, 6 wakes
+      * - 1 ns, clock direct
+        - ff_85
+        - stopped at 5.26 us (rstr)
+      * - 0.8 ns, all direct
+        - ff_85
+        - stopped at 5.26 us (xbclk.net1)
+      * - 1 ns, all direct
+        - ff_85
+        - ran in 6 min 3 s, 94.99 % at run, 85.48 % lowest, 6 wakes
+      * - 1.25 ns, all direct
+        - ff_85
+        - stopped at 1.50 us (xbclk.net1)
+      * - 0.8 ns, all direct
+        - ss_m20
+        - ran in 6 min 30 s, 99.14 % at run, 88.75 % lowest, 6 wakes
+      * - 1 ns, all direct
+        - ss_m20
+        - stopped at 21.13 us (xbclk.net1)
+      * - 1.25 ns, all direct
+        - ss_m20
+        - stopped at 20.13 us (xbclk.net1)
+
 10. Ready and the switch into the after-ready mode
 ==================================================
 
