@@ -1872,13 +1872,21 @@ is a CI run.
    closest of any run to its time-out. wake_sleeps at ff_85 took 15 min
    46 s of 30 and idle at ff_85 10 min 1 s of 25. A rail run 22 % slower
    reaches the time-out, and the failed CI run took 1.46 times as long as
-   that of ff8076b. The rail bench now has 30 minutes, signoff's default
-   and the figure of wake_sleeps.
+   that of ff8076b.
 
    In that run the two rail runs started 15 and 17 minutes into the spec
    check, behind the short benches, and were its last to end. The rows of
    the rail and idle benches now follow wake_long_sleep in the
    configuration, so that their runs are queued before the short ones.
+
+   With 30 minutes for the rail bench, .ci/run passed on commit c92856b in
+   a fresh clone beside the locked rows, with an empty HOME (42 min 33 s).
+   The rail run at ss_m20 took 21 min 58 s there, past the old time-out,
+   and at ff_85 17 min 46 s. wake_sleeps took up to 18 min 16 s (ff_85) of
+   its 30. The rail and wake_sleeps benches now have 45 minutes each, about
+   twice their longest runs, since the time-out exists to stop a run that
+   hangs and not to judge the machine's speed. Every figure of the run
+   of c92856b equals that of the run of 8062c2d.
 
    A collapsed time step on the CI machine is not ruled out. The rail deck
    stops or runs through with small changes of its step sequence, as the
