@@ -57,6 +57,7 @@ ROWS = [
     ("wake_mismatch_cycles",   "wake cycles that pass, 8 mismatch samples",           "at least 3",        CORE),
     ("wake_long_sleep",        "wake after 200 us sleeps, clock on and off",          "at most 5 us",      CORE),
     ("wake_long_sleep_stretch","the same, stretch",                                   "at most 2 us",      CORE),
+    ("powerup_wake",           "first wake after the supply ramp, ff, -20 C, 1.32 V", "at most 5 us",      CORE),
 ]
 
 
@@ -71,7 +72,7 @@ def rows(report):
             yield name, about, limit, result, netlist, "stretch, printed only"
             continue
         text = item["text"]
-        match = re.match(r"([-0-9.e]+ ?(?:%2|[a-zA-Z%]*)) \(.*?\) at ([a-z0-9_]+(?: dvdd=[0-9.]+| sample [0-9]+)?)", text)
+        match = re.match(r"([-0-9.e]+ ?(?:%2|[a-zA-Z%]*)) \(.*?\) at ([a-z0-9_]+(?:(?: [a-z]+=[0-9.]+)+| sample [0-9]+)?)", text)
         if match:
             result = f"{match.group(1)} at {match.group(2)}"
         elif item["status"] == "error":
