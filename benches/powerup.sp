@@ -6,7 +6,7 @@ ingotbias powerup
 * for the datasheet's hold after both supplies are in range, so the wake
 * starts from a sleep that began at 0 V rather than from an awake state.
 
-.param hold = 250n
+.param hold = 1u
 .param ramp = 10n
 
 * ---------------------------------------------------------------------------

@@ -141,10 +141,11 @@ section 6 is the worst over the sign-off corners that its row names
      - an aborted wake is allowed at any time
    * - power-up
      - rst_n or wake held low while vdd and dvdd rise, and for at least
-       250 ns after both are in range
+       1 us after both are in range
      - with both high as the supplies rise, the ready latch can come up
        set, so ready is high while the outputs are still off, and the
-       first settling takes longer than a wake
+       first settling takes longer than a wake. Row powerup_wake holds
+       the first wake after this hold (section 6)
 
 4. Operation
 ============

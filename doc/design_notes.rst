@@ -446,6 +446,46 @@ corner named, with its cause and the fix now in the netlists.
    named only the thin-oxide model library. They now name both, as the
    sign-off headers do.
 
+2.12 First wake after power-up past 5 us (ff, -20 C, 1.32 V)
+   The datasheet asked for rst_n held low for 250 ns after the supplies
+   are in range, the shortest sleep. The powerup bench ramps vdd and dvdd
+   from 0 V in 10 ns and releases rst_n after that hold. With fast
+   transistors at -20 C, vdd and dvdd at 1.32 V and res and cap at wcs,
+   the sourcing outputs settled 5.140 us after rst_n, against the 5 us
+   wake limit, and the sinking ones 4.871 us.
+
+   After an awake period 250 ns of sleep is enough, since the nodes start
+   near their levels. From 0 V the circuit has not reached its sleep
+   state by then. At rst_n's rise the OTA's diode node stood at 1.040 V
+   against 1.087 V after a 1 us hold, nz 17 mV above vss, and the sinking
+   outputs still carried 5.3 % of their final current while their loads
+   charged. The wake so started deeper in the starved phase after fc. A
+   sourcing output reached 40.7 % of final 2 us after rst_n, against
+   50.8 % after the 1 us hold.
+
+   The datasheet now asks for a hold of at least 1 us, and the bench and
+   its row powerup_wake run at that hold. The figures below are from
+   signoff sim runs of the bench as committed in 46e584f, each hold set
+   with --at. At the 1 us hold the same bench read 2.70 to 3.08 us at the
+   five corners with their own supplies, at most 4.16 us at the other
+   corners with vdd and dvdd at 1.32 V, and at most 4.68 us with split
+   supplies at ss_m20, ff_m20 and ss_85.
+
+   ======================  ====================  ==========================
+   Hold after the ramp     Settling at ff_m20,   Output error when ready
+                           1.32 V                rises
+   ======================  ====================  ==========================
+   250 ns                  5.140 us              3.02 %
+   500 ns                  4.771 us              1.09 %
+   750 ns                  4.694 us              0.84 %
+   1 us                    4.678 us              0.79 %
+   1.4 us                  4.674 us              1.29 %
+   ======================  ====================  ==========================
+
+   ready rose 4.745 us after rst_n at every hold but the longest, whose
+   rst_n rises 160 ns after a clock edge rather than 10 ns, and there it
+   rose 4.595 us after. ready's count is not retimed (section 3.4).
+
 3. Open failures
 ================
 
@@ -544,8 +584,9 @@ corner named, with its cause and the fix now in the netlists.
    only after the core started on its own, later than a wake. With rst_n
    held low for a while after the ramp, the first wake behaved as any
    wake. The datasheet, section 3, now asks for rst_n or wake low while
-   the supplies rise and for 250 ns after, the shortest sleep. A latch
-   that clears itself at power-up is not built.
+   the supplies rise and for at least 1 us after, so that the circuit
+   reaches its sleep state from 0 V (section 2.12). A latch that clears
+   itself at power-up is not built.
 
 3.4 Ready before the outputs settle (ff, -20 C, 1.32 V)
    With fast transistors at -20 C, vdd and dvdd at 1.32 V and res and cap

@@ -683,3 +683,26 @@ which is not built yet.
        5.76 uA at ss_85 in the CI run of commit ff8076b, the ramp's
        feeds included.
      - idle bench, row quiescent_corners
+
+9. Finding after the reviews
+============================
+
+One case was found after the reviews, by a power-up run at a supply and
+temperature crossing outside the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - First wake 5.14 us at ff, -20 C and 1.32 V, with rst_n released
+       250 ns after the supply ramp.
+     - serious
+     - The datasheet's power-up hold is now 1 us, which gives 4.68 us
+       there.
+     - powerup bench, row powerup_wake

@@ -100,7 +100,7 @@ the product's supply and temperature ranges, as their labels say. The
 ingotbias datasheet, section 6, gives the cases that they do not hold.
 
 At power-up, rst_n or wake is held low while vdd and dvdd rise and for at
-least 250 ns after both are in range (the ingotbias datasheet, section 3).
+least 1 us after both are in range (the ingotbias datasheet, section 3).
 
 The product's configuration ended SIGNOFF OPEN. model_agreement misses
 at ff_m20, where the transistors' wake with fc held low is no longer
