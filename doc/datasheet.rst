@@ -456,7 +456,7 @@ that turns them off in sleep.
 =============================
 
 The figures below come from ``signoff run signoff/ingotbias.toml`` in the
-CI run of commit ff8076b (section 10). The core and the OTA are their
+CI run of commit 523b126 (section 10). The core and the OTA are their
 extracted netlists, with the wire capacitance that extraction gives, and
 ib_start, ib_sink, ib_source and ib_rail are their schematics. Every
 output is loaded by a diode of its next stage and 0.2 pF of wire. Each
@@ -689,6 +689,12 @@ simulates.
      - 3.0719
      - extracted core and OTA
      - stretch, printed only
+   * - powerup_wake
+     - first wake after the supply ramp, ff, -20 C, 1.32 V
+     - at most 5 us
+     - 4.6781 us at ff_m20 dvdd=1.32 vdd=1.32
+     - extracted core and OTA
+     - met
 
 Three rows hold under narrower conditions than section 3 gives.
 wake_time is the worst of the wake bench's three wakes, which follow the
@@ -792,7 +798,8 @@ signoff/ib_ota.toml, from the same CI run, on their extracted netlists.
 
 The wake of the first cycle at ss_m20, the corner of the slowest nominal
 wake, is shown below with fc and ready (wake bench of the CI run of
-section 10, extracted core and OTA). The dashed line marks the 5 us limit.
+commit ff8076b, extracted core and OTA). The dashed line marks the 5 us
+limit.
 
 .. image:: wake.png
 
@@ -883,18 +890,21 @@ clearance, which neither drc nor lvs would see.
 10. Verification
 ================
 
-The figures of sections 6 and 7 were made by ``.ci/run`` in a fresh clone
-of commit ff8076b with an empty HOME, which ran ``signoff run`` on
+The figures of section 6 were made by ``.ci/run`` in a fresh clone of
+commit 523b126 with an empty HOME, which ran ``signoff run`` on
 signoff/ib_core.toml, signoff/ib_ota.toml and signoff/ingotbias.toml at
 the five corners tt_27, ss_m20, ff_85, ff_m20 and ss_85, with 30
 fixed-seed mismatch samples at tt_27 and 8 fixed-seed samples of the wake
-bench at ss_m20 and ff_m20, in 30 min 37 s on 8 cores. The two drawn
+bench at ss_m20 and ff_m20, in 38 min 31 s on 8 cores. The two drawn
 blocks were signed off (SIGNOFF PASS). The product's configuration ended
 SIGNOFF OPEN, with model_agreement missed at ff_m20 (3.485 %) and listed
-in signoff/pending with the model's planted fault. The temperature and
-trap curves of section 7 come from ``make datasheet`` in the clone of
-commit 43d6986 and were not made again. model_agreement compares the
+in signoff/pending with the model's planted fault. The wake and supply
+curves of section 7 come from the CI run of commit ff8076b, and the
+temperature and trap curves from ``make datasheet`` in the clone of commit
+43d6986. None of these curves was made again. model_agreement compares the
 Verilog-A model with the transistors at each corner. The three flow rows
 come from the sequencer's routed layout, and its bench and reset test run
 in Icarus. The rail bench holds ib_rail and the sequencer's kit cells at
-ss_m20 and ff_85.
+ss_m20 and ff_85. The power-up bench ramps the supplies from 0 V, holds
+rst_n low for 1 us and judges the first wake at ff_m20 with vdd and dvdd
+at 1.32 V.

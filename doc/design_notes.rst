@@ -464,7 +464,8 @@ corner named, with its cause and the fix now in the netlists.
    50.8 % after the 1 us hold.
 
    The datasheet now asks for a hold of at least 1 us, and the bench and
-   its row powerup_wake run at that hold. The figures below are from
+   its row powerup_wake run at that hold. The row read 4.678 us in the CI
+   run of commit 523b126. The figures below are from
    signoff sim runs of the bench as committed in 46e584f, each hold set
    with --at. At the 1 us hold the same bench read 2.70 to 3.08 us at the
    five corners with their own supplies, at most 4.16 us at the other

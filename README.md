@@ -46,10 +46,10 @@ ready until the next sleep.
 ## 1. Results
 
 The table below holds the figures of `signoff run signoff/ingotbias.toml`
-as `.ci/run` made it in a fresh clone of commit ff8076b with an empty
+as `.ci/run` made it in a fresh clone of commit 523b126 with an empty
 HOME, whose netlists, layout scripts, benches and configuration this tree
-keeps. The whole run took 30 min 37 s on 8 cores, with the README's two
-set-up commands running beside it for its first 4 minutes. ib_core and
+keeps. The whole run took 38 min 31 s on 8 cores, with the README's two
+set-up commands running beside it for its first 5 1/2 minutes. ib_core and
 ib_ota are simulated from their extracted layouts, the other blocks from
 their schematics, and the column Netlist says which each row's bench
 simulates. Each figure is the worst over the corners that its row names,
@@ -94,6 +94,7 @@ and every unmet row stands in signoff/pending.
 | wake_mismatch_cycles | wake cycles that pass, 8 mismatch samples | at least 3 | 3 at ss_m20 sample 1 | extracted core and OTA | met |
 | wake_long_sleep | wake after 200 us sleeps, clock on and off | at most 5 us | 3.0719 us at ff_m20 | extracted core and OTA | met |
 | wake_long_sleep_stretch | the same, stretch | at most 2 us | 3.0719 | extracted core and OTA | stretch, printed only |
+| powerup_wake | first wake after the supply ramp, ff, -20 C, 1.32 V | at most 5 us | 4.6781 us at ff_m20 dvdd=1.32 vdd=1.32 | extracted core and OTA | met |
 
 wake_time, supply_change and mismatch hold under narrower conditions than
 the product's supply and temperature ranges, as their labels say. The
@@ -143,10 +144,10 @@ and runs the wake bench at tt_27. That is one simulation, three wake
 cycles with ib_core and ib_ota extracted, and it prints the rows that the
 wake bench holds. `make test` runs the tests in the same venv.
 
-The two commands were timed once in a fresh clone of commit 7800ed6 on
+The two commands were timed once in a fresh clone of commit 523b126 on
 this machine, with the environment emptied as below and the CI run of
-section 1 running beside them. `make typ` took 3 min 9 s, nearly all of
-it the wake bench, and `make test` then passed 330 tests in 54 s.
+section 1 running beside them. `make typ` took 4 min 1 s, nearly all of
+it the wake bench, and `make test` then passed 338 tests in 86 s.
 
 ```
 env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk make typ
