@@ -34,6 +34,7 @@ XBwake wakep waker dvdd 0  sg13g2_buf_1
 * Always-on gates in transistors, sequencer in d_cosim
 * ---------------------------------------------------------------------------
 Xrail  dvdd 0 wakep rstp clkp vsw sclk srst sready pd fc ready  ib_rail
+* ready pin's wire and the tail cut's inverter, as in the wake bench
 XWRD   ready 0 cparasitic c=50f
 
 .model tobits   adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
